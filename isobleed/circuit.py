@@ -1,0 +1,147 @@
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ROOT
+
+NMOS = "sg13_lv_nmos"
+PMOS = "sg13_lv_pmos"
+STYLES = ("fl", "ss")
+MIN_LENGTH = 0.13
+
+
+class RecordError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    w: float
+    l: float
+
+    @property
+    def bulk(self):
+        return "VDD" if self.model == PMOS else "VSS"
+
+
+def read_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"record {path} is missing")
+    try:
+        record = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise RecordError(f"record {path} is not TOML: {err}") from None
+    for key in ("name", "function", "inputs", "style", "ports", "devices"):
+        if key not in record:
+            raise RecordError(f"record {path} has no '{key}'")
+    return record
+
+
+def size(record, key):
+    try:
+        entry = record["devices"][key]
+        w, l = float(entry["w"]), float(entry["l"])
+    except (KeyError, TypeError, ValueError):
+        raise RecordError(f"{record['name']}: device {key} needs w and l") from None
+    if w <= 0 or l < MIN_LENGTH - 1e-9:
+        raise RecordError(f"{record['name']}: device {key} has w={w} l={l} (l at least {MIN_LENGTH} um)")
+    return w, l
+
+
+def devices(record):
+    style = record["style"]
+    if record["function"] != "or" or style not in STYLES:
+        raise RecordError(f"{record['name']}: no topology for {record['function']} in style {style}")
+    inputs = int(record["inputs"])
+    leg_source = "VSS" if style == "fl" else "FOOT"
+    out = [
+        Device("MPRE", PMOS, "DYN", "CLK", "VDD", *size(record, "MPRE")),
+        Device("MK", PMOS, "DYN", "Z", "VDD", *size(record, "MK")),
+    ]
+    for i in range(inputs):
+        out.append(Device(f"MA{i}", NMOS, "DYN", f"A{i}", leg_source, *size(record, "MA")))
+    if style == "ss":
+        out += [
+            Device("M1", NMOS, "FOOT", "CLK", "VSS", *size(record, "M1")),
+            Device("MN", NMOS, "DYN", "FOOT", "STK", *size(record, "MN")),
+            Device("MP", PMOS, "FOOT", "DYN", "STK", *size(record, "MP")),
+        ]
+    out += [
+        Device("MIP", PMOS, "Z", "DYN", "VDD", *size(record, "MIP")),
+        Device("MIN", NMOS, "Z", "DYN", "VSS", *size(record, "MIN")),
+    ]
+    return out
+
+
+def check_ports(record):
+    inputs = int(record["inputs"])
+    expected = [f"A{i}" for i in range(inputs)] + ["CLK", "Z", "VDD", "VSS"]
+    if list(record["ports"]) != expected:
+        raise RecordError(f"{record['name']}: ports {record['ports']} are not {expected}")
+    return expected
+
+
+def _um(value):
+    return f"{value * 1000:.2f}n" if value < 1 else f"{value:.3f}u"
+
+
+def subckt(record, prefix="M"):
+    ports = check_ports(record)
+    direction = {"CLK": "I", "Z": "O", "VDD": "B", "VSS": "B"}
+    pininfo = " ".join(f"{p}:{direction.get(p, 'I')}" for p in ports)
+    lines = [f".SUBCKT {record['name']} {' '.join(ports)}", f"*.PININFO {pininfo}"]
+    for d in devices(record):
+        # every device name starts with M, which a CDL instance needs
+        instance = d.name if prefix == "M" else prefix + d.name
+        lines.append(
+            f"{instance} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} "
+            f"m=1 w={_um(d.w)} l={_um(d.l)} ng=1"
+        )
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def cdl(record):
+    return f"* {record['name']}, written by isobleed.circuit from cells/{record['name']}.toml\n" + subckt(record)
+
+
+def spice(record):
+    # the kit's ngspice models are subcircuits, so instances start with X
+    return subckt(record, prefix="X")
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    usage = "usage: python -m isobleed.circuit [--out FOLDER] CELL [CELL ...]"
+    folder = ROOT / "cells"
+    if argv[:1] == ["--out"]:
+        if len(argv) < 2:
+            print(usage, file=sys.stderr)
+            return 2
+        folder, argv = ROOT / argv[1], argv[2:]
+    if not argv:
+        print(usage, file=sys.stderr)
+        return 2
+    for name in argv:
+        try:
+            record = read_record(ROOT / "cells" / f"{name}.toml")
+            text = cdl(record)
+        except RecordError as err:
+            print(f"isobleed.circuit: {err}", file=sys.stderr)
+            return 1
+        folder.mkdir(parents=True, exist_ok=True)
+        out = folder / f"{name}.cdl"
+        out.write_text(text)
+        print(f"wrote {out.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
