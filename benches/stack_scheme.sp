@@ -82,7 +82,6 @@ ivth vdd vth {100n*0.5/0.13}
 
 .control
 set num_threads=1
-run
 .endc
 
 .end
