@@ -51,9 +51,9 @@ Values are in um. The y origin is the centre of the VSS rail.
      - 0.51
      - Gat.a, Cnt.f, Cnt.a
    * - device bounds
-     - NMOS Activ from y = 0.38 up, PMOS Activ up to y = 3.42, Activ and
-       GatPoly at least 0.12 from a cell side
-     - Act.b, pSD.c, pSD.d, NW.c, Gat.b
+     - NMOS Activ from y = 0.48 to 1.44, PMOS Activ from y = 2.06 to 3.30,
+       Activ and GatPoly at least 0.12 from a cell side
+     - Act.b, pSD.c, pSD.d, pSD.i, pSD.j, NW.c, NW.d, Gat.b
 
 The derived values follow from the rules as below, and ``tests/test_rules.py``
 holds each one against the kit's table.
@@ -69,10 +69,13 @@ holds each one against the kit's table.
    * - rail width
      - at least M1.a
    * - lowest NMOS Activ edge
-     - at least tap half width + Act.b, and at least pSD tap half width + pSD.d
+     - at least tap half width + Act.b, and at least pSD tap half width + pSD.j
+       (pSD space to an NMOS gate, which binds)
+   * - highest NMOS Activ edge
+     - at most NWell lower edge - NW.d
    * - highest PMOS Activ edge
      - at most row height - tap half width - Act.b, and at most pSD PMOS top
-       edge - pSD.c
+       edge - pSD.i (pSD enclosure of a PMOS gate, which binds)
    * - lowest PMOS Activ edge
      - at least NWell lower edge + NW.c
 

@@ -163,9 +163,13 @@ class Canvas:
         def extent(w):
             return (edge, edge + w) if kind == "n" else (edge - w, edge)
 
+        bounds = self.template["devices"]
+        low, high = (bounds["nmos_bottom"], bounds["nmos_top"]) if kind == "n" else (bounds["pmos_bottom"], bounds["pmos_top"])
         placed = []
         for gate, x in zip(gates, xs):
             bottom, top = extent(gate.w)
+            if bottom < low - 1e-9 or top > high + 1e-9:
+                raise ValueError(f"gate {gate.name or gate.net} spans {bottom:.3f}..{top:.3f}, outside {low}..{high}")
             placed.append(PlacedGate(gate.net, gate.name, x, bottom, top, gate.l))
             self.rect("Activ", x - gate.l / 2, bottom, x + gate.l / 2, top)
             ext = r["Gat.c"]

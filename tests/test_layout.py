@@ -164,3 +164,15 @@ def test_chain_steps_between_unequal_gates():
     gates, islands = Canvas("probe").chain("p", 0.5, items, 3.3)
     pitch = TEMPLATE["devices"]["poly_pitch"]
     assert gates[1].x - gates[0].x == pytest.approx(pitch + RULES["Gat.d"] + RULES["Cnt.c"] - RULES["Cnt.f"])
+
+
+def test_chain_outside_the_device_bounds_fails():
+    items = ["VSS", Gate("A", 0.5, 0.13), "DYN"]
+    bottom = TEMPLATE["devices"]["nmos_bottom"]
+    Canvas("probe").chain("n", 0.5, items, bottom)
+    with pytest.raises(ValueError, match="outside"):
+        Canvas("probe").chain("n", 0.5, items, bottom - 0.005)
+    top = TEMPLATE["devices"]["pmos_top"]
+    Canvas("probe").chain("p", 0.5, items, top)
+    with pytest.raises(ValueError, match="outside"):
+        Canvas("probe").chain("p", 0.5, items, top + 0.005)

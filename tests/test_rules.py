@@ -116,12 +116,12 @@ def rail_fits(width, kit):
 
 def nmos_bottom_fits(bottom, tap_half, psd_tap_half, kit):
     return (nm(bottom) >= nm(tap_half) + nm(kit["Act.b"])
-            and nm(bottom) >= nm(psd_tap_half) + nm(kit["pSD.d"]))
+            and nm(bottom) >= nm(psd_tap_half) + max(nm(kit["pSD.d"]), nm(kit["pSD.j"])))
 
 
 def pmos_top_fits(top, height, tap_half, psd_pmos_top, kit):
     return (nm(top) <= nm(height) - nm(tap_half) - nm(kit["Act.b"])
-            and nm(top) <= nm(psd_pmos_top) - nm(kit["pSD.c"]))
+            and nm(top) <= nm(psd_pmos_top) - max(nm(kit["pSD.c"]), nm(kit["pSD.i"])))
 
 
 def nwell_covers_pmos(nwell_bottom, lowest_pmos, kit):
@@ -150,7 +150,8 @@ def test_nmos_bottom(kit, template):
     by_tap = taps["half"] + kit["Act.b"]
     assert nmos_bottom_fits(by_tap, taps["half"], 0.0, kit)
     assert not nmos_bottom_fits(by_tap - 0.005, taps["half"], 0.0, kit)
-    by_implant = psd["tap_half"] + kit["pSD.d"]
+    # an NMOS gate keeps pSD.j from the tap implant, which binds over pSD.d
+    by_implant = psd["tap_half"] + kit["pSD.j"]
     assert nmos_bottom_fits(by_implant, 0.0, psd["tap_half"], kit)
     assert not nmos_bottom_fits(by_implant - 0.005, 0.0, psd["tap_half"], kit)
 
@@ -163,7 +164,8 @@ def test_pmos_top(kit, template):
     by_tap = row["height"] - taps["half"] - kit["Act.b"]
     assert pmos_top_fits(by_tap, row["height"], taps["half"], 10.0, kit)
     assert not pmos_top_fits(by_tap + 0.005, row["height"], taps["half"], 10.0, kit)
-    by_implant = psd["pmos_top"] - kit["pSD.c"]
+    # the implant encloses a PMOS gate by pSD.i, which binds over pSD.c
+    by_implant = psd["pmos_top"] - kit["pSD.i"]
     assert pmos_top_fits(by_implant, 10.0, 0.0, psd["pmos_top"], kit)
     assert not pmos_top_fits(by_implant + 0.005, 10.0, 0.0, psd["pmos_top"], kit)
 
@@ -179,3 +181,15 @@ def test_nwell_covers_the_lowest_pmos(kit, template):
         f"{TEMPLATE.name} gives no lowest PMOS Activ edge ([devices] pmos_bottom), "
         f"and NWell bottom + NW.c = {least:.3f} um")
     assert nwell_covers_pmos(bottom, lowest, kit)
+
+
+def nmos_below_nwell(top, nwell_bottom, kit):
+    return nm(top) <= nm(nwell_bottom) - nm(kit["NW.d"])
+
+
+def test_nmos_top(kit, template):
+    bottom = template["nwell"]["bottom"]
+    assert nmos_below_nwell(template["devices"]["nmos_top"], bottom, kit)
+    most = bottom - kit["NW.d"]
+    assert nmos_below_nwell(most, bottom, kit)
+    assert not nmos_below_nwell(most + 0.005, bottom, kit)

@@ -1,0 +1,238 @@
+Design review
+=============
+
+The plan of isobleed was reviewed once before any design work, and its
+changed parts were read again after the fixes (the design review of the
+architecture, and its section Review of the changes). This table is the
+project's record of that review. Each finding is listed in the order of the
+review with its failing case, its severity, the fix the project carries or the
+reason it has none yet, and what covers it now. A part that is not built yet
+is stood for by its row in ``signoff/pending``, which CI prints, and a later
+issue builds the part and replaces the row by the check named here. Note that
+every signoff check named below that needs Liberty stays open until
+``isobleed.characterise`` exists, so no finding is closed by a passing check
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 7 29 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - O1, L4
+     - With ``precharge = "!CLK"`` alone, signoff drives the footless cell
+       with CLK low and inputs high. MPRE then fights the legs and Z stays
+       high, so the logic check and the CLK to Z fall arc fail. The rule that
+       inputs fall before the falling CLK edge has no point at which the cell
+       fails.
+     - high
+     - Carried in ``signoff/isobleed.toml``. The ``[[cell]]`` entry of
+       isb_dor8_fl_1 has ``legal`` (inputs low while CLK is low) and
+       ``vectors``, beside ``precharge = "!CLK"`` in ``[library]``. The
+       statetable Liberty (CLK low clears, any leg sets, otherwise Z holds),
+       with no CLK to Z rise arc and no falling-edge constraint for the
+       footless cell, is not built.
+     - Not covered now. Signoff run ``signoff/isobleed.toml``: logic,
+       liberty and arcs on isb_dor8_fl_1, open in ``signoff/pending`` as
+       ``isobleed:logic``, ``isobleed:liberty`` and ``isobleed:arcs`` until
+       Liberty and Verilog exist (``plan:views:liberty``,
+       ``plan:views:verilog``, built by a later issue).
+   * - O2
+     - A clock tree that takes only the latches as sinks delays their CLK
+       behind the domino CLK pins. The latch then closes after the final
+       stage's Z has fallen, and MISS is lost.
+     - high
+     - None yet, because the block is not built. Its flow must add no skew
+       between the latch and domino CLK pins (one balanced tree or one
+       driver), and the capture margin is measured on a Magic extraction of
+       the routed GDS.
+     - Not covered. ``plan:block:isb_tag8`` (``benches/tag8.sp`` on the
+       routed block at tt and ss, capture margin above 0) and
+       ``plan:cell:isb_dlat_1``, built by a later issue. Signoff's routed
+       check (``isobleed:routed``, open) judges DRC and LVS of the block, not
+       the skew.
+   * - O1 (block)
+     - The footless final stage of the block is fed by partition outputs
+       that fall one precharge delay after CLK falls, so its inputs are still
+       high in precharge on every miss cycle.
+     - high
+     - None yet, because the block is not built. The footless stage is to be
+       clocked by CLKD, the OR of CLK and a delayed CLK, so that its
+       precharge starts after its inputs are low.
+     - Not covered. ``plan:block:isb_tag8``, whose ``benches/tag8.sp``
+       prints the footless stage's input-low margin, built by a later issue.
+   * - O3
+     - A combinational Liberty function Z = CLK & (A0 | ... | A7) ends at
+       Z = 0 in either order of an input fall and the rising CLK, so signoff
+       sees no race and never simulates the setups.
+     - medium
+     - The statetable model of O1, L4 gives signoff the race. It comes with
+       ``isobleed.characterise``, which is not built. The setup definition is
+       the project's own (see C4).
+     - Not covered. Signoff arcs on the setups of isb_dor8_ss_1, open as
+       ``isobleed:arcs`` until Liberty exists (``plan:views:liberty``), and
+       the project's setup bench ``plan:bench:setup``, both built by later
+       issues.
+   * - O4, L3
+     - Charge injected on FOOT toward the rail it is not held to never
+       upsets Z, so the bisection has no bracket and the 5% agreement with
+       the sweep is undefined. The rule also gave no polarity in precharge
+       and never tried the sensitive direction, which is down (upset at 50 to
+       70 fC).
+     - high
+     - None yet, because ``isobleed.upset`` is not built. It is to take the
+       polarity from the diffusions on the node, check both bracket ends
+       first and report "above Qmax" as a result that both methods must
+       agree on. The wrong-polarity fault is planted on DYN.
+     - Not covered. ``plan:bench:qcrit`` (unit tests of bracket handling,
+       bisection against sweep on DYN and FOOT) and
+       ``plan:fault:upset_polarity``, built by a later issue.
+   * - L1
+     - Started with CLK high and MPRE off, the keeper loop of the footless
+       OR8 settles at a middle point (DYN 0.53 V, Z 1.17 V). A DC sweep from
+       there reads UNG 18% to 21% low, and the pulse bisection collapses to
+       its lower bound.
+     - high
+     - ``benches/ung_dc.sp`` holds one cell, sets ``.nodeset`` on DYN (VDD)
+       and Z (0 V), and quits with an error when DYN is below 0.9 VDD or Z is
+       above 0.1 VDD at the start of the sweep. The pulse bench, which
+       precharges first and checks DYN and Z before the pulse, is not built.
+     - Partly covered. The deck checks its own branch whenever it runs
+       (``python3 -m isobleed.schematic benches/ung_dc.sp CELL CORNER``), but
+       neither ``make test``, CI nor signoff runs it. The failing case
+       without the nodeset does not exist as a test, and there is no test of
+       ``isobleed.schematic``. UNG agreement within 3% waits for
+       ``plan:bench:ung_pulse``, and the deck as a signoff bench on the
+       extracted netlists is ``plan:bench:ung_dc``.
+   * - L2, B4
+     - UNG is not worst at ss, because fs at 1.08 V and 125 C reads lower.
+       The pulse method reads 0.5% to 1.3% above the DC sweep, so a loop that
+       stops at the target leaves the DC figure below it. Noise on all 16
+       compare inputs from 0 is an illegal state and overstates the
+       partition's UNG by 12%.
+     - high
+     - None yet, because the sizing loop, the pulse bench and the compare
+       cell are not built. The loop is to hold pulse UNG to at least 1.03
+       times the target at tt and ss with the flat top set from each
+       corner's time constant, fs and sf at 125 C are reported, and compare
+       cells take noise in both legal match states.
+     - Not covered. ``plan:bench:ung_pulse``, ``plan:bench:ung_dc`` (UNG
+       spec rows at tt and ss), ``plan:sizing``, ``plan:corners``,
+       ``plan:study:or8`` (study table at five corners) and
+       ``plan:cell:isb_dcmp4_ss_1``, built by later issues.
+   * - L5, B1, O3 (CI)
+     - Characterisation as first planned needs 15,000 to 42,000 ngspice
+       runs, about 2 h on two cores, and the central cells alone take 57 min
+       on two cores, against a CI limit of 60 min.
+     - high
+     - None yet, because ``isobleed.characterise`` is not built. It is to
+       run one ngspice session a table (``alterparam`` and ``reset``),
+       bracket scalar setups from the delay runs, print its counted runs and
+       keep to about 1,600 CPU-s for ten cells at two corners.
+     - Not covered. ``plan:views:liberty``. ``.ci/run`` prints its total
+       time, but no step counts ngspice runs or CPU seconds on two cores yet.
+   * - B2
+     - The sizing loop with eight widths and scipy's default population
+       takes 120 candidates a generation at about 36 s each, 61 CPU-h for 50
+       generations.
+     - high
+     - None yet, because ``isobleed size`` is not built. It is to take at
+       most five widths, a population of 6 per variable, 15 generations, no
+       polish, a DC screen before the pulse bisection and critical charge
+       only for UNG-feasible candidates (about 500 evaluations).
+     - Not covered. ``plan:sizing``, whose run report is to print the
+       evaluation count and time.
+   * - B3
+     - A fault test for "optimiser maximises" that runs the real loop on a
+       clean and on a patched copy costs about 24 min on 8 cores.
+     - medium
+     - None yet. The optimiser is to be tested on a closed-form objective
+       with a known minimum, and the real optimum is held by the 2%
+       re-simulation of the rebuilt cell.
+     - Not covered. ``plan:fault:optimiser_maximises``,
+       ``plan:bench:recheck`` and ``plan:sizing``, built by a later issue.
+   * - B5
+     - A dual-rail compare partition needs 18 signal pins, more than the
+       Metal2 access grid gives over an 18-site cell, and its eight
+       complement inverters sit outside it. Alone it looks 55% smaller than
+       the static tree, but as used it is about 13% larger.
+     - medium
+     - None yet, because the compare cell is not built. It is to take one
+       rail of each bit with the complement inverters inside, and area is
+       reported per compared bit for both designs.
+     - Not covered. ``plan:cell:isb_dcmp4_ss_1`` and
+       ``plan:views:datasheet``. No pending row names the study table of the
+       compare partition yet (``plan:study:or8`` covers the OR8 only).
+   * - C1
+     - A footless trial cell with ``vectors`` and no ``legal`` fails
+       signoff's completeness check with a missing CLK rise to Z rise arc at
+       tt and ss, because without the rule signoff expects CLK to start an
+       evaluation.
+     - high
+     - Carried in ``signoff/isobleed.toml``. The ``[[cell]]`` entry of
+       isb_dor8_fl_1 keeps ``legal`` (CLK high, or every input low) beside
+       ``vectors``.
+     - Not covered now. Signoff run ``signoff/isobleed.toml``: liberty and
+       arcs on isb_dor8_fl_1, open as ``isobleed:liberty`` and
+       ``isobleed:arcs`` until Liberty exists (``plan:views:liberty``).
+   * - C2
+     - Footless vectors that evaluate all inputs in one phase, or whose first
+       phase starts from a DC operating point with CLK high, leave the A to Z
+       arcs not simulated without changing the verdict, so eight tables would
+       ship unchecked.
+     - high
+     - Carried in ``signoff/isobleed.toml``. The ``vectors`` of
+       isb_dor8_fl_1 start with a precharge step (``CLK=0``, ``CLK=1``),
+       give each of A0 to A7 its own evaluation cycle and end in precharge.
+       An arc that signoff notes as not simulated is to become a pending row.
+     - Not covered now. The notes of signoff's arcs check on every landing,
+       open as ``isobleed:arcs`` until Liberty exists
+       (``plan:views:liberty``).
+   * - C3
+     - On a 2-bit compare trial cell at tt, A0 rising with B0 = 1 keeps leg b
+       on for one complement-inverter delay and glitches Z about 30 ps
+       earlier than the falling case. Setups of the fall alone pass signoff's
+       completeness check.
+     - medium
+     - None yet, because no compare cell is built. Compare cells are to get
+       setups of both edges on every A and B input, in Liberty and in the
+       Verilog specify blocks.
+     - Not covered. ``plan:cell:isb_dcmp4_ss_1``, ``plan:views:liberty``
+       and ``plan:views:verilog``, after which signoff arcs judge the rise
+       setups.
+   * - C4
+     - The plan's setup bench repeated signoff's own test and passed a setup
+       padded by 40%. Signoff's definition looks only at Z, and on a footed
+       trial cell it let an input fall 70 ps after CLK rose while DYN drooped
+       to 0.66 V.
+     - high
+     - None yet. A setup is to be the latest input edge that keeps DYN above
+       0.9 VDD through the evaluation, declared in ``models.differs`` with
+       the reason, which ``signoff/isobleed.toml`` does not carry yet. The
+       project's bench is to hold at the stated setup and fail 5% (or 2 ps)
+       short of it.
+     - Not covered. ``plan:bench:setup``, with its own tests, built by a
+       later issue.
+   * - C5
+     - The kit reference run was paid for by cutting an unchanged line of
+       the CI budget, and CI did not run it, so it gated nothing. The kit's
+       own 7 by 7 tables miss signoff's 5% test between grid points at 21 of
+       128 items, and kind models cannot hold such a miss as pending.
+     - medium
+     - None yet, because ``signoff/kitref.toml`` is not written. CI is to run
+       both configurations whole, the CI reference run covers sg13g2_or4_1
+       and sg13g2_dlhq_1 on the full kit index with points at bends,
+       ``make kitref`` covers the rest, and the budget is measured on two
+       cores.
+     - Not covered. ``plan:kitref``. ``.ci/run`` runs
+       ``signoff/isobleed.toml`` whole and prints its total time, but runs no
+       kit reference configuration.
+
+Cases from the second review of the plan
+----------------------------------------
+
+The cases found in the second review of the plan, and what covers each, are
+listed below.
