@@ -6,6 +6,7 @@ isb_dor8_ss_1 schematic, node levels in each phase and clk to z delays
 * 1 GHz clock, then one long hold in each state
 .param phase=0.5n edge=50p lag=100p early=250p hold=5u
 .param start={10*phase}
+.csparam phase={phase} early={early} hold={hold} start={start} stop={start+4*hold} half={vdd/2}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -36,52 +37,49 @@ va1 a1 0 pwl(0 0
 xvth vth vth vss vss sg13_lv_nmos w=0.5u l=0.13u
 ivth vdd vth {100n*0.5/0.13}
 
-.tran 1n {start+4*hold}
-
-* levels at the end of each 0.5 ns phase
-.meas tran dyn_precharge_low find v(xcell.dyn) at={3*phase-1p}
-.meas tran foot_precharge_low find v(xcell.foot) at={3*phase-1p}
-.meas tran stk_precharge_low find v(xcell.stk) at={3*phase-1p}
-.meas tran z_precharge_low find v(z) at={3*phase-1p}
-.meas tran dyn_evaluate_low find v(xcell.dyn) at={4*phase-1p}
-.meas tran foot_evaluate_low find v(xcell.foot) at={4*phase-1p}
-.meas tran stk_evaluate_low find v(xcell.stk) at={4*phase-1p}
-.meas tran z_evaluate_low find v(z) at={4*phase-1p}
-.meas tran dyn_precharge_high find v(xcell.dyn) at={5*phase-1p}
-.meas tran foot_precharge_high find v(xcell.foot) at={5*phase-1p}
-.meas tran stk_precharge_high find v(xcell.stk) at={5*phase-1p}
-.meas tran z_precharge_high find v(z) at={5*phase-1p}
-.meas tran dyn_evaluate_one find v(xcell.dyn) at={8*phase-1p}
-.meas tran foot_evaluate_one find v(xcell.foot) at={8*phase-1p}
-.meas tran stk_evaluate_one find v(xcell.stk) at={8*phase-1p}
-.meas tran z_evaluate_one find v(z) at={8*phase-1p}
-.meas tran dyn_least_precharge_high min v(xcell.dyn) from={4*phase} to={5*phase}
-
-* levels at the end of each hold
-.meas tran dyn_precharge_low_long find v(xcell.dyn) at={start+hold-1p}
-.meas tran foot_precharge_low_long find v(xcell.foot) at={start+hold-1p}
-.meas tran stk_precharge_low_long find v(xcell.stk) at={start+hold-1p}
-.meas tran z_precharge_low_long find v(z) at={start+hold-1p}
-.meas tran dyn_evaluate_low_long find v(xcell.dyn) at={start+2*hold-1p}
-.meas tran foot_evaluate_low_long find v(xcell.foot) at={start+2*hold-1p}
-.meas tran stk_evaluate_low_long find v(xcell.stk) at={start+2*hold-1p}
-.meas tran z_evaluate_low_long find v(z) at={start+2*hold-1p}
-.meas tran dyn_precharge_high_long find v(xcell.dyn) at={start+3*hold-early-1p}
-.meas tran foot_precharge_high_long find v(xcell.foot) at={start+3*hold-early-1p}
-.meas tran stk_precharge_high_long find v(xcell.stk) at={start+3*hold-early-1p}
-.meas tran z_precharge_high_long find v(z) at={start+3*hold-early-1p}
-.meas tran dyn_evaluate_one_long find v(xcell.dyn) at={start+4*hold-1p}
-.meas tran foot_evaluate_one_long find v(xcell.foot) at={start+4*hold-1p}
-.meas tran stk_evaluate_one_long find v(xcell.stk) at={start+4*hold-1p}
-.meas tran z_evaluate_one_long find v(z) at={start+4*hold-1p}
-
-* evaluate with A0 alone high (cycle 3), precharge with A0 still high at the edge (cycle 4)
-.meas tran clk_z_rise trig v(clk) val={vdd/2} td={7*phase} rise=1 targ v(z) val={vdd/2} td={7*phase} rise=1
-.meas tran clk_z_fall trig v(clk) val={vdd/2} td={8*phase} fall=1 targ v(z) val={vdd/2} td={8*phase} fall=1
-.meas tran vth_nmos find v(vth) at={phase}
-
 .control
 set num_threads=1
+
+* cycles 0 to 4 with a fine step for the levels and delays
+tran 1p $&start 0 2p
+compose cycles values 3 4 5 8
+let ends = cycles * phase - 1p
+let k = 0
+foreach state precharge_low evaluate_low precharge_high evaluate_one
+  let instant = ends[k]
+  foreach node dyn foot stk
+    meas tran {$node}_{$state} find v(xcell.$node) at=$&instant
+  end
+  meas tran z_{$state} find v(z) at=$&instant
+  let k = k + 1
+end
+let from = 4 * phase
+let to = 5 * phase
+meas tran dyn_least_precharge_high min v(xcell.dyn) from=$&from to=$&to
+
+* A0 alone high in cycle 3, still high at the falling edge of cycle 4
+let rise = 7 * phase
+let fall = 8 * phase
+meas tran clk_z_rise trig v(clk) val=$&half td=$&rise rise=1 targ v(z) val=$&half td=$&rise rise=1
+meas tran clk_z_fall trig v(clk) val=$&half td=$&fall fall=1 targ v(z) val=$&half td=$&fall fall=1
+meas tran vth_nmos find v(vth) at=$&phase
+
+* the whole run again with a coarse step, for the levels at the end of each hold;
+* a 1 ns step moves the delays by a few ps and Z by 10 mV in the fast cycles,
+* so nothing of cycles 0 to 4 is read from this run
+tran 1n $&stop
+compose holds values 1 2 3 4
+let ends = start + holds * hold - 1p
+let ends[2] = ends[2] - early
+let k = 0
+foreach state precharge_low evaluate_low precharge_high evaluate_one
+  let instant = ends[k]
+  foreach node dyn foot stk
+    meas tran {$node}_{$state}_long find v(xcell.$node) at=$&instant
+  end
+  meas tran z_{$state}_long find v(z) at=$&instant
+  let k = k + 1
+end
 .endc
 
 .end

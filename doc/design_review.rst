@@ -96,17 +96,20 @@ yet.
        there reads UNG 18% to 21% low, and the pulse bisection collapses to
        its lower bound.
      - high
-     - ``benches/ung_dc.sp`` holds one cell, sets ``.nodeset`` on DYN (VDD)
-       and Z (0 V), and quits with an error when DYN is below 0.9 VDD or Z is
-       above 0.1 VDD at the start of the sweep. The pulse bench, which
-       precharges first and checks DYN and Z before the pulse, is not built.
-     - Partly covered. The deck checks its own branch whenever it runs
-       (``python3 -m isobleed.schematic benches/ung_dc.sp CELL CORNER``), but
-       neither ``make test``, CI nor signoff runs it. The failing case
-       without the nodeset does not exist as a test, and there is no test of
-       ``isobleed.schematic``. UNG agreement within 3% waits for
-       ``plan:bench:ung_pulse``, and the deck as a signoff bench on the
-       extracted netlists is ``plan:bench:ung_dc``.
+     - ``benches/ung_fl.sp`` and ``benches/ung_ss.sp`` (extracted netlists,
+       run by signoff) and ``benches/ung_dc.sp`` (schematics) each hold one
+       cell, set ``.nodeset`` on DYN (VDD) and Z (0 V), and report whether
+       the sweep starts with DYN above 0.9 VDD and Z below 0.1 VDD. The
+       pulse bench, which precharges first and checks DYN and Z before the
+       pulse, is not built.
+     - Covered for the DC sweep: the ``precharged_fl`` and
+       ``precharged_ss`` specification rows in ``signoff/isobleed.toml``
+       (tt and ss), the planted fault ``ung_without_nodeset``, which removes
+       the ``.nodeset`` from the footless deck and must fail
+       ``precharged_fl``, and ``tests/test_schematic.py`` with the case
+       ``tests/cases/ung_dc_no_nodeset.sp`` for the schematic deck. UNG
+       agreement within 3% between pulse and DC sweep waits for
+       ``plan:bench:ung_pulse``.
    * - L2, B4
      - UNG is not worst at ss, because fs at 1.08 V and 125 C reads lower.
        The pulse method reads 0.5% to 1.3% above the DC sweep, so a loop that
@@ -119,9 +122,11 @@ yet.
        times the target at tt and ss with the flat top set from each
        corner's time constant, fs and sf at 125 C are reported, and compare
        cells take noise in both legal match states.
-     - Not covered. ``plan:bench:ung_pulse``, ``plan:bench:ung_dc`` (UNG
-       spec rows at tt and ss), ``plan:sizing``, ``plan:corners``,
-       ``plan:study:or8`` (study table at five corners) and
+     - Partly. The UNG rows ``ung_fl`` and ``ung_ss`` (DC sweep, at least
+       0.40 V at tt and ss) run in every signoff run. The 1.03 margin on the
+       pulse figure, the fs and sf corners and the compare cell's match
+       states wait for ``plan:bench:ung_pulse``, ``plan:sizing``,
+       ``plan:corners``, ``plan:study:or8`` and
        ``plan:cell:isb_dcmp4_ss_1``, built by later issues.
    * - L5, B1, O3 (CI)
      - Characterisation as first planned needs 15,000 to 42,000 ngspice

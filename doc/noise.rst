@@ -9,11 +9,14 @@ and ss (1.08 V, 125 C), with 5 fF on Z.
 DC sweep
 --------
 
-``benches/ung.sp`` sweeps all eight inputs of both OR8 cells from 0 to VDD
-with CLK high and the keeper loop closed. With CLK high and MPRE off, the
-keeper loop also has a middle operating point (DYN near 0.55 V, Z near VDD),
-so the deck holds DYN at VDD and Z at 0 with ``.nodeset`` and reports whether
-the sweep starts on the precharged branch (DYN above 0.9 VDD and Z below
+``benches/ung_fl.sp`` and ``benches/ung_ss.sp`` sweep all eight inputs of one
+cell from 0 to VDD with CLK high and the keeper loop closed. Each deck holds
+one cell, because the keeper loop is bistable: with two cells in one sweep,
+the jump of the first cell to switch pulled the second onto its other branch
+as well, and both read 0.566 V at tt. With CLK high and MPRE off, the keeper
+loop also has a middle operating point (DYN near 0.55 V, Z near VDD), so each
+deck holds DYN at VDD and Z at 0 with ``.nodeset`` and reports whether the
+sweep starts on the precharged branch (DYN above 0.9 VDD and Z below
 0.1 VDD). The specification rows are:
 
 .. list-table::
@@ -29,12 +32,14 @@ the sweep starts on the precharged branch (DYN above 0.9 VDD and Z below
      - 1 when the sweep starts on the precharged branch
      - at least 1
 
-The planted fault ``ung_without_nodeset`` removes the ``.nodeset``. The
-footless cell then starts at DYN 0.55 V and Z 1.15 V at tt, and the
-``precharged_fl`` row fails.
+The planted fault ``ung_without_nodeset`` removes the ``.nodeset`` from the
+footless cell's deck. The cell then starts at DYN 0.55 V and Z 1.15 V at tt,
+and the ``precharged_fl`` row fails. The stack-scheme cell stays on the
+precharged branch without the ``.nodeset`` at tt and ss, so the fault is
+planted in the footless deck only.
 
 With the sizes of the records (schematic estimates, before the sizing loop),
-``signoff sim signoff/isobleed.toml ung`` gave:
+``signoff sim signoff/isobleed.toml ung_fl`` and ``ung_ss`` gave:
 
 .. list-table::
    :header-rows: 1
@@ -46,13 +51,14 @@ With the sizes of the records (schematic estimates, before the sizing loop),
      - 0.566 V
      - 0.528 V
    * - isb_dor8_ss_1
-     - 0.566 V
-     - 0.528 V
+     - 0.638 V
+     - 0.593 V
 
-The two cells agree to 0.1 mV. With CLK high the bleeder M1 holds FOOT at
-ground, and at the balance point the leg current is only the keeper's
-sub-threshold current, so M1 adds no noticeable source drop. MN and MP are
-both off on the precharged branch.
+The same decks on the schematics (``python3 -m isobleed.schematic
+benches/ung_dc.sp CELL CORNER``) give the same values to 1 mV, because the
+extracted capacitances play no part in a DC sweep. The stack-scheme cell
+reads higher with the same legs and keeper, because the bleeder M1 is in
+series with every leg.
 
 Check by a second method
 ------------------------

@@ -15,7 +15,9 @@ KIT = "ihp-sg13g2"
 NGSPICE = "ngspice"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 RUNS = ROOT / "build" / "schematic"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+# a figure line is "name = value", and a measure may add "at=", "targ=" or "trig=" fields
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+\w+=\s*\S+)*\s*")
+FAILED = re.compile(r"^\s*\.?meas\w*\s.*failed!", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(Exception):
@@ -63,10 +65,14 @@ def cell_text(record):
 
 
 def parse(text, names=None):
+    failed = FAILED.search(text)
+    if failed:
+        raise SimulationError(f"a measurement failed: {failed.group(0).strip()!r}")
+
     wanted = None if names is None else [name.lower() for name in names]
     found = {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
+        match = FIGURE.fullmatch(line)
         if not match:
             continue
         name, value = match.group(1).lower(), match.group(2)
@@ -86,6 +92,12 @@ def parse(text, names=None):
     if missing:
         raise SimulationError(f"figures missing from the ngspice output: {', '.join(missing)}")
     return found
+
+
+def summary(output):
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    errors = [line for line in lines if line.lower().startswith("error")]
+    return "\n".join(errors[:5] or lines[-6:])
 
 
 def run_folder(deck, cell, corner):
@@ -128,13 +140,12 @@ def run(deck, cell, corner="tt", figures=None, folder=None):
     output = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(output)
     if result.returncode != 0:
-        tail = "\n".join(output.strip().splitlines()[-6:])
         raise SimulationError(
             f"ngspice exited with {result.returncode} on {deck.name} ({cell}, {corner}), "
-            f"see {folder / 'ngspice.log'}\n{tail}"
+            f"see {folder / 'ngspice.log'}\n{summary(output)}"
         )
     try:
-        return parse(result.stdout, figures)
+        return parse(output, figures)
     except SimulationError as err:
         raise SimulationError(f"{err} ({deck.name}, {cell}, {corner}, see {folder / 'ngspice.log'})") from None
 

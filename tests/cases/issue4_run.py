@@ -13,6 +13,7 @@ from isobleed.circuit import read_record, spice
 CELLS = ("isb_dor8_fl_1", "isb_dor8_ss_1")
 INTERNAL = {"fl": ["DYN"], "ss": ["DYN", "FOOT", "STK"]}
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?)(?:\s|$)")
+TROUBLE = re.compile(r"\berror\b|failed|not found|singular|no such", re.IGNORECASE)
 
 
 class CaseError(Exception):
@@ -21,36 +22,51 @@ class CaseError(Exception):
 
 def probe_netlist(record):
     # same devices, with the internal nets appended to the port list so a
-    # deck can inject on them
+    # deck can strike them
     text = spice(record)
     name = record["name"]
-    extra = " ".join(INTERNAL[record["style"]])
     head = f".SUBCKT {name} "
-    if head not in text:
+    if not text.startswith(head):
         raise CaseError(f"no subcircuit line for {name}")
-    return text.replace(head, f".SUBCKT {name}_nodes ", 1).replace(
-        "\n", f" {extra}\n", 1)
+    first, rest = text.split("\n", 1)
+    extra = " ".join(INTERNAL[record["style"]])
+    return first.replace(head, f".SUBCKT {name}_nodes ", 1) + f" {extra}\n" + rest
 
 
-def prepare(deck, build):
+def records(sizes):
+    # --size applies to every cell that has the device
+    found = [read_record(ROOT / "cells" / f"{cell}.toml") for cell in CELLS]
+    for device, width in sizes.items():
+        holders = [r for r in found if device in r["devices"]]
+        if not holders:
+            raise CaseError(f"no cell has device {device}")
+        for record in holders:
+            record["devices"][device] = dict(record["devices"][device], w=width)
+    return found
+
+
+def prepare(deck, build, sizes):
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CaseError("PDK_ROOT is not set")
     spiceinit = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not spiceinit.is_file():
         raise CaseError(f"{spiceinit} is missing")
+    if not deck.is_file():
+        raise CaseError(f"{deck} is missing")
+    cells = records(sizes)
 
-    folder = build / deck.stem
+    label = "".join(f"-{device}{width:g}" for device, width in sorted(sizes.items()))
+    folder = build / (deck.stem + label)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
     for include in deck.parent.glob("*.inc"):
         shutil.copy(include, folder / include.name)
-    for cell in CELLS:
-        record = read_record(ROOT / "cells" / f"{cell}.toml")
-        (folder / f"{cell}.sp").write_text(spice(record))
-        (folder / f"{cell}_nodes.sp").write_text(probe_netlist(record))
+    for record in cells:
+        (folder / f"{record['name']}.sp").write_text(spice(record))
+        (folder / f"{record['name']}_nodes.sp").write_text(probe_netlist(record))
     shutil.copy(deck, folder / deck.name)
     return folder
 
@@ -66,38 +82,69 @@ def figures(text):
     return found
 
 
-def run(deck, build):
+def evaluate(name, output, returncode):
+    if returncode != 0:
+        raise CaseError(f"{name}: ngspice exited with {returncode}")
+    trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
+    if trouble:
+        raise CaseError(f"{name}: {trouble[0]}")
+    found = figures(output)
+    if not found:
+        raise CaseError(f"{name}: no figures printed")
+    broken = [key for key, value in found.items() if key.endswith("_ok") and value != 1]
+    if broken:
+        raise CaseError(f"{name}: {', '.join(broken)} not 1")
+    return found
+
+
+def run(deck, build, sizes=None):
     if shutil.which("ngspice") is None:
         raise CaseError("ngspice is not on PATH")
-    folder = prepare(deck, build)
+    folder = prepare(deck, build, sizes or {})
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "run.out").write_text(output)
-    if result.returncode != 0:
-        raise CaseError(f"{deck.name}: ngspice exited with {result.returncode}")
-    bad = [line for line in output.splitlines()
-           if re.search(r"\berror\b|failed|not found|singular", line, re.IGNORECASE)]
-    if bad:
-        raise CaseError(f"{deck.name}: {bad[0].strip()}")
-    found = figures(output)
-    if not found:
-        raise CaseError(f"{deck.name}: no figures printed")
-    broken = [name for name, value in found.items() if name.endswith("_ok") and value != 1]
-    if broken:
-        raise CaseError(f"{deck.name}: {', '.join(broken)} not 1")
-    return found
+    return evaluate(deck.name, output, result.returncode)
+
+
+def parse_arguments(words):
+    # --size MK=0.6 sets a width in um for this run only
+    sizes, decks = {}, []
+    words = list(words)
+    while words:
+        word = words.pop(0)
+        if word == "--size":
+            if not words or "=" not in words[0]:
+                raise CaseError("--size needs DEVICE=WIDTH")
+            device, width = words.pop(0).split("=", 1)
+            try:
+                sizes[device] = float(width)
+            except ValueError:
+                raise CaseError(f"--size {device}={width} is not a number") from None
+            if sizes[device] <= 0:
+                raise CaseError(f"--size {device}={width} is not a width")
+        elif word.startswith("-"):
+            raise CaseError(f"unknown option {word}")
+        else:
+            decks.append(Path(word))
+    return sizes, decks
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    decks = [Path(a) for a in argv] or sorted((ROOT / "benches/cases").glob("*.sp"))
+    try:
+        sizes, decks = parse_arguments(argv)
+    except CaseError as err:
+        print(f"FAIL {err}")
+        return 2
+    decks = decks or sorted((ROOT / "benches/cases").glob("*.sp"))
     build = ROOT / "build/cases"
     status = 0
     for deck in decks:
         try:
-            found = run(deck.resolve(), build)
+            found = run(deck.resolve(), build, sizes)
         except CaseError as err:
             print(f"FAIL {err}")
             status = 1

@@ -1,0 +1,149 @@
+import pytest
+
+from isobleed import ROOT, schematic
+from isobleed.schematic import SimulationError
+
+CASES = ROOT / "tests" / "cases"
+UNG = ROOT / "benches" / "ung_dc.sp"
+BRANCH = "off the precharged branch"
+
+
+# parsing
+
+def test_parse_reads_plain_and_measure_lines():
+    text = (
+        "dyn0                =  1.199999e+00\n"
+        "clk_z_rise          =  1.698e-10 targ=  3.67e-09 trig=  3.5e-09\n"
+        "foot_precharge_high_long=  1.049835e+00\n"
+        "Stack = 0 bytes.\n"
+    )
+    figures = schematic.parse(text, ["dyn0", "clk_z_rise", "foot_precharge_high_long"])
+    assert figures == {"dyn0": 1.199999, "clk_z_rise": 1.698e-10, "foot_precharge_high_long": 1.049835}
+    assert "stack" not in schematic.parse(text)
+
+
+def test_parse_missing_figure_raises():
+    with pytest.raises(SimulationError, match="missing.*ung"):
+        schematic.parse("dyn0 = 1.2\n", ["dyn0", "ung"])
+
+
+@pytest.mark.parametrize("value", ["0.4.0", "nan", "inf", "failed", "0.4V"])
+def test_parse_garbled_number_raises(value):
+    with pytest.raises(SimulationError, match="not a number"):
+        schematic.parse(f"ung = {value}\n", ["ung"])
+
+
+def test_parse_figure_printed_twice_raises():
+    with pytest.raises(SimulationError, match="more than once"):
+        schematic.parse("ung = 0.5\nung = 0.6\n", ["ung"])
+
+
+def test_parse_failed_measurement_raises():
+    text = " meas tran vx find v(b) at=0.5n failed!\nung = 0.5\n"
+    with pytest.raises(SimulationError, match="measurement failed"):
+        schematic.parse(text, ["ung"])
+
+
+# inputs the runner needs
+
+def test_unknown_corner_raises():
+    with pytest.raises(SimulationError, match="unknown corner"):
+        schematic.run(UNG, "isb_dor8_fl_1", "nocorner", ["ung"])
+
+
+def test_missing_deck_raises():
+    with pytest.raises(SimulationError, match="missing"):
+        schematic.run(CASES / "no_such_deck.sp", "isb_dor8_fl_1", "tt", ["ung"])
+
+
+def test_unknown_cell_raises():
+    with pytest.raises(SimulationError, match="missing"):
+        schematic.run(UNG, "isb_nosuch_1", "tt", ["ung"])
+
+
+def test_unset_pdk_root_raises(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT"):
+        schematic.run(UNG, "isb_dor8_fl_1", "tt", ["ung"])
+
+
+def test_missing_ngspice_raises(monkeypatch):
+    monkeypatch.setattr(schematic, "NGSPICE", "ngspice-not-installed")
+    with pytest.raises(SimulationError, match="not on the PATH"):
+        schematic.run(UNG, "isb_dor8_fl_1", "tt", ["ung"])
+
+
+# ngspice runs
+
+def test_failed_run_raises():
+    with pytest.raises(SimulationError, match="exited with"):
+        schematic.run(CASES / "unknown_subckt.sp", "isb_dor8_fl_1", "tt", ["ung"])
+
+
+def test_run_returns_figures():
+    assert schematic.run(CASES / "figures.sp", "isb_dor8_fl_1", "tt", ["good"]) == {"good": 1.5e-3}
+
+
+def test_run_missing_figure_raises():
+    with pytest.raises(SimulationError, match="missing.*absent"):
+        schematic.run(CASES / "figures.sp", "isb_dor8_fl_1", "tt", ["good", "absent"])
+
+
+def test_run_garbled_figure_raises():
+    with pytest.raises(SimulationError, match="not a number"):
+        schematic.run(CASES / "figures.sp", "isb_dor8_fl_1", "tt", ["garbled"])
+
+
+# unity noise gain deck
+
+def test_ung_starts_on_the_precharged_branch():
+    figures = schematic.run(UNG, "isb_dor8_fl_1", "tt", ["dyn0", "z0", "ung"])
+    assert figures["dyn0"] > 0.99 * 1.2
+    assert figures["z0"] < 0.01 * 1.2
+    assert 0.3 < figures["ung"] < 0.9
+
+
+def test_ung_without_nodeset_fails_on_the_middle_branch():
+    with pytest.raises(SimulationError, match=BRANCH):
+        schematic.run(CASES / "ung_dc_no_nodeset.sp", "isb_dor8_fl_1", "tt", ["ung"])
+
+
+def test_no_nodeset_case_is_the_bench_without_its_nodeset():
+    def body(path):
+        lines = path.read_text().splitlines()[1:]
+        return [line for line in lines if line.strip() and not line.startswith("*")]
+
+    bench = [line for line in body(UNG) if not line.startswith(".nodeset")]
+    assert len(bench) == len(body(UNG)) - 1
+    assert body(CASES / "ung_dc_no_nodeset.sp") == bench
+
+
+def altered(tmp_path, old, new):
+    text = UNG.read_text()
+    assert old in text
+    deck = tmp_path / "ung_dc.sp"
+    deck.write_text(text.replace(old, new))
+    return deck
+
+
+# DYN sits on the VDD source, so scaling that source places DYN either side of 0.9 VDD
+@pytest.mark.parametrize("scale, off", [(0.89, True), (0.91, False)])
+def test_branch_limit_on_dyn(tmp_path, scale, off):
+    deck = altered(tmp_path, "vdd vdd 0 {vdd}", f"vdd vdd 0 {{{scale}*vdd}}")
+    if off:
+        with pytest.raises(SimulationError, match=BRANCH):
+            schematic.run(deck, "isb_dor8_fl_1", "tt", ["ung"])
+    else:
+        assert schematic.run(deck, "isb_dor8_fl_1", "tt", ["dyn0"])["dyn0"] == pytest.approx(scale * 1.2, abs=1e-3)
+
+
+# a source on Z places it either side of 0.1 VDD; with Z held there is no unity-gain
+# point, so the run inside the limit fails later, on the measurement
+@pytest.mark.parametrize("scale, off", [(0.11, True), (0.09, False)])
+def test_branch_limit_on_z(tmp_path, scale, off):
+    deck = altered(tmp_path, "cz z 0 5f", f"vz z 0 {{{scale}*vdd}}")
+    with pytest.raises(SimulationError) as failure:
+        schematic.run(deck, "isb_dor8_fl_1", "tt", ["ung"])
+    assert (BRANCH in str(failure.value)) == off
+    if not off:
+        assert "measurement failed" in str(failure.value)
