@@ -10,8 +10,8 @@ reason it has none yet, and what covers it now. A part that is not built yet
 is stood for by its row in ``signoff/pending``, which CI prints, and a later
 issue builds the part and replaces the row by the check named here. Note that
 every signoff check named below that needs Liberty stays open until
-``isobleed.characterise`` exists, so no finding is closed by a passing check
-yet.
+``isobleed.characterise`` exists. Of the findings, only L1 is closed by
+passing checks so far, and only for the DC sweep.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +241,59 @@ Cases from the second review of the plan
 
 The cases found in the second review of the plan, and what covers each, are
 listed below.
+
+The three cases below held when simulated at tt on schematics (the decks in
+``benches/cases``, run by ``python3 tests/cases/issue4_run.py DECK``). The
+compare cell does not exist yet, so its cases ran on a 4-bit schematic
+stand-in (``benches/cases/dcmp4_stand_in.inc``). The rules they add are in
+the project's plan page, and none of the parts that apply them is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 24 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The tag moves from 0000 to 1111 150 ps into evaluation, B 50 ps
+       behind A. The A·BN legs conduct for the skew plus one inverter delay,
+       DYN falls to 0.34 V and Z ends at 1.20 V, a false miss. Four bits fail
+       from a skew of 38 ps. A rise-launched input passes a setup-only check.
+     - high
+     - A no-change window on each edge of every A and B input (Liberty
+       nochange, setup_rising and hold_falling groups, Verilog
+       ``$nochange``, own bench). isb_tag8 launches compare inputs on the
+       falling edge and fails any rise-launched path to an A or B pin.
+     - Not built: ``plan:rule:compare_window`` and
+       ``plan:rule:tag8_input_launch``.
+   * - R2
+     - Precharge after a discharge needs 150 ps of CLK low on the footless
+       OR8 with 18.6 ps edges and 390 ps with 0.5 ns edges. Below 67 ps Z
+       stays high through the next matching cycle. CLKD is low for less than
+       CLK, and no check bounds either.
+     - high
+     - ``min_pulse_width_low``, found at the CLK ``max_transition`` after a
+       discharging evaluation at the largest load, on every domino CLK pin,
+       with an own bench. The block checks it on CLK and CLKD.
+     - Not built: ``plan:rule:clk_low_pulse`` and
+       ``plan:rule:tag8_clkd_pulse``.
+   * - R3
+     - In hold-evaluate on the stack-scheme OR8, STK pulled down upsets Z at
+       15 fC against 54 fC on FOOT, and the plan never strikes STK. On the
+       compare stand-in the mid-leg net on the DYN side is as weak as DYN,
+       and with 2.5 um legs AN0 (22 fC) falls below DYN (32 fC).
+     - medium
+     - Strike every net with a diffusion in every state and both match
+       states, report the least with its net and state, and let the sizing
+       loop constrain it.
+     - Not built: ``plan:rule:upset_all_nets`` and ``plan:bench:qcrit``.
+
+The fourth case, a slow input fall meeting a setup found with fast edges on
+isb_dor8_ss_1, did not fail: with a 0.5 ns fall at the fast setup the least
+DYN was 1.16 V, and the fastest pair of slews gave the strictest setup on
+both the OR8 and the stand-in. The plan named no slew point, so a rule still
+asks for the setup over all four corners of the slew range
+(``plan:rule:setup_slew_corners``).

@@ -3,18 +3,22 @@ isobleed case: shortest CLK low pulse after a discharging evaluation, isb_dor8_f
 *   clk_low_min_ps   shortest low pulse (50% to 50%) that ends with DYN >= 0.9 VDD and Z <= 0.1 VDD
 *   clk_low_wrong_ps longest low pulse after which Z stays high through the next, matching evaluation
 *   dyn_end_100ps, z_end_100ps, z_next_100ps  the same cycle with a 100 ps low pulse
+*   clk_low_min_slow_ps  clk_low_min_ps with 0.5 ns (20-80) CLK edges around the low pulse
 .lib cornerMOSlv.lib mos_tt
 .include isb_dor8_fl_1.sp
 .temp 25
 
 * CLK and A0 edges are the kit's fastest index slew (18.6 ps 20-80, 31 ps 0-100)
-.param vdd=1.2 ramp=31e-12 tlow=500e-12
+.param vdd=1.2 ramp=31e-12 clkramp=31e-12 tlow=500e-12
 .param trise=1e-9 tfall=2e-9
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VCLK clk 0 PWL(0 0 {trise} 0 {trise+ramp} {vdd} {tfall} {vdd} {tfall+ramp} 0
-+ {tfall+tlow} 0 {tfall+tlow+ramp} {vdd})
+* a low pulse shorter than its ramp is a triangle that stops short of 0 V
+.param vlow={vdd*max(0, (clkramp-tlow)/(2*clkramp))}
+VCLK clk 0 PWL(0 0 {trise} 0 {trise+ramp} {vdd} {tfall} {vdd}
++ {tfall+min(clkramp, (clkramp+tlow)/2)} {vlow}
++ {tfall+max(tlow, (clkramp+tlow)/2)+1e-15} {vlow} {tfall+tlow+clkramp} {vdd})
 
 * footless rule: A0 is low again before CLK falls
 VA0 a0 0 PWL(0 0 1.2e-9 0 {1.2e-9+ramp} {vdd} 1.6e-9 {vdd} {1.6e-9+ramp} 0)
@@ -90,12 +94,33 @@ end
 let clk_low_wrong_ps = $lo * 1e12
 echo "clk_low_wrong_ps = $&clk_low_wrong_ps"
 
-* the review's example, 100 ps of precharge
+* a 100 ps low pulse
 alterparam tlow = 100e-12
 reset
 tran 1e-12 5e-9
 meas tran dyn_end_100ps find v(xdut.dyn) when v(clk)=0.6 rise=2
 meas tran z_end_100ps find v(z) when v(clk)=0.6 rise=2
 meas tran z_next_100ps find v(z) at=3.1e-9
+
+* the same limit with slow CLK edges around the low pulse
+alterparam clkramp = 833.3e-12
+set lo = 1e-12
+set hi = 1500e-12
+repeat 11
+  let m_mid = ($lo + $hi)/2
+  set mid = "$&m_mid"
+  alterparam tlow = $mid
+  reset
+  tran 1e-12 6e-9
+  meas tran m_dyn find v(xdut.dyn) when v(clk)=0.6 rise=2
+  meas tran m_z find v(z) when v(clk)=0.6 rise=2
+  if (m_dyn >= $dyn_limit) & (m_z <= $z_limit)
+    set hi = $mid
+  else
+    set lo = $mid
+  end
+end
+let clk_low_min_slow_ps = $hi * 1e12
+echo "clk_low_min_slow_ps = $&clk_low_min_slow_ps"
 .endc
 .end

@@ -11,7 +11,7 @@ isobleed case: critical charge on the internal nodes of a compare partition, 4-b
 .temp 25
 
 .param vdd=1.2 ramp=31e-12 tstrike=3e-9 state=1
-.param qdyn=0 qfoot=0 qstk=0 qan0=0 qbn0=0 qmidx0=0 qmidy0=0
+.param qdyn=0 qfoot=0 qstk=0 qan0=0 qmidx0=0 qmidy0=0
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -21,12 +21,11 @@ VIN in 0 {vdd*state}
 XDUT in in in in in in in in clk z vdd vss dyn foot stk an0 bn0 midx0 midy0 dcmp4_stand_in
 CL z 0 5f
 
-* AN0 and BN0 carry a p+ drain and are struck upward, the n+ nodes downward
+* AN0 is struck upward (p+ drain of MCA0P), the other nets downward (n+)
 IDYN dyn 0 EXP(0 {qdyn/45e-12} {tstrike} 5e-12 {tstrike} 50e-12)
 IFOOT foot 0 EXP(0 {qfoot/45e-12} {tstrike} 5e-12 {tstrike} 50e-12)
 ISTK stk 0 EXP(0 {qstk/45e-12} {tstrike} 5e-12 {tstrike} 50e-12)
 IAN0 0 an0 EXP(0 {qan0/45e-12} {tstrike} 5e-12 {tstrike} 50e-12)
-IBN0 0 bn0 EXP(0 {qbn0/45e-12} {tstrike} 5e-12 {tstrike} 50e-12)
 IMIDX0 midx0 0 EXP(0 {qmidx0/45e-12} {tstrike} 5e-12 {tstrike} 50e-12)
 IMIDY0 midy0 0 EXP(0 {qmidy0/45e-12} {tstrike} 5e-12 {tstrike} 50e-12)
 

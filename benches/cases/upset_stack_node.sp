@@ -5,6 +5,7 @@ isobleed case: critical charge on STK against DYN and FOOT in hold-evaluate, isb
 *   stk_before_v              STK just before the strike
 *   qcrit_NODE_down_fc        least charge pulling NODE down that upsets Z
 *   stk_up_at_qmax_z_max      peak Z with 1 pC pulling STK up
+*   stk_up_at_qmax_stk_max    peak STK in the same run
 .lib cornerMOSlv.lib mos_tt
 .include isb_dor8_ss_1_nodes.sp
 .temp 25

@@ -1,4 +1,10 @@
+import sys
+from pathlib import Path
+
 import pytest
+
+# the runner of the case decks lives beside them
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 
 from issue4_run import (CaseError, evaluate, figures, parse_arguments, probe_netlist,
                         records)

@@ -1,0 +1,338 @@
+Timing and upset rules
+======================
+
+A domino cell evaluates while CLK is high and precharges while CLK is low.
+Three timing rules follow from that. A compare partition makes its
+complements inside the cell, so its legs are not monotonic in A and B, and
+its inputs must not move while CLK is high. Every domino cell needs a
+shortest CLK low time in which the precharge completes. A setup found at one
+pair of slews must hold at every other pair in the tables. A fourth rule
+covers upsets. The critical charge of a cell is the least over every net that
+carries a diffusion, not over DYN, FOOT and Z only.
+
+The rules below are written for the parts that will apply them, which are
+characterisation, the upset benches and the isb_tag8 block. None of these
+parts is built yet, so each rule is also a row in ``signoff/pending``. The
+figures come from the decks in ``benches/cases``. They were simulated at tt
+(1.2 V, 25 C) on schematics, with one ngspice thread per run::
+
+    python3 tests/cases/issue4_run.py benches/cases/DECK.sp
+
+The runner writes the netlists of isb_dor8_fl_1 and isb_dor8_ss_1 from their
+records into ``build/cases/DECK/`` and prints the deck's ``name = number``
+lines. ``--size DEVICE=WIDTH`` changes a width in um for one run. The
+compare cell isb_dcmp4_ss_1 is not built, so the decks on it use
+``benches/cases/dcmp4_stand_in.inc``. This is a 4-bit schematic stand-in, not
+the cell. It takes the isb_dor8_ss_1 sizes, with 0.5 um leg devices and
+complement inverters of 0.42 um (PMOS) and 0.30 um (NMOS). Its figures show
+the mechanisms, and the cell's own values will differ.
+
+In this page, a slew is 20% to 80% and an edge time is a 50% point. The kit's
+slew index runs from 18.6 ps to 2.5074 ns.
+
+Characterisation
+----------------
+
+Compare input window
+~~~~~~~~~~~~~~~~~~~~
+
+Every A and B input of a compare cell has a no-change window. From the setup
+time before the CLK rising edge until the hold time after the CLK falling
+edge, the input must not change. A bit that matches before and after an edge
+still opens a leg (A·BN or AN·B) for the skew between A and B plus one
+complement-inverter delay. That leg pulls DYN down. Once Z has risen the
+keeper is off, and DYN cannot recover before the next precharge.
+
+``compare_input_window.sp`` runs the stand-in from A = B = 0000 to
+A = B = 1111. The edges are 18.6 ps, and A moves 150 ps after CLK rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - inputs
+     - least DYN while CLK is high
+     - Z 50 ps before CLK falls
+   * - all bits, during precharge, B 50 ps after A
+     - 1.191 V
+     - 0.00 V
+   * - all bits, B 50 ps after A
+     - 0.335 V
+     - 1.196 V (false miss)
+   * - all bits, A and B together
+     - 0.771 V
+     - 0.00 V
+   * - bit 0 only, B 50 ps after A
+     - 0.814 V
+     - 0.00 V
+   * - bit 0 only, B 50 ps before A
+     - 0.867 V
+     - 0.00 V
+   * - bit 0 only, A and B together
+     - 1.047 V
+     - 0.00 V
+
+With all four bits moving, Z ends high for a skew of 37.9 ps or more. Every
+edge while CLK was high took DYN below 0.9 VDD, including a single bit with
+no skew.
+
+The window is characterised for each edge of each A and B input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - limit
+     - definition
+   * - start
+     - the setup of that edge to the CLK rising edge (see Setup over the slew
+       range)
+   * - end
+     - the earliest edge after the CLK falling edge for which Z stays at or
+       below 0.1 VDD until CLK rises again, and DYN is at or above 0.9 VDD
+       when CLK rises. The other input of the bit is set so that the edge
+       opens a leg. The value is bisected like a setup and may be negative.
+
+In Liberty, each A and B pin carries ``nochange_high_high`` and
+``nochange_high_low`` groups related to CLK, giving the window for an input
+held high and for one held low. It also carries the ``setup_rising`` groups
+of both edges and a ``hold_falling`` group with the end value. OpenSTA's
+Liberty reader makes no timing check from nochange groups, so the block
+relies on the setup and hold groups together with its own launch check (see
+Block). The Verilog model gives each A and B input a
+``$nochange(posedge CLK, ...)`` check with the same two values. The project's
+own bench holds the cell with an edge at each end of the window, and the cell
+must fail 5% (or 2 ps) inside it.
+
+Minimum CLK low pulse
+~~~~~~~~~~~~~~~~~~~~~
+
+Every domino cell has a minimum CLK low pulse, measured from the CLK falling
+edge to the CLK rising edge. It is the shortest low pulse after an
+evaluation that discharged DYN, at whose end DYN is at or above 0.9 VDD and Z
+at or below 0.1 VDD. Only the slowest single leg is on in that evaluation, and
+it turns off before CLK falls, as the footless input rule requires. The load
+is the largest in the cell's tables. The pulse is bisected to 1 ps.
+
+The limit grows with the CLK slew. ``precharge_low_pulse.sp`` on
+isb_dor8_fl_1 with 5 fF gave these results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK slew
+     - low pulse
+     - result
+   * - 18.6 ps
+     - 150.4 ps
+     - DYN at 0.9 VDD and Z at 0.1 VDD when CLK rises (the limit)
+   * - 18.6 ps
+     - 100 ps
+     - DYN 0.985 V and Z 0.912 V when CLK rises. Z falls only after the next
+       evaluation has started, so a domino stage that Z drives sees a high
+       input at the start of its evaluation.
+   * - 18.6 ps
+     - below 66.8 ps
+     - DYN stays below the inverter threshold, the keeper stays off and Z
+       stays high through the next evaluation, which is a match
+   * - 0.5 ns
+     - 390.4 ps
+     - the limit
+
+The CLK pin of every domino cell carries a ``max_transition``. It is the
+largest CLK slew in the cell's tables. The pin also carries
+``min_pulse_width_low``, the limit found at that slew, which is the form of
+the limit that OpenSTA checks. The characteriser also runs the fastest CLK
+slew at the stated value and fails if the cell does not hold there. The
+project's own bench holds the cell at the stated value and fails 5% (or
+2 ps) short of it.
+
+Setup over the slew range
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A setup is a scalar, so it must hold at every pair of data slew and CLK slew
+in the cell's tables. The CLK slews run up to the pin's ``max_transition``.
+The characteriser first bisects the setup with the fastest data slew and the
+fastest CLK slew. It then runs the other three corners of the slew range at
+that value. At any corner where DYN falls below 0.9 VDD, it bisects again.
+The largest value is written, together with the slew pair that gave it. The
+project's setup bench checks that pair. The extra cost is three runs per
+setup when the fast pair is the worst.
+
+In these runs the fast pair was the worst, so a slower data edge did not
+break a setup found with fast edges. The setups below are in ps, and a
+negative value means that the input may fall after CLK rises.
+``setup_slow_edge.sp`` gave the A0 fall setup of isb_dor8_ss_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK slew
+     - A0 18.6 ps
+     - A0 0.5 ns
+     - A0 2.5074 ns
+   * - 18.6 ps
+     - -45.5
+     - -167.0
+     - -489.3
+   * - 2.5074 ns
+     - -372.7
+     - -715.1
+     - -1238.8
+
+Held at -45.5 ps, the least DYN was 1.082 V with both edges fast. At the
+other five pairs it was between 1.150 V and 1.194 V, and Z never passed
+3 mV. ``setup_slow_edge_compare.sp`` gave the A0 rise setup of the stand-in
+with B0 = 1 and an 18.6 ps CLK slew. It was -54.1 ps at 18.6 ps, -57.7 ps at
+0.5 ns and -97.4 ps at 2.5074 ns. The margin for the rise setups is only
+3.7 ps. In a cell whose setup is positive (the input falls before CLK
+rises), the tail of a slow edge still conducts after CLK rises. For these
+reasons the corners are run and not assumed.
+
+Upset
+-----
+
+The upset bench strikes every internal net that carries a drain or source
+diffusion. The polarity follows the diffusion on the net, so n+ pulls the net
+down and p+ pulls it up, and a net with both is struck both ways. These nets
+are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - cells
+     - diffusions
+   * - DYN, Z
+     - all
+     - n+ and p+
+   * - FOOT
+     - footed, stack-scheme
+     - n+ (and p+ from MP in stack-scheme cells)
+   * - STK
+     - stack-scheme
+     - n+ (MN) and p+ (MP)
+   * - ANn, BNn
+     - compare
+     - n+ and p+ (complement inverters)
+   * - the middle net of each series leg
+     - compare
+     - n+
+
+The states are precharge, hold-evaluate and evaluate with one leg on. A
+compare cell is run in hold-evaluate in both match states (every A = B = 0
+and every A = B = 1), and in evaluate with one bit mismatched. Each bit of a
+compare cell is struck on its own, because its extracted capacitances differ
+from those of the other bits. The cell's critical charge is the least over
+every net, state and polarity. It is reported with the net and state that
+gave it, beside the full list. The ``--qcrit`` constraint of the sizing loop
+applies to that least value. The loop then cannot report a cell as meeting
+its target when a net it does not size is the weakest. The count of runs is
+printed, as for characterisation.
+
+``upset_stack_node.sp`` gave these values on isb_dor8_ss_1 in hold-evaluate.
+The current is double-exponential, with a 5 ps rise and a 50 ps fall, and an
+upset is Z crossing VDD/2. STK sits at 0.75 V before the strike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net, direction
+     - MK 0.3 um (record)
+     - MK 0.6 um (``--size MK=0.6``)
+   * - DYN, down
+     - 11.2 fC
+     - 16.5 fC
+   * - STK, down
+     - 15.2 fC
+     - 55.4 fC
+   * - FOOT, down
+     - 54.5 fC
+     - 61.8 fC
+   * - STK, up
+     - above 1 pC (Z peaks at 9 mV)
+     -
+
+``upset_compare_nodes.sp`` gave these values on the stand-in in
+hold-evaluate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net, direction
+     - state
+     - legs 0.5 um
+     - legs 2.5 um
+   * - DYN, down
+     - A = B = 1
+     - 13.4 fC
+     - 31.8 fC
+   * - AN0, up
+     - A = B = 1
+     - 55.5 fC
+     - 21.8 fC
+   * - MIDX0 (A0 leg), down
+     - A = B = 1
+     - 13.5 fC
+     -
+   * - MIDY0 (B0 leg), down
+     - A = B = 1
+     - 73.3 fC
+     -
+   * - MIDY0 (B0 leg), down
+     - A = B = 0
+     - 13.4 fC
+     -
+   * - STK, down
+     - A = B = 1
+     - 21.7 fC
+     -
+   * - FOOT, down
+     - A = B = 1
+     - 66.1 fC
+     -
+
+STK upsets at 28% to 33% of the charge that FOOT needs, and its critical
+charge rises with the keeper. A middle net that connects to DYN through a conducting device is
+as weak as DYN, and which middle net that is depends on the match state. With
+wider legs and unchanged complement inverters, AN0 becomes the weakest net
+of the stand-in, below DYN.
+
+Block
+-----
+
+Compare input launch
+~~~~~~~~~~~~~~~~~~~~
+
+An input launched by the CLK rising edge changes while CLK is high. Timing
+analysis passes such an input against the next rising edge, so isb_tag8
+launches every A and B of its partitions from the CLK falling edge. The
+block's SDC gives the tag inputs ``set_input_delay -clock CLK -clock_fall``.
+The block's timing script then runs two checks:
+
+* the ``setup_rising`` and ``hold_falling`` checks on every A and B pin of a
+  compare cell, which together keep a falling-edge input inside the window
+  and must show no negative slack;
+* a search for any timing path to those pins that starts at a CLK rising
+  edge (``find_timing_paths -rise_from [get_clocks CLK] -to`` the pins). Each
+  such path is reported as an error, and any error fails the block.
+
+The test runs the script on a small netlist in which a rising-edge kit flip-flop
+drives A0 of a partition, and the script must fail. A falling-edge input
+delay on the same netlist must pass.
+
+CLKD low pulse
+~~~~~~~~~~~~~~
+
+CLKD is the OR of CLK and a delayed CLK, so its low pulse is the CLK low
+pulse less the delay. The footless stage on CLKD needs at least its
+``min_pulse_width_low``. CLKD is a propagated clock through the kit's delay
+and OR cells, and is not an ideal clock at the OR output. The block's timing
+script runs ``report_check_types -min_pulse_width -violators`` over every
+domino CLK pin, including the footless stage's pin on CLKD. The test sets a
+CLK low time shorter than the delay plus the footless cell's limit, and the
+script must report it. If OpenSTA does not take the delay off the pulse,
+CLKD is declared as a generated clock whose falling edge is shifted by the
+delay path's largest delay, and the test is run again.
+
+``benches/tag8.sp`` also prints the CLKD low pulse at the footless stage's
+CLK pin and its margin to ``min_pulse_width_low``, which must be at least 0
+at tt and ss. The bench changes the tag inputs only while CLK is low.
