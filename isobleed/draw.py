@@ -236,6 +236,19 @@ class Canvas:
         self.vwire(island.x, lo - r["M1.c1"], hi + r["M1.c1"])
 
 
+def via_halves(rules):
+    """Half sizes of a Via1 with its Metal1 enclosure: along the end caps (V1.c1), and across (V1.c)."""
+    return rules["V1.a"] / 2 + rules["V1.c1"], rules["V1.a"] / 2 + rules["V1.c"]
+
+
+def nearest_track(lo, hi, pitch, target):
+    """The track k * pitch within [lo, hi] nearest to target."""
+    options = tracks(lo, hi, pitch)
+    if not options:
+        raise ValueError(f"no track of pitch {pitch} within {lo:.3f}..{hi:.3f}")
+    return min(options, key=lambda value: (abs(value - target), value))
+
+
 def tracks(lo, hi, pitch):
     """Track coordinates k * pitch within [lo, hi]."""
     first = -(-round(lo * 1000) // round(pitch * 1000))
@@ -255,7 +268,7 @@ def input_pin(canvas, net, gate_x, gate_top, pad, contact_y, lo, hi, shift=0.0):
     """
     r = canvas.rules
     t = canvas.template["pins"]
-    half = r["V1.a"] / 2 + r["V1.c1"]
+    half, across = via_halves(r)
     x = gate_x + shift
     l_half = r["Gat.a"] / 2
     canvas.poly(gate_x - l_half, gate_top, gate_x + l_half, contact_y)
@@ -264,8 +277,7 @@ def input_pin(canvas, net, gate_x, gate_top, pad, contact_y, lo, hi, shift=0.0):
     contact_half = r["Cnt.a"] / 2
     if x - contact_half < lo - 1e-9 or x + contact_half > hi + 1e-9:
         raise ValueError(f"pin {net}: its contact at x {x:.3f} is outside {lo:.3f}..{hi:.3f}")
-    ys = [y for y in tracks(pad[0], pad[1], t["track_pitch_y"])
-          if y - r["V1.a"] / 2 - r["V1.c"] >= pad[0] - 1e-9 and y + r["V1.a"] / 2 + r["V1.c"] <= pad[1] + 1e-9]
+    ys = tracks(pad[0] + across, pad[1] - across, t["track_pitch_y"])
     xs = [x0 for x0 in tracks(lo + half, hi - half, t["track_pitch_x"])]
     if not ys or not xs:
         raise ValueError(f"pin {net}: no access point within x {lo:.3f}..{hi:.3f}, y {pad[0]:.3f}..{pad[1]:.3f}")

@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from isobleed import ROOT
 from isobleed.circuit import read_record
-from isobleed.draw import Canvas, Gate, input_pins, snap
+from isobleed.draw import Canvas, Gate, input_pins, nearest_track, snap, via_halves
 
 NAME = "isb_dor8_fl_1"
 
@@ -82,9 +82,14 @@ def build(record):
     c.poly(mk.x - mk.l / 2, jog_y, mk.x + mk.l / 2, mk.bottom)
     c.poly_contact(mk.x, jog_y, cap="x")
     c.hwire(jog_y, p_z.x - wire / 2, mk.x + r["Cnt.a"] / 2 + cap)
-    z_track = 12 * pins["track_pitch_x"]
-    z_pad = (3 * pins["track_pitch_y"] - 0.105, 3 * pins["track_pitch_y"] + 0.105)
-    c.pin("Z", n_z.x - wire / 2, z_pad[0], z_track + 0.145, jog_y + wire / 2)
+    along, across = via_halves(r)
+    width = sites * t["row"]["site"]
+    clk_track = nearest_track(mk.x + r["Cnt.a"] / 2 + cap + space + along, width - space / 2 - along,
+                              pins["track_pitch_x"], mpre.x)
+    clk_left = min(mpre.x - wire / 2, clk_track - along)
+    z_track = nearest_track(n_z.x - wire / 2 + along, clk_left - space - along, pins["track_pitch_x"], mk.x)
+    z_y = max(y for y in [k * pins["track_pitch_y"] for k in range(1, 9)] if y + across <= jog_y - wire / 2)
+    c.pin("Z", n_z.x - wire / 2, z_y - across, z_track + along, jog_y + wire / 2)
 
     # DYN to the precharge and keeper drains, through a second contact on the inverter gate
     dyn_high = (mip.x + 0.1, snap(mip.bottom - r["Cnt.e"] - r["Cnt.a"] / 2))
@@ -98,9 +103,8 @@ def build(record):
     clk_contact = snap(clk_y + 0.09)
     c.poly(mpre.x - mpre.l / 2, clk_contact, mpre.x + mpre.l / 2, mpre.bottom)
     c.poly_contact(mpre.x, clk_contact)
-    track = min((x for x in [k * pins["track_pitch_x"] for k in range(40)] if x - 0.145 >= mpre.x - wire / 2 - 0.2 and x + 0.145 <= sites * t["row"]["site"] - space / 2), key=lambda x: abs(x - mpre.x))
     clk_pad = (clk_y - 0.2, clk_contact + r["Cnt.a"] / 2 + cap)
-    c.pin("CLK", min(mpre.x - wire / 2, track - 0.145), clk_pad[0], max(mpre.x + wire / 2, track + 0.145), clk_pad[1])
+    c.pin("CLK", clk_left, clk_pad[0], max(mpre.x + wire / 2, clk_track + along), clk_pad[1])
 
     # input pins on two levels above the DYN strap
     # odd inputs on the lower level, so that the last leg keeps clear of the pull-up row
@@ -111,7 +115,7 @@ def build(record):
     last = legs[-1]
     bounds = {
         last.net: (last.x - 0.1 - r["Cnt.a"] / 2 - cap - 0.4, z_left),
-        legs[-2].net: (legs[-2].x - 0.42, z_left),
+        legs[-2].net: (legs[-2].x - (legs[-1].x - legs[-3].x - space) / 2, z_left),
     }
     input_pins(c, legs, n_top, levels, bounds=bounds, shifts={last.net: -0.1})
     return c

@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from isobleed import ROOT
 from isobleed.circuit import read_record
-from isobleed.draw import Canvas, Gate, input_pins, snap
+from isobleed.draw import Canvas, Gate, input_pins, nearest_track, snap, via_halves
 
 NAME = "isb_dor8_ss_1"
 
@@ -42,7 +42,6 @@ def build(record):
     n_stk, n_dyn = mn_islands
 
     # a GatPoly jumper carries FOOT past the DYN strap, between the MN island and the legs
-    jumper_room = 2 * r["Gat.d"] + 2 * pad_half
     x_jumper = snap(mn.x + mn.l / 2 + end + r["Gat.d"] + pad_half)
     x0 = snap(x_jumper + pad_half + r["Gat.d"] + end + leg["l"] / 2)
 
@@ -126,14 +125,15 @@ def build(record):
     c.poly_contact(clk_x, clk_y)
     clk_pad = (clk_y - contact / 2 - cap, 4 * pins["track_pitch_y"] + 0.12)
     clk_hi = p_dyn.x - wire / 2 - space
-    clk_track = max(x for x in [k * pins["track_pitch_x"] for k in range(40)] if x + 0.145 <= clk_hi)
-    clk_left = clk_track - 0.145
-    c.pin("CLK", clk_left, clk_pad[0], max(clk_x + contact / 2, clk_track + 0.145), clk_pad[1])
+    along, across = via_halves(r)
+    clk_track = nearest_track(clk_hi - 2 * pins["track_pitch_x"], clk_hi - along, pins["track_pitch_x"], clk_hi)
+    clk_left = clk_track - along
+    c.pin("CLK", clk_left, clk_pad[0], max(clk_x + contact / 2, clk_track + along), clk_pad[1])
 
     # Z: output drains in one column; a strap at a track height reaches the keeper gate
     z_y = 5 * pins["track_pitch_y"]
     z_contact = (mk.x + 0.1, snap(mip.bottom - r["Gat.d"] - pad_half))
-    z_strap = (z_y - 0.11, z_y + 0.11)
+    z_strap = (z_y - across - 0.005, z_y + across + 0.005)
     c.poly(mk.x - mk.l / 2, z_contact[1], mk.x + mk.l / 2, mk.bottom)
     c.poly_contact(*z_contact)
     c.vwire(n_z.x, n_z.contacts[0][0] - cap, p_z.contacts[-1][1] + cap)
@@ -164,10 +164,11 @@ def build(record):
     level2 = (level1[1] + space, level1[1] + space + 0.32)
     levels = [(level1, snap(level1[0] + 0.1)), (level2, snap(level2[0] + 0.2))]
     first, last = legs[0], legs[-1]
+    reach = (legs[2].x - legs[0].x - space) / 2
     bounds = {
-        first.net: (x_jumper + wire / 2 + space, first.x + 0.42),
-        legs[-2].net: (legs[-2].x - 0.42, clk_left - space),
-        last.net: (last.x - 0.42, p_dyn.x - wire / 2 - space),
+        first.net: (x_jumper + wire / 2 + space, first.x + reach),
+        legs[-2].net: (legs[-2].x - reach, clk_left - space),
+        last.net: (last.x - reach, p_dyn.x - wire / 2 - space),
     }
     input_pins(c, legs, legs_top, levels, bounds=bounds)
     return c
