@@ -18,6 +18,7 @@ RUNS = ROOT / "build" / "schematic"
 # a figure line is "name = value", and a measure may add "at=", "targ=" or "trig=" fields
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+\w+=\s*\S+)*\s*")
 FAILED = re.compile(r"^\s*\.?meas\w*\s.*failed!", re.IGNORECASE | re.MULTILINE)
+ERROR = re.compile(r"^\s*error\b.*$", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(Exception):
@@ -68,6 +69,10 @@ def parse(text, names=None):
     failed = FAILED.search(text)
     if failed:
         raise SimulationError(f"a measurement failed: {failed.group(0).strip()!r}")
+    # ngspice goes on after an error in a control block, so any error line voids the run
+    error = ERROR.search(text)
+    if error:
+        raise SimulationError(f"ngspice reported an error: {error.group(0).strip()!r}")
 
     wanted = None if names is None else [name.lower() for name in names]
     found = {}

@@ -46,6 +46,22 @@ def test_parse_failed_measurement_raises():
 
 # inputs the runner needs
 
+def test_parse_error_line_raises():
+    text = "Error: vector foo is not available\nung = 0.5\n"
+    with pytest.raises(SimulationError, match="error"):
+        schematic.parse(text)
+
+
+def test_run_with_an_error_line_raises(tmp_path):
+    deck = tmp_path / "error_line.sp"
+    deck.write_text(
+        "an error inside the control block, after which ngspice goes on\n"
+        ".include corner.spice\n.include cell.spice\nv1 a 0 1\nr1 a 0 1k\n.op\n"
+        ".control\nrun\nlet x = nosuchvector + 1\necho \"y = 1\"\n.endc\n.end\n")
+    with pytest.raises(SimulationError, match="error"):
+        schematic.run(deck, "isb_dor8_fl_1", "tt", folder=tmp_path / "run")
+
+
 def test_unknown_corner_raises():
     with pytest.raises(SimulationError, match="unknown corner"):
         schematic.run(UNG, "isb_dor8_fl_1", "nocorner", ["ung"])

@@ -17,7 +17,7 @@ xpre dynpre 0 supply supply sg13_lv_pmos w=0.5u l=0.13u
 vkeep dynkeep 0 0
 xkeep dynkeep 0 supply supply sg13_lv_pmos w=0.3u l=0.13u
 
-* keeper with z half way up, and the pmos threshold as the deck under test takes the nmos one
+* keeper with z half way up, and the pmos threshold taken as benches/stack_scheme.sp takes the nmos one
 vhalf half 0 {vdd/2}
 vkeephalf dynkeephalf 0 0.2
 xkeephalf dynkeephalf half supply supply sg13_lv_pmos w=0.3u l=0.13u

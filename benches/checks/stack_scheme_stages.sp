@@ -24,6 +24,13 @@ va0 a0 0 pwl(0 0
 va1 a1 0 pwl(0 0
 + {4*phase+lag} 0 {4*phase+lag+edge} {vdd} {6*phase+lag} {vdd} {6*phase+lag+edge} 0)
 
+* a second cell that starts from the operating point with clk low and a0 high, so
+* foot has settled as after a long precharge when clk rises with the first
+xsettled a0high 0 0 0 0 0 0 0 clksettled zsettled vdd vss isb_dor8_ss_1
+czsettled zsettled 0 5f
+va0high a0high 0 {vdd}
+vclksettled clksettled 0 pwl(0 0 {7*phase} 0 {7*phase+edge} {vdd})
+
 .control
 set num_threads=1
 tran 1p 5n 0 2p
@@ -53,6 +60,10 @@ meas tran foot_rise_edge_end find v(xcell.foot) at=$&rise_edge_end
 meas tran dyn_fall_edge_end find v(xcell.dyn) at=$&fall_edge_end
 meas tran dyn_a0_fall find v(xcell.dyn) at=$&a0_fall
 meas tran foot_a0_fall find v(xcell.foot) at=$&a0_fall
+
+* settled foot
+meas tran foot_settled_start find v(xsettled.foot) at=$&rise
+meas tran clk_z_rise_settled trig v(clksettled) val=$&half td=$&rise rise=1 targ v(zsettled) val=$&half td=$&rise rise=1
 .endc
 
 .end

@@ -1,0 +1,10 @@
+module review_clkd (CLK, TAG, D, Z, Q);
+  input CLK, TAG, D;
+  output Z, Q;
+  wire late, clkd;
+
+  sg13g2_dlygate4sd3_1 delay (.A(CLK), .X(late));
+  sg13g2_or2_1 clkd_or (.A(CLK), .B(late), .X(clkd));
+  review_dcmp final_fl (.A0(TAG), .CLK(clkd), .Z(Z));
+  review_latch capture (.D(D), .CLK(clkd), .Q(Q));
+endmodule
