@@ -1,8 +1,9 @@
 Stack-scheme delays by hand
 ===========================
 
-The stack-scheme note (doc/stack_scheme.rst) gives a CLK to Z rise of 170 ps
-with A0 alone high and a CLK to Z fall of 153 ps for isb_dor8_ss_1, from the
+The page Stack-scheme clocked bleeder (section Phases in simulation) gives a
+CLK to Z rise of 170 ps with A0 alone high and a CLK to Z fall of 153 ps for
+isb_dor8_ss_1, from the
 schematic run of ``benches/stack_scheme.sp`` at tt (mos_tt, 1.2 V, 25 C) with
 5 fF on Z and 50 ps CLK edges. Signoff does not re-simulate these figures, so
 they are compared here with a hand calculation built from device currents and
