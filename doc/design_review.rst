@@ -264,9 +264,10 @@ the project's plan page, and none of the parts that apply them is built.
        from a skew of 38 ps. A rise-launched input passes a setup-only check.
      - high
      - A no-change window on each edge of every A and B input (Liberty
-       nochange, setup_rising and hold_falling groups, Verilog
-       ``$nochange``, own bench). isb_tag8 launches compare inputs on the
-       falling edge and fails any rise-launched path to an A or B pin.
+       nochange, setup_rising and hold_falling groups, a window check in the
+       Verilog model, own bench). isb_tag8 launches compare inputs on the
+       falling edge and fails any rise-launched path to an A or B pin. The
+       groups and the Verilog check were corrected by V1 and V3 below.
      - Not built: ``plan:rule:compare_window`` and
        ``plan:rule:tag8_input_launch``.
    * - R2
@@ -297,3 +298,145 @@ DYN was 1.16 V, and the fastest pair of slews gave the strictest setup on
 both the OR8 and the stand-in. The plan named no slew point, so a rule still
 asks for the setup over all four corners of the slew range
 (``plan:rule:setup_slew_corners``).
+
+Review of the plan's rules
+--------------------------
+
+The rules that answer R1 to R3 and the fourth case were read again before any
+of them is built, by a reading that had no part in writing them. Each finding
+below was shown at tt by a schematic deck in ``benches/cases`` (run by
+``python3 tests/cases/issue4_run.py``), by OpenSTA 3.1.0 on the kit's typical
+Liberty or Icarus Verilog 13.0 with an input in ``tests/cases``, or by exact
+reading. The two OpenSTA cases run as
+``KIT_LIB=<kit typical Liberty> CASES=tests/cases sta -no_init -exit
+tests/cases/CASE.tcl``. The fixes are in the project's plan page, and none of
+the parts that apply them is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The plan gave each compare input ``nochange_high_high`` and
+       ``nochange_high_low`` groups, "giving the window for an input held
+       high and for one held low". The Liberty user guide, in its
+       description of the no-change timing arcs, defines
+       ``nochange_high_low`` as "a positive pulse on the constrained pin and
+       a negative pulse on the related pin". So the second group holds the
+       input high over CLK's low pulse, when isb_tag8 changes it, and no
+       group covers an input held low while CLK is high. OpenSTA reads
+       nochange groups without a message and checks nothing from them, so
+       no tool here shows the mistake.
+     - medium
+     - ``nochange_high_high`` and ``nochange_low_high``, both over CLK's
+       high pulse.
+     - Not built: ``plan:rule:compare_window``.
+   * - V2
+     - ``tests/cases/review_clkd.tcl``: CLK low for 0.5 ns reaches a
+       statetable domino cell and a latch through a kit delay cell and an
+       OR2, so CLKD is low for 0.10 ns against a limit of 0.40 ns.
+       ``report_check_types -min_pulse_width -violators``, the plan's check,
+       prints nothing. The domino pin is never checked, whether the limit is
+       the attribute, a ``min_pulse_width`` group or ``set_min_pulse_width``,
+       and the latch reads 0.45 ns because the OR's reconvergence is
+       credited back. The plan's fallback, a generated CLKD with its falling
+       edge shifted, reads 0.05 ns, the delay counted twice.
+     - high
+     - The block's script measures the low pulse at each domino CLK pin from
+       ``arrival_max_fall`` and ``arrival_min_rise`` and compares it with
+       ``min_pulse_width_low``. A pin with no clock arrival fails. The plan
+       no longer says that OpenSTA checks the attribute.
+     - Not built: ``plan:rule:tag8_clkd_pulse``. Its test must fail on the
+       netlist of ``review_clkd.v``.
+   * - V3
+     - ``tests/cases/review_nochange.v``: A0 and B0 rise together 150 ps
+       after CLK rises, inside the ``$nochange`` window of each. iverilog runs
+       it with no message (with ``-gspecify`` it warns "Timing checks are not
+       supported"), Verilator's lint ignores the specify construct, and Z
+       stays 0. No simulator here reports the window from the model that the
+       plan describes.
+     - medium
+     - The model also reports the window itself, with an error and x on Z
+       for an A or B edge while CLK is high, and an iverilog test both ways.
+     - Not built: ``plan:rule:verilog_window`` and ``plan:views:verilog``.
+   * - V4
+     - ``tests/cases/review_launch.tcl`` runs the block's two checks as the
+       plan words them on partitions whose A0 comes from a rising-edge kit
+       flip-flop, a falling-edge input delay, a port without an input delay
+       and a port delayed from a rising edge of a virtual clock. Only the
+       flip-flop fails. The last two have no path from the CLK rising edge
+       and no negative slack (the unconstrained pin has no check at all),
+       though either may change while CLK is high.
+     - medium
+     - A path from a rising edge of any clock, or from a falling edge of
+       another clock, is an error, and each pin needs max and min paths from
+       the CLK falling edge. The test adds both inputs.
+     - Not built: ``plan:rule:tag8_input_launch``.
+   * - V5
+     - ``review_precharge_held_inputs.sp``, isb_dor8_ss_1: the plan's
+       recipe, with the leg off before CLK falls, gives 159.1 ps. With A0
+       held high through that pulse, as a stack-scheme cell allows, and
+       falling at the CLK rise, 45.5 ps inside its setup, DYN is at 1.048 V
+       and Z at 0.463 V when CLK rises, and DYN falls to 1.020 V in the next
+       evaluation. The limit in that state is 184.7 ps. isb_tag8's final
+       stage precharges with its inputs high for part of the pulse on every
+       miss cycle.
+     - high
+     - In footed, stack-scheme and compare cells the inputs that turned the
+       leg on keep their levels through the pulse and change at the CLK
+       rise, or at a positive setup before it.
+     - Not built: ``plan:rule:clk_low_pulse``.
+   * - V6
+     - ``review_setup_interior_compare.sp``, the stand-in, A0 rise setup
+       with B0 = 1 and an 18.6 ps CLK slew: -54.1 ps at 18.6 ps, but
+       -52.2 ps at 96.6 ps and -52.9 ps at 174 ps, between the corners of
+       the slew range. Held at -54.1 ps, the value that the four-corner rule
+       writes, those slews leave DYN at 1.074 V and 1.077 V.
+     - medium
+     - The stated value is run at every pair of index points in the tables,
+       and bisected again where DYN falls below 0.9 VDD.
+     - Not built: ``plan:rule:setup_slew_corners``.
+   * - V7
+     - ``review_setup_all_inputs.sp``, isb_dor8_ss_1, A0 fall setup with
+       fast edges: -45.5 ps alone, -38.8 ps with A1 falling at the same time
+       and +40.5 ps with all eight. Held at -45.5 ps, eight inputs falling
+       together take DYN to 0.656 V, and timing analysis, which checks each
+       pin's setup alone, accepts them.
+     - medium
+     - Setups are bisected with every input whose edge turns a leg off
+       moving together, and the setup bench holds them so.
+     - Not built: ``plan:rule:setup_all_inputs``.
+   * - V8
+     - The runs the rules add for ten cells at tt and ss, at the CPU time per
+       run of the decks (one thread, schematics): minimum pulse 270 runs
+       (320 CPU-s), window end 384 (490 CPU-s) and setup corners as written
+       408 (320 CPU-s), about 1,130 CPU-s against a budget of about
+       1,600 CPU-s whose CI line (14 minutes on two cores) leaves about
+       80 CPU-s spare. With the grid of V6 the setups alone take 3,264 runs
+       (2,580 CPU-s). The upset rule raises the bisections for one
+       UNG-feasible candidate from 15 to 24 a corner on isb_dor8_ss_1 and to
+       about 128 on isb_dcmp4_ss_1, against about 12 s for a whole
+       evaluation of the sizing loop.
+     - high
+     - The plan page counts the runs (section Cost), and the CI budget table
+       is to be rebalanced from a measurement on two cores before
+       ``isobleed.characterise`` is accepted. Nothing in the plan brings the
+       runs inside the present budget. During the search the sizing loop
+       strikes only the weakest net, state and polarity, and it strikes the
+       candidate it reports on the full set.
+     - Not covered: ``plan:rule:char_budget``, ``plan:rule:qcrit_search``
+       and ``plan:sizing``.
+
+No fault was found in the upset states beyond the cost in V8. The one case
+tried, STK struck after a discharging cycle, left STK at 0.719 V instead of
+0.748 V before the strike and its critical charge at 15.2 fC
+(``review_upset_stack_history.sp``, isb_dor8_ss_1, tt). OpenSTA found
+the flip-flop path with ``-rise_from`` as the plan expects, and Yosys
+``read_liberty -lib`` read the nochange, ``min_pulse_width_low`` and
+statetable groups of ``tests/cases/review_domino.lib`` without a message. The
+definition of the window end was read and not simulated.

@@ -43,7 +43,7 @@ foreach i 1 2 3
     alterparam setup = $s
     reset
     tran 5e-12 13e-9
-    meas tran m_dyn min v(dyn) from=6e-9 to=13e-9
+    meas tran m_dyn min v(xdut.dyn) from=6e-9 to=13e-9
     if (m_dyn >= $dyn_limit) & ($s < 0)
       set bracket = 0
     end
@@ -59,7 +59,7 @@ foreach i 1 2 3
     alterparam setup = $mid
     reset
     tran 5e-12 13e-9
-    meas tran m_dyn min v(dyn) from=6e-9 to=13e-9
+    meas tran m_dyn min v(xdut.dyn) from=6e-9 to=13e-9
     if m_dyn >= $dyn_limit
       set hi = $mid
     else
@@ -80,7 +80,7 @@ foreach i 1 2 3
   alterparam setup = $setup_one
   reset
   tran 5e-12 13e-9
-  meas tran m_dyn min v(dyn) from=6e-9 to=13e-9
+  meas tran m_dyn min v(xdut.dyn) from=6e-9 to=13e-9
   meas tran m_z max v(z) from=6e-9 to=13e-9
   echo "dyn_min_$tags[$i] = $&m_dyn"
   echo "z_max_$tags[$i] = $&m_z"

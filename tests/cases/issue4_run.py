@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -143,6 +144,7 @@ def main(argv=None):
     build = ROOT / "build/cases"
     status = 0
     for deck in decks:
+        before = child_seconds()
         try:
             found = run(deck.resolve(), build, sizes)
         except CaseError as err:
@@ -152,7 +154,13 @@ def main(argv=None):
         print(deck.name)
         for name, value in found.items():
             print(f"  {name} = {value:.6g}")
+        print(f"  cpu_s = {child_seconds() - before:.1f}")
     return status
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":

@@ -11,8 +11,12 @@ report_check_types -min_pulse_width -violators
 puts "== every pin OpenSTA checks"
 report_check_types -min_pulse_width
 
+puts "== the same limit set by SDC on the domino pin"
+set_min_pulse_width -low 0.40 [get_pins {final_fl/CLK final_group/CLK}]
+report_check_types -min_pulse_width
+
 puts "== low pulse from the clock arrivals, no reconvergence credit"
-foreach pin {final_fl/CLK capture/CLK} {
+foreach pin {final_fl/CLK final_group/CLK capture/CLK} {
   set fall [get_property [get_pins $pin] arrival_max_fall]
   set rise [get_property [get_pins $pin] arrival_min_rise]
   puts [format "%s low %.3f ns (latest fall %.3f, earliest rise %.3f)" $pin [expr {2.0 + $rise - $fall}] $fall $rise]
