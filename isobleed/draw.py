@@ -3,7 +3,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import ROOT
 from . import template as row_template
+from .circuit import read_record
 from .rules import load as load_rules
 
 LAYERS = {
@@ -307,3 +309,11 @@ def input_pins(canvas, gates, gate_top, levels, bounds=None, shifts=None):
         lo, hi = bounds.get(gate.net, (gate.x - reach, gate.x + reach))
         points[gate.net] = input_pin(canvas, gate.net, gate.x, gate_top, pad, contact_y, lo, hi, shifts.get(gate.net, 0.0))
     return points
+
+
+def write_cell(name, build):
+    """Draw a cell from its record with a layout script's build function into build/gds."""
+    record = read_record(ROOT / "cells" / f"{name}.toml")
+    path = build(record).write(ROOT / "build" / "gds" / f"{name}.gds")
+    print(f"wrote {path.relative_to(ROOT)}")
+    return path

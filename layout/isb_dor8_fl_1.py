@@ -3,9 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from isobleed import ROOT
-from isobleed.circuit import read_record
-from isobleed.draw import Canvas, Gate, input_pins, nearest_track, snap, via_halves
+from isobleed.draw import Canvas, Gate, input_pins, nearest_track, snap, via_halves, write_cell
 
 NAME = "isb_dor8_fl_1"
 
@@ -121,11 +119,5 @@ def build(record):
     return c
 
 
-def main():
-    record = read_record(ROOT / "cells" / f"{NAME}.toml")
-    path = build(record).write(ROOT / "build" / "gds" / f"{NAME}.gds")
-    print(f"wrote {path.relative_to(ROOT)}")
-
-
 if __name__ == "__main__":
-    main()
+    write_cell(NAME, build)
