@@ -7,7 +7,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 STAMP := build/.installed
 
-.PHONY: all setup cells views signoff test clean
+.PHONY: all setup cells extract views signoff test clean
 
 all: cells signoff
 
@@ -27,6 +27,10 @@ build/gds/%.gds: layout/%.py cells/%.toml isobleed/draw.py isobleed/template.py 
 
 build/lef/%.lef: build/gds/%.gds isobleed/lef.py
 	$(PYTHON) -m isobleed.lef --out build/lef $*
+
+# flat netlists with parasitics in build/extracted, the ones every simulation uses
+extract: cells
+	signoff extract signoff/isobleed.toml $(CELLS)
 
 # committed views, written from the build
 views: cells

@@ -7,7 +7,7 @@ Wide fan-in domino cells for IHP SG13G2. Each cell is described by a record (`ce
     make all      # install the package, build every cell from source and run signoff
     make test     # install the package and run the unit tests
 
-`make all` installs the Python package with pip (`pip install -e .[test]`), then writes `build/cdl`, `build/gds` and `build/lef` and runs `signoff run signoff/isobleed.toml`. `make views` copies the rebuilt CDL and LEF over the committed ones.
+`make all` installs the Python package with pip (`pip install -e .[test]`), then writes `build/cdl`, `build/gds` and `build/lef` and runs `signoff run signoff/isobleed.toml`. `make extract` writes the extracted netlists to `build/extracted`, and `make views` copies the rebuilt CDL and LEF over the committed ones.
 
 ## Tools
 
