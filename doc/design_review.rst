@@ -96,10 +96,11 @@ passing checks so far, and only for the DC sweep.
        there reads UNG 18% to 21% low, and the pulse bisection collapses to
        its lower bound.
      - high
-     - ``benches/ung_fl.sp`` and ``benches/ung_ss.sp`` (extracted netlists,
-       run by signoff) and ``benches/ung_dc.sp`` (schematics) each hold one
-       cell, set ``.nodeset`` on DYN (VDD) and Z (0 V), and report whether
-       the sweep starts with DYN above 0.9 VDD and Z below 0.1 VDD. The
+     - ``benches/ung_fl.sp`` and ``benches/ung_ss.sp`` (run by signoff on
+       the extracted netlists, and by ``isobleed.schematic`` on the
+       schematics) each hold one cell, set ``.nodeset`` on DYN (VDD) and Z
+       (0 V), and report whether the sweep starts with DYN above 0.9 VDD and
+       Z below 0.1 VDD. The
        pulse bench, which precharges first and checks DYN and Z before the
        pulse, is not built.
      - Covered for the DC sweep: the ``precharged_fl`` and
@@ -107,7 +108,7 @@ passing checks so far, and only for the DC sweep.
        (tt and ss), the planted fault ``ung_without_nodeset``, which removes
        the ``.nodeset`` from the footless deck and must fail
        ``precharged_fl``, and ``tests/test_schematic.py`` with the case
-       ``tests/cases/ung_dc_no_nodeset.sp`` for the schematic deck. UNG
+       ``tests/cases/ung_fl_no_nodeset.sp`` on the schematic. UNG
        agreement within 3% between pulse and DC sweep waits for
        ``plan:bench:ung_pulse``.
    * - L2, B4

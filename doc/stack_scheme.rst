@@ -171,10 +171,11 @@ DYN and FOOT.
 The paper also states that the stack scheme costs noise margin. With the same
 legs and keeper, the stack-scheme cell reads a higher unity noise gain than
 the footless cell, because M1 is in series with every leg. The figures below
-are from ``benches/ung_dc.sp`` (all eight inputs swept together with CLK high,
-started on the precharged branch), run by
-``python3 -m isobleed.schematic benches/ung_dc.sp CELL CORNER ung``, with tt
-as above and ss at mos_ss, 1.08 V and 125 C.
+are from ``benches/ung_fl.sp`` and ``benches/ung_ss.sp`` (all eight inputs
+swept together with CLK high, started on the precharged branch), run on the
+schematics by ``python3 -m isobleed.schematic benches/ung_fl.sp isb_dor8_fl_1
+CORNER ung`` and its stack-scheme counterpart, with tt as above and ss at
+mos_ss, 1.08 V and 125 C.
 
 =============  ======  =======
 cell           corner  UNG (V)

@@ -105,6 +105,18 @@ def summary(output):
     return "\n".join(errors[:5] or lines[-6:])
 
 
+def supplied(text):
+    """The deck with the corner and cell files included after its title line.
+
+    A signoff bench names neither, because signoff supplies the models and cells, so the
+    runner includes them in the same way. A deck that includes cell.spice itself is left alone.
+    """
+    if re.search(r"^\s*\.include\s+cell\.spice\s*$", text, re.IGNORECASE | re.MULTILINE):
+        return text
+    title, _, body = text.partition("\n")
+    return f"{title}\n.include corner.spice\n.include cell.spice\n{body}"
+
+
 def run_folder(deck, cell, corner):
     RUNS.mkdir(parents=True, exist_ok=True)
     return Path(tempfile.mkdtemp(prefix=f"{Path(deck).stem}-{cell}-{corner}-", dir=RUNS))
@@ -134,7 +146,7 @@ def run(deck, cell, corner="tt", figures=None, folder=None):
     folder = Path(folder) if folder else run_folder(deck, cell, corner)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(spiceinit, folder / ".spiceinit")
-    shutil.copyfile(deck, folder / deck.name)
+    (folder / deck.name).write_text(supplied(deck.read_text()))
     (folder / "cell.spice").write_text(cell_lines)
     (folder / "corner.spice").write_text(corner_lines)
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from isobleed.draw import Canvas, Gate, input_pins, nearest_track, snap, via_halves, write_cell
+from isobleed.draw import Canvas, Gate, input_pins, nearest_track, snap, tracks, via_halves, write_cell
 
 NAME = "isb_dor8_fl_1"
 
@@ -86,7 +86,7 @@ def build(record):
                               pins["track_pitch_x"], mpre.x)
     clk_left = min(mpre.x - wire / 2, clk_track - along)
     z_track = nearest_track(n_z.x - wire / 2 + along, clk_left - space - along, pins["track_pitch_x"], mk.x)
-    z_y = max(y for y in [k * pins["track_pitch_y"] for k in range(1, 9)] if y + across <= jog_y - wire / 2)
+    z_y = tracks(0, jog_y - wire / 2 - across, pins["track_pitch_y"])[-1]
     c.pin("Z", n_z.x - wire / 2, z_y - across, z_track + along, jog_y + wire / 2)
 
     # DYN to the precharge and keeper drains, through a second contact on the inverter gate

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from isobleed.draw import Canvas, Gate, input_pins, nearest_track, snap, via_halves, write_cell
+from isobleed.draw import Canvas, Gate, input_pins, snap, tracks, via_halves, write_cell
 
 NAME = "isb_dor8_ss_1"
 
@@ -124,18 +124,20 @@ def build(record):
     clk_pad = (clk_y - contact / 2 - cap, 4 * pins["track_pitch_y"] + 0.12)
     clk_hi = p_dyn.x - wire / 2 - space
     along, across = via_halves(r)
-    clk_track = nearest_track(clk_hi - 2 * pins["track_pitch_x"], clk_hi - along, pins["track_pitch_x"], clk_hi)
+    clk_track = tracks(0, clk_hi - along, pins["track_pitch_x"])[-1]
     clk_left = clk_track - along
     c.pin("CLK", clk_left, clk_pad[0], max(clk_x + contact / 2, clk_track + along), clk_pad[1])
 
     # Z: output drains in one column; a strap at a track height reaches the keeper gate
     z_y = 5 * pins["track_pitch_y"]
     z_contact = (mk.x + 0.1, snap(mip.bottom - r["Gat.d"] - pad_half))
-    z_strap = (z_y - across - 0.005, z_y + across + 0.005)
+    # the strap holds both the via's enclosure and the keeper contact's capped pad
+    pad_reach = contact / 2 + cap
+    z_strap = (min(z_y - across, z_contact[1] - pad_reach), max(z_y + across, z_contact[1] + pad_reach))
     c.poly(mk.x - mk.l / 2, z_contact[1], mk.x + mk.l / 2, mk.bottom)
     c.poly_contact(*z_contact)
     c.vwire(n_z.x, n_z.contacts[0][0] - cap, p_z.contacts[-1][1] + cap)
-    c.pin("Z", z_contact[0] - contact / 2, min(z_strap[0], z_contact[1] - contact / 2), n_z.x + wire / 2, z_strap[1])
+    c.pin("Z", z_contact[0] - contact / 2, z_strap[0], n_z.x + wire / 2, z_strap[1])
 
     # STK: straight up the left edge
     c.vwire(n_stk.x, n_stk.contacts[0][0] - cap, p_stk.contacts[-1][1] + cap)

@@ -95,9 +95,8 @@ MACRO isb_dor8_ss_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.14 0.78 7.3 1.99 ;
-        RECT 6.445 1.95 6.605 1.99 ;
-        RECT 6.445 1.99 7.3 2.21 ;
+        RECT 7.14 0.78 7.3 1.95 ;
+        RECT 6.445 1.95 7.3 2.21 ;
         RECT 7.14 2.21 7.3 3.26 ;
     END
   END Z

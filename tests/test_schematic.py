@@ -4,8 +4,7 @@ from isobleed import ROOT, schematic
 from isobleed.schematic import SimulationError
 
 CASES = ROOT / "tests" / "cases"
-UNG = ROOT / "benches" / "ung_dc.sp"
-BRANCH = "off the precharged branch"
+UNG = ROOT / "benches" / "ung_fl.sp"
 
 
 # parsing
@@ -62,6 +61,16 @@ def test_run_with_an_error_line_raises(tmp_path):
         schematic.run(deck, "isb_dor8_fl_1", "tt", folder=tmp_path / "run")
 
 
+def test_a_deck_without_cell_files_gets_them_after_its_title():
+    text = schematic.supplied("title line\nv1 a 0 1\n.end\n")
+    assert text.splitlines()[:3] == ["title line", ".include corner.spice", ".include cell.spice"]
+
+
+def test_a_deck_with_its_own_cell_file_is_left_alone():
+    text = "title line\n.include corner.spice\n.include cell.spice\n.end\n"
+    assert schematic.supplied(text) == text
+
+
 def test_unknown_corner_raises():
     with pytest.raises(SimulationError, match="unknown corner"):
         schematic.run(UNG, "isb_dor8_fl_1", "nocorner", ["ung"])
@@ -113,15 +122,17 @@ def test_run_garbled_figure_raises():
 # unity noise gain deck
 
 def test_ung_starts_on_the_precharged_branch():
-    figures = schematic.run(UNG, "isb_dor8_fl_1", "tt", ["dyn0", "z0", "ung"])
+    figures = schematic.run(UNG, "isb_dor8_fl_1", "tt", ["dyn0", "z0", "precharged", "ung"])
     assert figures["dyn0"] > 0.99 * 1.2
     assert figures["z0"] < 0.01 * 1.2
+    assert figures["precharged"] == 1
     assert 0.3 < figures["ung"] < 0.9
 
 
-def test_ung_without_nodeset_fails_on_the_middle_branch():
-    with pytest.raises(SimulationError, match=BRANCH):
-        schematic.run(CASES / "ung_dc_no_nodeset.sp", "isb_dor8_fl_1", "tt", ["ung"])
+def test_ung_without_nodeset_reports_the_middle_branch():
+    figures = schematic.run(CASES / "ung_fl_no_nodeset.sp", "isb_dor8_fl_1", "tt", ["dyn0", "z0", "precharged"])
+    assert figures["precharged"] == 0
+    assert figures["dyn0"] < 0.9 * 1.2 and figures["z0"] > 0.1 * 1.2
 
 
 def test_no_nodeset_case_is_the_bench_without_its_nodeset():
@@ -131,35 +142,32 @@ def test_no_nodeset_case_is_the_bench_without_its_nodeset():
 
     bench = [line for line in body(UNG) if not line.startswith(".nodeset")]
     assert len(bench) == len(body(UNG)) - 1
-    assert body(CASES / "ung_dc_no_nodeset.sp") == bench
+    assert body(CASES / "ung_fl_no_nodeset.sp") == bench
 
 
-def altered(tmp_path, old, new):
+def altered(tmp_path, *changes):
     text = UNG.read_text()
-    assert old in text
-    deck = tmp_path / "ung_dc.sp"
-    deck.write_text(text.replace(old, new))
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    deck = tmp_path / "ung_fl.sp"
+    deck.write_text(text)
     return deck
 
 
 # DYN sits on the VDD source, so scaling that source places DYN either side of 0.9 VDD
-@pytest.mark.parametrize("scale, off", [(0.89, True), (0.91, False)])
-def test_branch_limit_on_dyn(tmp_path, scale, off):
-    deck = altered(tmp_path, "vdd vdd 0 {vdd}", f"vdd vdd 0 {{{scale}*vdd}}")
-    if off:
-        with pytest.raises(SimulationError, match=BRANCH):
-            schematic.run(deck, "isb_dor8_fl_1", "tt", ["ung"])
-    else:
-        assert schematic.run(deck, "isb_dor8_fl_1", "tt", ["dyn0"])["dyn0"] == pytest.approx(scale * 1.2, abs=1e-3)
+@pytest.mark.parametrize("scale, flag", [(0.89, 0), (0.91, 1)])
+def test_branch_limit_on_dyn(tmp_path, scale, flag):
+    deck = altered(tmp_path, ("vdd vdd 0 {vdd}", f"vdd vdd 0 {{{scale}*vdd}}"))
+    figures = schematic.run(deck, "isb_dor8_fl_1", "tt", ["dyn0", "precharged"])
+    assert figures["dyn0"] == pytest.approx(scale * 1.2, abs=1e-3)
+    assert figures["precharged"] == flag
 
 
 # a source on Z places it either side of 0.1 VDD; with Z held there is no unity-gain
-# point, so the run inside the limit fails later, on the measurement
-@pytest.mark.parametrize("scale, off", [(0.11, True), (0.09, False)])
-def test_branch_limit_on_z(tmp_path, scale, off):
-    deck = altered(tmp_path, "cz z 0 5f", f"vz z 0 {{{scale}*vdd}}")
-    with pytest.raises(SimulationError) as failure:
-        schematic.run(deck, "isb_dor8_fl_1", "tt", ["ung"])
-    assert (BRANCH in str(failure.value)) == off
-    if not off:
-        assert "measurement failed" in str(failure.value)
+# point, so the UNG measurement is left out of these decks
+@pytest.mark.parametrize("scale, flag", [(0.11, 0), (0.09, 1)])
+def test_branch_limit_on_z(tmp_path, scale, flag):
+    deck = altered(tmp_path, ("cz z 0 5f", f"vz z 0 {{{scale}*vdd}}"),
+                   ("meas dc ung when excess=0 rise=1", ""))
+    assert schematic.run(deck, "isb_dor8_fl_1", "tt", ["precharged"])["precharged"] == flag

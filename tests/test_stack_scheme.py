@@ -6,7 +6,6 @@ from isobleed import ROOT, schematic
 
 NOTE = ROOT / "doc" / "stack_scheme.rst"
 DECK = ROOT / "benches" / "stack_scheme.sp"
-UNG = ROOT / "benches" / "ung_dc.sp"
 
 STATES = {
     "precharge, inputs low": "precharge_low",
@@ -94,6 +93,7 @@ def test_note_ung_matches_the_run():
         (cell, corner) for cell in ("isb_dor8_ss_1", "isb_dor8_fl_1") for corner in ("tt", "ss")
     }
     for cell, corner, value in rows:
-        ung = schematic.run(UNG, cell, corner, ["ung"])["ung"]
+        deck = ROOT / "benches" / f"ung_{cell.split('_')[2]}.sp"
+        ung = schematic.run(deck, cell, corner, ["ung"])["ung"]
         assert ung == pytest.approx(float(value), abs=0.001), (cell, corner)
         assert ung >= 0.40
