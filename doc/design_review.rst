@@ -97,7 +97,7 @@ passing checks so far, and only for the DC sweep.
        its lower bound.
      - high
      - ``benches/ung_fl.sp`` and ``benches/ung_ss.sp`` (run by signoff on
-       the extracted netlists, and by ``isobleed.schematic`` on the
+       the extracted netlists, and by ``isobleed.ngspice`` on the
        schematics) each hold one cell, set ``.nodeset`` on DYN (VDD) and Z
        (0 V), and report whether the sweep starts with DYN above 0.9 VDD and
        Z below 0.1 VDD. The
@@ -107,7 +107,7 @@ passing checks so far, and only for the DC sweep.
        ``precharged_ss`` specification rows in ``signoff/isobleed.toml``
        (tt and ss), the planted fault ``ung_without_nodeset``, which removes
        the ``.nodeset`` from the footless deck and must fail
-       ``precharged_fl``, and ``tests/test_schematic.py`` with the case
+       ``precharged_fl``, and ``tests/test_ngspice.py`` with the case
        ``tests/cases/ung_fl_no_nodeset.sp`` on the schematic. UNG
        agreement within 3% between pulse and DC sweep waits for
        ``plan:bench:ung_pulse``.
@@ -244,7 +244,7 @@ The cases found in the second review of the plan, and what covers each, are
 listed below.
 
 The three cases below held when simulated at tt on schematics (the decks in
-``benches/cases``, run by ``python3 tests/cases/issue4_run.py DECK``). The
+``benches/cases``, run by ``python3 -m isobleed.ngspice --cases DECK``). The
 compare cell does not exist yet, so its cases ran on a 4-bit schematic
 stand-in (``benches/cases/dcmp4_stand_in.inc``). The rules they add are in
 the project's plan page, and none of the parts that apply them is built.
@@ -306,7 +306,7 @@ Review of the plan's rules
 The rules that answer R1 to R3 and the fourth case were read again before any
 of them is built, by a reading that had no part in writing them. Each finding
 below was shown at tt by a schematic deck in ``benches/cases`` (run by
-``python3 tests/cases/issue4_run.py``), by OpenSTA 3.1.0 on the kit's typical
+``python3 -m isobleed.ngspice --cases``), by OpenSTA 3.1.0 on the kit's typical
 Liberty or Icarus Verilog 13.0 with an input in ``tests/cases``, or by exact
 reading. The two OpenSTA cases run as
 ``KIT_LIB=<kit typical Liberty> CASES=tests/cases sta -no_init -exit

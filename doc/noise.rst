@@ -54,7 +54,7 @@ With the sizes of the records (schematic estimates, before the sizing loop),
      - 0.638 V
      - 0.593 V
 
-The same decks run on the schematics by ``python3 -m isobleed.schematic
+The same decks run on the schematics by ``python3 -m isobleed.ngspice
 benches/ung_fl.sp isb_dor8_fl_1 CORNER``, which includes the models and the
 cell as signoff does, and give the same values to 1 mV, because the extracted
 capacitances play no part in a DC sweep. The stack-scheme cell

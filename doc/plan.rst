@@ -18,12 +18,13 @@ parts is built yet, so each rule is also a row in ``signoff/pending``. The
 figures come from the decks in ``benches/cases``. They were simulated at tt
 (1.2 V, 25 C) on schematics, with one ngspice thread per run::
 
-    python3 tests/cases/issue4_run.py benches/cases/DECK.sp
+    python3 -m isobleed.ngspice --cases benches/cases/DECK.sp
 
-The runner writes the netlists of isb_dor8_fl_1 and isb_dor8_ss_1 from their
-records into ``build/cases/DECK/`` and prints the deck's ``name = number``
-lines. ``--size DEVICE=WIDTH`` changes a width in um for one run. The
-compare cell isb_dcmp4_ss_1 is not built, so the decks on it use
+The runner writes the netlists of the cells that a deck includes from their
+records into a run folder under ``build/ngspice/`` and prints the deck's
+``name = number`` lines. ``--size DEVICE=WIDTH`` changes a width in um for one
+run, in each of those cells that has the device. The compare cell
+isb_dcmp4_ss_1 is not built, so the decks on it use
 ``benches/cases/dcmp4_stand_in.inc``. This is a 4-bit schematic stand-in, not
 the cell. It takes the isb_dor8_ss_1 sizes, with 0.5 um leg devices and
 complement inverters of 0.42 um (PMOS) and 0.30 um (NMOS). Its figures show
@@ -237,7 +238,7 @@ Cost
 
 The runs these rules add are counted below for ten cells at tt and ss. The
 CPU time per run is that of the page's decks at tt on schematics, with one
-thread: the ``cpu_s`` line that ``python3 tests/cases/issue4_run.py DECK``
+thread: the ``cpu_s`` line that ``python3 -m isobleed.ngspice --cases DECK``
 prints, divided by the deck's number of transient runs (1.19 s in
 ``precharge_low_pulse.sp``, 1.27 s in ``compare_input_window.sp``, 0.53 s in
 ``setup_slow_edge.sp`` and 1.27 s in ``review_setup_interior_compare.sp``). The first two rows are therefore low

@@ -97,7 +97,7 @@ Phases in simulation
 
 The testbench ``benches/stack_scheme.sp`` instantiates isb_dor8_ss_1 from the
 schematic with 5 fF on Z, at tt (mos_tt, 1.2 V, 25 C). It is run by
-``python3 -m isobleed.schematic benches/stack_scheme.sp isb_dor8_ss_1 tt``.
+``python3 -m isobleed.ngspice benches/stack_scheme.sp isb_dor8_ss_1 tt``.
 CLK runs at 1 GHz with 50 ps edges, and the inputs change 100 ps after the
 falling CLK edge. The first cycle has all inputs low, the second all eight
 high, and the third A0 alone high. Four holds of 5 us follow in the same
@@ -173,7 +173,7 @@ legs and keeper, the stack-scheme cell reads a higher unity noise gain than
 the footless cell, because M1 is in series with every leg. The figures below
 are from ``benches/ung_fl.sp`` and ``benches/ung_ss.sp`` (all eight inputs
 swept together with CLK high, started on the precharged branch), run on the
-schematics by ``python3 -m isobleed.schematic benches/ung_fl.sp isb_dor8_fl_1
+schematics by ``python3 -m isobleed.ngspice benches/ung_fl.sp isb_dor8_fl_1
 CORNER ung`` and its stack-scheme counterpart, with tt as above and ss at
 mos_ss, 1.08 V and 125 C.
 

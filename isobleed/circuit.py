@@ -8,7 +8,6 @@ from . import ROOT
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 STYLES = ("fl", "ss")
-MIN_LENGTH = 0.13
 
 
 class RecordError(Exception):
@@ -50,9 +49,42 @@ def size(record, key):
         w, l = float(entry["w"]), float(entry["l"])
     except (KeyError, TypeError, ValueError):
         raise RecordError(f"{record['name']}: device {key} needs w and l") from None
-    if w <= 0 or l < MIN_LENGTH - 1e-9:
-        raise RecordError(f"{record['name']}: device {key} has w={w} l={l} (l at least {MIN_LENGTH} um)")
+    if not w > 0 or not l > 0:
+        raise RecordError(f"{record['name']}: device {key} has w={w} l={l}")
     return w, l
+
+
+def box(record):
+    """The sizing box: for each device key of the record, the w range and, where the loop varies it, the l range."""
+    table = record.get("box")
+    if not isinstance(table, dict):
+        raise RecordError(f"{record['name']}: no [box] table")
+    out = {}
+    for key in record["devices"]:
+        entry = table.get(key)
+        if not isinstance(entry, dict):
+            raise RecordError(f"{record['name']}: [box] has no range for {key}")
+        ranges = {}
+        for dimension in ("w", "l"):
+            if dimension not in entry:
+                continue
+            value = entry[dimension]
+            try:
+                low, high = (float(v) for v in value)
+            except (TypeError, ValueError):
+                raise RecordError(f"{record['name']}: [box] {key}.{dimension} is not a pair of numbers") from None
+            if not 0 < low <= high:
+                raise RecordError(f"{record['name']}: [box] {key}.{dimension} runs from {low} to {high}")
+            ranges[dimension] = (low, high)
+        if "w" not in ranges:
+            raise RecordError(f"{record['name']}: [box] {key} has no w range")
+        if not str(entry.get("reason", "")).strip():
+            raise RecordError(f"{record['name']}: [box] {key} gives no reason")
+        out[key] = ranges
+    extra = sorted(set(table) - set(record["devices"]))
+    if extra:
+        raise RecordError(f"{record['name']}: [box] names {', '.join(extra)}, which the record has no size for")
+    return out
 
 
 def devices(record):

@@ -7,7 +7,7 @@ MACRO isb_dor8_fl_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN isb_dor8_fl_1 0 0 ;
-  SIZE 6.24 BY 3.78 ;
+  SIZE 7.68 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A0
@@ -15,7 +15,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.275 1.98 0.605 2.38 ;
+        RECT 0.21 1.995 0.64 2.205 ;
     END
   END A0
   PIN A1
@@ -23,8 +23,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.955 1.45 1.115 1.48 ;
-        RECT 0.695 1.48 1.115 1.8 ;
+        RECT 0.695 2.415 1.15 2.625 ;
     END
   END A1
   PIN A2
@@ -32,7 +31,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.465 1.98 1.825 2.38 ;
+        RECT 1.395 1.995 1.825 2.205 ;
     END
   END A2
   PIN A3
@@ -40,8 +39,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.975 1.45 2.135 1.48 ;
-        RECT 1.955 1.48 2.245 1.8 ;
+        RECT 1.815 2.415 2.245 2.625 ;
     END
   END A3
   PIN A4
@@ -49,7 +47,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.375 1.98 2.665 2.38 ;
+        RECT 2.25 1.995 2.68 2.205 ;
     END
   END A4
   PIN A5
@@ -57,8 +55,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.995 1.45 3.155 1.48 ;
-        RECT 2.795 1.48 3.155 1.8 ;
+        RECT 2.76 2.415 3.19 2.625 ;
     END
   END A5
   PIN A6
@@ -66,7 +63,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.505 1.98 3.925 2.38 ;
+        RECT 3.215 1.995 3.7 2.205 ;
     END
   END A6
   PIN A7
@@ -74,8 +71,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.915 1.45 4.075 1.48 ;
-        RECT 3.635 1.48 4.075 1.8 ;
+        RECT 3.915 2.415 4.345 2.625 ;
     END
   END A7
   PIN CLK
@@ -83,7 +79,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.605 1.06 6.025 1.48 ;
+        RECT 4.335 1.995 4.765 2.205 ;
     END
   END CLK
   PIN Z
@@ -91,10 +87,10 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.78 0.5 4.94 1.155 ;
-        RECT 4.78 1.155 5.185 1.51 ;
-        RECT 4.27 1.51 5.275 1.67 ;
-        RECT 4.27 1.67 4.43 3.26 ;
+        RECT 7.005 1 7.165 1.575 ;
+        RECT 6.995 1.575 7.285 1.78 ;
+        RECT 5.825 1.78 7.285 1.94 ;
+        RECT 6.535 1.94 6.695 3.06 ;
     END
   END Z
   PIN VDD
@@ -103,9 +99,9 @@ MACRO isb_dor8_fl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 4.78 2.68 4.94 3.56 ;
-        RECT 5.86 3.02 6.02 3.56 ;
-        RECT 0 3.56 6.24 4 ;
+        RECT 6.025 2.14 6.185 3.56 ;
+        RECT 4.945 2.32 5.105 3.56 ;
+        RECT 0 3.56 7.68 4 ;
     END
   END VDD
   PIN VSS
@@ -114,26 +110,23 @@ MACRO isb_dor8_fl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 6.24 0.22 ;
-        RECT 0.19 0.22 0.35 0.76 ;
-        RECT 1.21 0.22 1.37 0.76 ;
-        RECT 2.23 0.22 2.39 0.76 ;
-        RECT 3.25 0.22 3.41 0.76 ;
-        RECT 4.27 0.22 4.43 0.76 ;
+        RECT 0 -0.22 7.68 0.22 ;
+        RECT 0.175 0.22 0.335 1.06 ;
+        RECT 1.195 0.22 1.355 1.06 ;
+        RECT 2.215 0.22 2.375 1.06 ;
+        RECT 3.235 0.22 3.395 1.06 ;
+        RECT 4.255 0.22 4.415 1.06 ;
+        RECT 6.495 0.22 6.655 1.06 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.7 0.7 0.86 0.94 ;
-      RECT 1.72 0.7 1.88 0.94 ;
-      RECT 2.74 0.7 2.9 0.94 ;
-      RECT 3.76 0.7 3.92 0.94 ;
-      RECT 0.7 0.94 4.585 1.1 ;
-      RECT 4.425 1.1 4.585 1.33 ;
-      RECT 4.625 1.95 4.785 2 ;
-      RECT 4.625 2 5.51 2.16 ;
-      RECT 4.625 2.16 4.785 2.21 ;
-      RECT 5.35 2.16 5.51 3.08 ;
+      RECT 0.685 1 0.845 1.44 ;
+      RECT 1.705 1 1.865 1.44 ;
+      RECT 2.725 1 2.885 1.44 ;
+      RECT 3.745 1 3.905 1.44 ;
+      RECT 0.685 1.44 6.565 1.6 ;
+      RECT 5.455 1.6 5.615 2.38 ;
   END
 END isb_dor8_fl_1
 

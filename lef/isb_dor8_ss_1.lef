@@ -7,7 +7,7 @@ MACRO isb_dor8_ss_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN isb_dor8_ss_1 0 0 ;
-  SIZE 7.68 BY 3.78 ;
+  SIZE 9.12 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A0
@@ -15,8 +15,7 @@ MACRO isb_dor8_ss_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.695 1.43 1.855 1.46 ;
-        RECT 1.535 1.46 1.855 1.8 ;
+        RECT 1.84 1.995 2.27 2.205 ;
     END
   END A0
   PIN A1
@@ -24,8 +23,7 @@ MACRO isb_dor8_ss_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.955 1.98 2.365 2.3 ;
-        RECT 2.205 2.3 2.365 2.31 ;
+        RECT 2.35 2.415 2.78 2.625 ;
     END
   END A1
   PIN A2
@@ -33,8 +31,7 @@ MACRO isb_dor8_ss_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.715 1.43 2.875 1.46 ;
-        RECT 2.715 1.46 3.085 1.8 ;
+        RECT 3.03 1.995 3.505 2.205 ;
     END
   END A2
   PIN A3
@@ -42,8 +39,7 @@ MACRO isb_dor8_ss_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.215 1.98 3.505 2.3 ;
-        RECT 3.225 2.3 3.385 2.31 ;
+        RECT 3.495 2.415 3.925 2.625 ;
     END
   END A3
   PIN A4
@@ -51,8 +47,7 @@ MACRO isb_dor8_ss_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.735 1.43 3.895 1.46 ;
-        RECT 3.635 1.46 3.925 1.8 ;
+        RECT 3.915 1.995 4.345 2.205 ;
     END
   END A4
   PIN A5
@@ -60,8 +55,7 @@ MACRO isb_dor8_ss_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.055 1.98 4.405 2.3 ;
-        RECT 4.245 2.3 4.405 2.31 ;
+        RECT 4.39 2.415 4.82 2.625 ;
     END
   END A5
   PIN A6
@@ -69,8 +63,7 @@ MACRO isb_dor8_ss_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.755 1.43 4.915 1.46 ;
-        RECT 4.475 1.46 4.915 1.8 ;
+        RECT 4.895 1.995 5.33 2.205 ;
     END
   END A6
   PIN A7
@@ -78,8 +71,7 @@ MACRO isb_dor8_ss_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.265 1.98 5.605 2.3 ;
-        RECT 5.265 2.3 5.425 2.31 ;
+        RECT 5.58 2.415 6.025 2.625 ;
     END
   END A7
   PIN CLK
@@ -87,7 +79,7 @@ MACRO isb_dor8_ss_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.315 1.36 5.865 1.8 ;
+        RECT 6.015 1.995 6.445 2.205 ;
     END
   END CLK
   PIN Z
@@ -95,9 +87,10 @@ MACRO isb_dor8_ss_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.14 0.78 7.3 1.95 ;
-        RECT 6.445 1.95 7.3 2.21 ;
-        RECT 7.14 2.21 7.3 3.26 ;
+        RECT 8.54 0.86 8.7 1.575 ;
+        RECT 8.54 1.575 8.965 1.98 ;
+        RECT 7.36 1.98 8.965 2.14 ;
+        RECT 8.07 2.14 8.23 3.26 ;
     END
   END Z
   PIN VDD
@@ -106,9 +99,9 @@ MACRO isb_dor8_ss_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 6.63 2.68 6.79 3.56 ;
-        RECT 5.55 3.02 5.71 3.56 ;
-        RECT 0 3.56 7.68 4 ;
+        RECT 7.56 2.34 7.72 3.56 ;
+        RECT 6.48 2.52 6.64 3.56 ;
+        RECT 0 3.56 9.12 4 ;
     END
   END VDD
   PIN VSS
@@ -117,32 +110,32 @@ MACRO isb_dor8_ss_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 7.68 0.22 ;
-        RECT 6.06 0.22 6.22 0.84 ;
+        RECT 0 -0.22 9.12 0.22 ;
+        RECT 6.905 0.22 7.065 0.82 ;
+        RECT 8.03 0.22 8.19 0.92 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.395 0.44 5.71 0.6 ;
-      RECT 1.44 0.6 1.6 0.84 ;
-      RECT 2.46 0.6 2.62 0.84 ;
-      RECT 3.48 0.6 3.64 0.84 ;
-      RECT 4.5 0.6 4.66 0.84 ;
-      RECT 5.55 0.6 5.71 0.84 ;
-      RECT 1.95 0.78 2.11 1.02 ;
-      RECT 2.97 0.78 3.13 1.02 ;
-      RECT 3.99 0.78 4.15 1.02 ;
-      RECT 5.01 0.78 5.17 1.02 ;
-      RECT 0.19 0.86 0.35 3.18 ;
-      RECT 0.7 0.86 0.86 1.02 ;
-      RECT 0.7 1.02 6.945 1.18 ;
-      RECT 0.7 1.18 0.86 1.52 ;
-      RECT 6.06 1.18 6.22 3.08 ;
-      RECT 6.785 1.18 6.945 1.51 ;
-      RECT 1.07 1.36 1.23 2.44 ;
-      RECT 0.545 1.52 0.86 1.78 ;
-      RECT 0.7 2.44 1.23 2.6 ;
-      RECT 0.7 2.6 0.86 3.18 ;
+      RECT 0.175 0.44 1.185 0.6 ;
+      RECT 1.365 0.44 6.555 0.6 ;
+      RECT 0.175 0.6 0.335 2.58 ;
+      RECT 1.025 0.6 1.185 1.02 ;
+      RECT 1.805 0.6 1.965 0.92 ;
+      RECT 2.825 0.6 2.985 0.92 ;
+      RECT 3.845 0.6 4.005 0.92 ;
+      RECT 4.865 0.6 5.025 0.92 ;
+      RECT 5.885 0.6 6.045 0.92 ;
+      RECT 6.395 0.6 6.555 1.46 ;
+      RECT 0.515 0.86 0.675 1.64 ;
+      RECT 2.315 0.86 2.475 1.64 ;
+      RECT 3.335 0.86 3.495 1.64 ;
+      RECT 4.355 0.86 4.515 1.64 ;
+      RECT 5.375 0.86 5.535 1.64 ;
+      RECT 0.515 1.64 8.1 1.8 ;
+      RECT 6.99 1.8 7.15 2.58 ;
+      RECT 0.685 1.98 1.625 2.14 ;
+      RECT 0.685 2.14 0.845 2.58 ;
   END
 END isb_dor8_ss_1
 

@@ -1,5 +1,5 @@
 isb_dor8_ss_1 device currents and node capacitances for the hand calculation of the clk to z delays
-* run by isobleed.schematic, which writes corner.spice; cell.spice is not used
+* run by isobleed.ngspice, which writes corner.spice; cell.spice is not used
 * the sizes are those of cells/isb_dor8_ss_1.toml, and each probe holds the nodes around
 * the probed one at the levels they have while it switches
 .include corner.spice

@@ -39,7 +39,7 @@ Device figures
 --------------
 
 The figures below are from
-``python3 -m isobleed.schematic benches/checks/stack_scheme_devices.sp isb_dor8_ss_1 tt``.
+``python3 -m isobleed.ngspice benches/checks/stack_scheme_devices.sp isb_dor8_ss_1 tt``.
 That deck places single devices with the sizes of the record, and for the
 capacitances it rebuilds the devices on each node with the neighbouring nodes
 held at their levels during the transition. Each capacitance is the mean of
@@ -151,7 +151,7 @@ Comparison
 ----------
 
 The simulated figures are from
-``python3 -m isobleed.schematic benches/checks/stack_scheme_stages.sp isb_dor8_ss_1 tt``,
+``python3 -m isobleed.ngspice benches/checks/stack_scheme_stages.sp isb_dor8_ss_1 tt``,
 which cuts each delay where DYN crosses VDD/2. Its last row is a second cell
 in the same deck that starts from the operating point with CLK low and A0
 high, so FOOT starts at its settled 1.02 V, as after a long precharge. The

@@ -1,0 +1,151 @@
+import copy
+import random
+import sys
+from pathlib import Path
+
+from . import ROOT, lef
+from .circuit import RecordError, box, cdl, read_record
+from .domino import DrawError, Generator, build
+
+CELLS = ["isb_dor8_fl_1", "isb_dor8_ss_1"]
+CONFIG = ROOT / "signoff" / "box.toml"
+FOLDER = Path("build") / "box"
+# the loop snaps widths to 10 nm, so a point just past a fold is 10 nm wider
+STEP = 0.01
+
+
+def variant(record, label, sizes):
+    out = copy.deepcopy(record)
+    out["name"] = f"{record['name']}_{label}"
+    for key, size in sizes.items():
+        out["devices"][key] = dict(out["devices"][key], **size)
+    return out
+
+
+def ends(limits, key, end):
+    size = {"w": limits[key]["w"][end]}
+    if "l" in limits[key]:
+        size["l"] = limits[key]["l"][end]
+    return size
+
+
+def points(record):
+    """The fixed box points of a cell: both corners, four mixes of extremes, and each fold."""
+    limits = box(record)
+    keys = list(limits)
+    out = [("least", {k: ends(limits, k, 0) for k in keys}),
+           ("greatest", {k: ends(limits, k, 1) for k in keys})]
+
+    # neighbours in the record sit at opposite ends, then halves of the record do
+    half = len(keys) // 2
+    out.append(("mix_a", {k: ends(limits, k, i % 2) for i, k in enumerate(keys)}))
+    out.append(("mix_b", {k: ends(limits, k, 1 - i % 2) for i, k in enumerate(keys)}))
+    out.append(("mix_c", {k: ends(limits, k, int(i < half)) for i, k in enumerate(keys)}))
+    out.append(("mix_d", {k: ends(limits, k, int(i >= half)) for i, k in enumerate(keys)}))
+
+    generator = Generator(record)
+    for key in keys:
+        name = next(n for n in generator.devices if n == key or n.rstrip("0123456789") == key)
+        fold = generator.fold_height(name)
+        low, high = limits[key]["w"]
+        if low < fold < high:
+            out.append((f"fold_{key.lower()}", {key: {"w": round(fold, 3)}}))
+            out.append((f"past_{key.lower()}", {key: {"w": round(fold + STEP, 3)}}))
+    return [variant(record, label, sizes) for label, sizes in out]
+
+
+def draws(record, count, seed):
+    """Sizes drawn at random inside the box, on the loop's 10 nm grid."""
+    limits = box(record)
+    rng = random.Random(seed)
+    out = []
+    for k in range(count):
+        sizes = {}
+        for key, ranges in limits.items():
+            sizes[key] = {d: round(rng.randint(round(lo / STEP), round(hi / STEP)) * STEP, 3)
+                          for d, (lo, hi) in ranges.items()}
+        out.append(variant(record, f"draw{seed}_{k:02d}", sizes))
+    return out
+
+
+def write(records, folder):
+    """GDS and schematic of each variant; a variant that the generator refuses is returned with its reason."""
+    refused = []
+    for record in records:
+        try:
+            canvas = build(record)
+        except (DrawError, RecordError) as err:
+            refused.append((record["name"], str(err)))
+            continue
+        gds = canvas.write(folder / "gds" / f"{record['name']}.gds")
+        path = folder / "cdl" / f"{record['name']}.cdl"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(cdl(record))
+        try:
+            result = lef.abstract(gds, record["name"], list(record["ports"]))
+        except lef.LefError as err:
+            refused.append((record["name"], f"no LEF: {err}"))
+            continue
+        path = folder / "lef" / f"{record['name']}.lef"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(lef.text(result, gds.relative_to(ROOT).as_posix()))
+    return refused
+
+
+def config(records, folder, name):
+    names = ",\n".join(f'    "{r["name"]}"' for r in records)
+    ports = "\n".join(f'[[cell]]\nname = "{r["name"]}"\nports = "{" ".join(r["ports"])}"\n' for r in records)
+    return (
+        f"# written by python3 -m isobleed.boxpoints from the cells' records; the box points of {name}\n"
+        f'name = "{name}"\n'
+        'kind = "cells"\n'
+        'kit = "ihp-sg13g2"\n\n'
+        "[library]\n"
+        f"cells = [\n{names},\n]\n"
+        f'layout = "{folder.as_posix()}/gds/{{cell}}.gds"\n'
+        f'schematic = "{folder.as_posix()}/cdl/{{cell}}.cdl"\n'
+        f'lef = ["{folder.as_posix()}/lef/{{cell}}.lef"]\n\n'
+        f"{ports}"
+    )
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    usage = "usage: python -m isobleed.boxpoints [--config | --random COUNT SEED] [CELL ...]"
+    mode, count, seed = "points", 0, 0
+    if argv[:1] == ["--config"]:
+        mode, argv = "config", argv[1:]
+    elif argv[:1] == ["--random"]:
+        try:
+            count, seed = int(argv[1]), int(argv[2])
+        except (IndexError, ValueError):
+            print(usage, file=sys.stderr)
+            return 2
+        mode, argv = "random", argv[3:]
+    cells = argv or CELLS
+    try:
+        records = [read_record(ROOT / "cells" / f"{cell}.toml") for cell in cells]
+        if mode == "random":
+            variants = [v for r in records for v in draws(r, count, seed)]
+        else:
+            variants = [v for r in records for v in points(r)]
+    except (RecordError, DrawError) as err:
+        print(f"isobleed.boxpoints: {err}", file=sys.stderr)
+        return 1
+    if mode == "config":
+        CONFIG.write_text(config(variants, FOLDER, "box"))
+        print(f"wrote {CONFIG.relative_to(ROOT)}")
+        return 0
+    folder = ROOT / (FOLDER if mode == "points" else FOLDER / f"random{seed}")
+    refused = write(variants, folder)
+    if mode == "random":
+        drawn = [v for v in variants if v["name"] not in dict(refused)]
+        (folder / "random.toml").write_text(config(drawn, folder.relative_to(ROOT), f"random{seed}"))
+    for name, reason in refused:
+        print(f"refused {name}: {reason}")
+    print(f"drew {len(variants) - len(refused)} of {len(variants)} box points into {folder.relative_to(ROOT)}")
+    return 1 if refused and mode == "points" else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
