@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CELLS := isb_dor8_fl_1 isb_dor8_ss_1
+CELLS := isb_dor8_fl_1 isb_dor8_ss_1 isb_dcmp4_ss_1
 export PDK_ROOT ?= /opt/pdk
 
 CDL := $(CELLS:%=build/cdl/%.cdl)
@@ -7,7 +7,13 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 STAMP := build/.installed
 
-.PHONY: all setup cells extract views signoff test clean
+# what every layout is drawn from besides its record and script
+RULE_TABLE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+LAYER_TABLE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+GENERATOR := isobleed/domino.py isobleed/draw.py isobleed/template.py isobleed/rules.py isobleed/circuit.py \
+	tech/template.toml $(RULE_TABLE) $(LAYER_TABLE)
+
+.PHONY: all setup cells extract views boxpoints box-config signoff test clean
 
 all: cells signoff
 
@@ -22,10 +28,11 @@ cells: $(CDL) $(GDS) $(LEF)
 build/cdl/%.cdl: cells/%.toml isobleed/circuit.py $(STAMP)
 	$(PYTHON) -m isobleed.circuit --out build/cdl $*
 
-build/gds/%.gds: layout/%.py cells/%.toml isobleed/draw.py isobleed/template.py tech/template.toml $(STAMP)
+build/gds/%.gds: layout/%.py cells/%.toml $(GENERATOR) $(STAMP)
 	$(PYTHON) layout/$*.py
 
-build/lef/%.lef: build/gds/%.gds isobleed/lef.py
+# the record gives the LEF its ports
+build/lef/%.lef: build/gds/%.gds cells/%.toml isobleed/lef.py
 	$(PYTHON) -m isobleed.lef --out build/lef $*
 
 # flat netlists with parasitics in build/extracted, the ones every simulation uses
@@ -36,6 +43,15 @@ extract: cells
 views: cells
 	cp $(CDL) cells/
 	cp $(LEF) lef/
+
+# the fixed box points of every cell, drawn and judged by drc and lvs
+boxpoints: $(STAMP)
+	$(PYTHON) -m isobleed.boxpoints
+	signoff run signoff/box.toml --only drc,lvs
+
+# the box points' configuration, written from the records
+box-config: $(STAMP)
+	$(PYTHON) -m isobleed.boxpoints --config
 
 signoff: cells
 	signoff run signoff/isobleed.toml

@@ -51,9 +51,13 @@ Values are in um. The y origin is the centre of the VSS rail.
      - 0.51
      - Gat.a, Cnt.f, Cnt.a
    * - device bounds
-     - NMOS Activ from y = 0.48 to 1.44, PMOS Activ from y = 2.06 to 3.30,
-       Activ and GatPoly at least 0.12 from a cell side
+     - NMOS Activ from y = 0.48 to 1.44, PMOS Activ from y = 2.06 to 3.30
      - Act.b, pSD.c, pSD.d, pSD.i, pSD.j, NW.c, NW.d, Gat.b
+   * - cell sides
+     - Activ at least max(Act.b / 2, pSD.c - 0.07) = 0.11 from a side,
+       GatPoly Gat.b / 2 and Metal1 M1.b / 2, so that any neighbour that
+       keeps the same halves abuts
+     - Act.b, Gat.b, M1.b, pSD.c
 
 The derived values follow from the rules as below, and ``tests/test_rules.py``
 holds each one against the kit's table.
@@ -107,3 +111,145 @@ sg13g2_a21oi_1 have a single tap contact.
 
 Only these edges are taken from the kit. No device, poly or first-metal shape
 of a kit cell is reused, and signoff's ``original`` check holds that.
+
+Generator
+---------
+
+Every domino cell is drawn by ``isobleed.domino`` from its record. The
+layout script of a cell only names the record. The generator takes its device
+list from ``isobleed.circuit``, the function that writes the schematic, so
+the two cannot disagree on a device. The schematic itself is still written
+from the record and never read back from the layout.
+
+Frame
+~~~~~
+
+The heights of a cell do not depend on its sizes. Between the NMOS band and
+the PMOS band lie horizontal Metal1 levels, each M1.a wide and M1.b apart,
+with M1.b less the contact's Metal1 overhang (Cnt.c - M1.c1) to the band on
+either side. NMOS diffusions hang from the top of the NMOS band and PMOS
+diffusions stand on the bottom of the PMOS band, so that a narrower device
+only moves the outer edge of its diffusion. What the levels leave is split
+between the bands by ``[frame] pmos_share`` of the template.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - style
+     - NMOS band
+     - levels (bottom to top)
+     - PMOS band
+   * - fl
+     - 0.48 to 1.28
+     - DYN 1.44 to 1.60, top 1.78 to 1.94
+     - 2.10 to 3.30
+   * - ss
+     - 0.48 to 1.14
+     - comb 1.30 to 1.46, DYN 1.64 to 1.80, top 1.98 to 2.14
+     - 2.30 to 3.30
+
+The DYN level carries the DYN bus from the first drain column to the
+inverter's gate contact. The top level carries the CLK bar over the clocked
+gates, the Z comb from the keeper's gate contact to the last output drain,
+and in the stack-scheme cell the FOOT line from MP's drain to the jumper. The
+comb level joins the drains of a folded bleeder. In the stack-scheme cell
+the FOOT strap runs on Metal1 M1.e above the VSS rail (0.44 to 0.60), and the
+sources of MN share it as the STK link left of the FOOT jumper. Input pins
+sit above the legs on the first two Metal2 tracks above the DYN level (y =
+2.10 and 2.52), alternating from one input to the next.
+
+Placing
+~~~~~~~
+
+Each group of shapes is drawn at its own origin and moved to the least x at
+which every shape keeps its spacing to the shapes already placed: Act.b,
+Gat.b, M1.b and Cnt.b on one layer, Gat.d from GatPoly to Activ, Cnt.e from
+a contact on GatPoly to Activ and Cnt.f from a contact on Activ to GatPoly.
+Metal1 and GatPoly of one net may overlap, which joins them. The groups are
+placed in this order: the stack (MP over the STK riser, MN, the FOOT jumper),
+the legs, the CLK riser, the bleeder, the pull-up diffusion (precharge,
+keeper, output PMOS) with the keeper's and the inverter's gate contacts, and
+the output NMOS. The cell is then as many sites wide as its rightmost shape
+needs with half its spacing to the side, and the row template is drawn. A
+shape of one net that overlaps a shape of another on Metal1 or GatPoly stops
+the build.
+
+Folding
+~~~~~~~
+
+A device is folded into the least number of equal fingers that fit its band:
+the NMOS band for legs, MN, the bleeder and MIN, the PMOS band for the
+precharge and MIP. Fingers are snapped to the 5 nm grid, so the drawn width
+can lie up to 2.5 nm a finger below the record's. Legs alternate DYN and
+VSS (or FOOT) diffusions from one finger to the next, and the fingers of one
+input are joined by a GatPoly bar Gat.d above the diffusion. The keeper and
+MP are drawn as one finger, so their widths are bounded by the PMOS band. A
+diffusion narrower than a contact (Cnt.a plus two Cnt.c) is widened under
+its contacts, Gat.d away from the narrow gate.
+
+Sizing box
+~~~~~~~~~~
+
+Each record has a ``[box]`` table with the range of every width, and of the
+keeper length, that the sizing loop may choose. The generator refuses a
+record whose sizes lie outside its box, a keeper or MP taller than its band,
+and a finger narrower than Act.a, each with its reason. The box of the
+first cells is below. The least widths keep one contact on each diffusion,
+except the keeper's, which is the kit's least.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 42
+
+   * - device
+     - isb_dor8_fl_1
+     - isb_dor8_ss_1
+     - reason for the greatest
+   * - MA (legs)
+     - 0.30 to 2.00
+     - 0.30 to 2.00
+     - four fingers in the NMOS band (fl 0.80, ss 0.66)
+   * - MPRE
+     - 0.30 to 2.00
+     - 0.30 to 2.00
+     - two fingers in the PMOS band
+   * - MK
+     - 0.15 to 1.00, l 0.13 to 0.50
+     - 0.15 to 1.00, l 0.13 to 0.50
+     - one finger in the PMOS band (ss 1.00)
+   * - MIP
+     - 0.30 to 3.00
+     - 0.30 to 3.00
+     - three fingers of 1.00
+   * - MIN
+     - 0.30 to 1.50
+     - 0.30 to 1.50
+     - half the greatest MIP, the inverter ratio being fixed
+   * - M1
+     -
+     - 0.30 to 2.00
+     - four fingers in the NMOS band
+   * - MN
+     -
+     - 0.30 to 1.00
+     - two fingers in the NMOS band
+   * - MP
+     -
+     - 0.30 to 1.00
+     - one finger over the STK riser, the whole PMOS band
+
+Box points
+~~~~~~~~~~
+
+``python3 -m isobleed.boxpoints`` draws a fixed list of sizes of every cell
+into ``build/box`` with their schematics and LEF, and ``signoff run
+signoff/box.toml --only drc,lvs`` judges them (``make boxpoints`` does both).
+The list holds, for each cell, every device at its least and at its greatest
+(points ``least`` and ``greatest``), four mixes of the two ends (neighbours
+in the record at opposite ends and the inverse, the first half of the record
+at its greatest and the rest at its least, and the inverse), and every device
+that the box lets fold at its fold width and 10 nm past it with the rest of
+the record unchanged. ``python3 -m isobleed.boxpoints --config`` writes the
+configuration from the records, and a test holds the committed one equal to
+it. A point that fails stays in the list as a row of ``signoff/pending``.

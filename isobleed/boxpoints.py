@@ -5,9 +5,10 @@ from pathlib import Path
 
 from . import ROOT, lef
 from .circuit import RecordError, box, cdl, read_record
+from .circuit import key as device_key
 from .domino import DrawError, Generator, build
 
-CELLS = ["isb_dor8_fl_1", "isb_dor8_ss_1"]
+CELLS = ["isb_dor8_fl_1", "isb_dor8_ss_1", "isb_dcmp4_ss_1"]
 CONFIG = ROOT / "signoff" / "box.toml"
 FOLDER = Path("build") / "box"
 # the loop snaps widths to 10 nm, so a point just past a fold is 10 nm wider
@@ -45,7 +46,7 @@ def points(record):
 
     generator = Generator(record)
     for key in keys:
-        name = next(n for n in generator.devices if n == key or n.rstrip("0123456789") == key)
+        name = next(n for n in generator.devices if device_key(record, n) == key)
         fold = generator.fold_height(name)
         low, high = limits[key]["w"]
         if low < fold < high:

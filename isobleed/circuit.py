@@ -1,3 +1,4 @@
+import re
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -8,6 +9,7 @@ from . import ROOT
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 STYLES = ("fl", "ss")
+FUNCTIONS = ("or", "compare")
 
 
 class RecordError(Exception):
@@ -87,10 +89,15 @@ def box(record):
     return out
 
 
+def key(record, name):
+    """The record's size entry that a device takes: its own name, or its name without the bit or input index."""
+    return name if name in record["devices"] else re.sub(r"\d+", "", name)
+
+
 def devices(record):
-    style = record["style"]
-    if record["function"] != "or" or style not in STYLES:
-        raise RecordError(f"{record['name']}: no topology for {record['function']} in style {style}")
+    style, function = record["style"], record["function"]
+    if style not in STYLES or function not in FUNCTIONS or (function == "compare" and style != "ss"):
+        raise RecordError(f"{record['name']}: no topology for {function} in style {style}")
     inputs = int(record["inputs"])
     leg_source = "VSS" if style == "fl" else "FOOT"
     out = [
@@ -98,7 +105,20 @@ def devices(record):
         Device("MK", PMOS, "DYN", "Z", "VDD", *size(record, "MK")),
     ]
     for i in range(inputs):
-        out.append(Device(f"MA{i}", NMOS, "DYN", f"A{i}", leg_source, *size(record, "MA")))
+        if function == "or":
+            out.append(Device(f"MA{i}", NMOS, "DYN", f"A{i}", leg_source, *size(record, "MA")))
+            continue
+        # XOR legs, A and BN on one, AN and B on the other, with the complements made here
+        out += [
+            Device(f"MX{i}A", NMOS, "DYN", f"A{i}", f"MIDX{i}", *size(record, "MXA")),
+            Device(f"MX{i}B", NMOS, f"MIDX{i}", f"BN{i}", "FOOT", *size(record, "MXB")),
+            Device(f"MY{i}A", NMOS, "DYN", f"AN{i}", f"MIDY{i}", *size(record, "MYA")),
+            Device(f"MY{i}B", NMOS, f"MIDY{i}", f"B{i}", "FOOT", *size(record, "MYB")),
+            Device(f"MCA{i}P", PMOS, f"AN{i}", f"A{i}", "VDD", *size(record, "MCAP")),
+            Device(f"MCA{i}N", NMOS, f"AN{i}", f"A{i}", "VSS", *size(record, "MCAN")),
+            Device(f"MCB{i}P", PMOS, f"BN{i}", f"B{i}", "VDD", *size(record, "MCBP")),
+            Device(f"MCB{i}N", NMOS, f"BN{i}", f"B{i}", "VSS", *size(record, "MCBN")),
+        ]
     if style == "ss":
         out += [
             Device("M1", NMOS, "FOOT", "CLK", "VSS", *size(record, "M1")),
@@ -114,7 +134,11 @@ def devices(record):
 
 def check_ports(record):
     inputs = int(record["inputs"])
-    expected = [f"A{i}" for i in range(inputs)] + ["CLK", "Z", "VDD", "VSS"]
+    if record["function"] == "compare":
+        data = [f"A{i}" for i in range(inputs)] + [f"B{i}" for i in range(inputs)]
+    else:
+        data = [f"A{i}" for i in range(inputs)]
+    expected = data + ["CLK", "Z", "VDD", "VSS"]
     if list(record["ports"]) != expected:
         raise RecordError(f"{record['name']}: ports {record['ports']} are not {expected}")
     return expected

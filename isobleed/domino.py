@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from .circuit import RecordError, box, devices, read_record
+from .circuit import key as device_key
 from .draw import Canvas, snap_up, tracks
 
 PMOS = "sg13_lv_pmos"
@@ -121,19 +122,34 @@ class Frame:
         return round(self.pmos[1] - self.pmos[0], 3)
 
 
-LEVELS = {"fl": ["dyn", "top"], "ss": ["comb", "dyn", "top"]}
+# wiring levels between the bands, bottom to top, and the level that the input pins clear
+LEVELS = {
+    ("fl", "or"): (["dyn", "top"], "dyn"),
+    ("ss", "or"): (["comb", "dyn", "top"], "dyn"),
+    ("ss", "compare"): (["comb", "dyn", "top", "top2"], "top2"),
+}
 
 
-def frame(style, rules, template):
+def frame(style, rules, template, function="or"):
     r, t = rules, template
+    if (style, function) not in LEVELS:
+        raise DrawError(f"no frame for {function} in style {style}")
+    names, pins_above = LEVELS[(style, function)]
     devices_ = t["devices"]
-    wire, space = r["M1.a"], r["M1.b"]
+    wire, space, cap = r["M1.a"], r["M1.b"], r["M1.c1"]
     # a level clears the metal of a contact row at the device edge next to it
-    clear = space - (r["Cnt.c"] - r["M1.c1"])
-    names = LEVELS[style]
+    clear = space - (r["Cnt.c"] - cap)
     band = 2 * clear + len(names) * wire + (len(names) - 1) * space
     free = devices_["pmos_top"] - devices_["nmos_bottom"] - band
-    nmos_height = math.floor(free * (1 - t["frame"]["pmos_share"]) / r["grid"] + EPSILON) * r["grid"]
+    grid = r["grid"]
+    nmos_height = math.floor(free * (1 - t["frame"]["pmos_share"]) / grid + EPSILON) * grid
+    rail = t["rails"]["width"] / 2
+    # the rails are wider than M1.e_w over more than M1.e_cr, so the strap keeps M1.e from them
+    strap = (round(rail + r["M1.e"], 3), round(rail + r["M1.e"] + wire, 3))
+    if style == "ss":
+        # a drain over the FOOT strap keeps one contact above it
+        least = strap[1] + space + cap + r["Cnt.a"] + r["Cnt.c"] - devices_["nmos_bottom"]
+        nmos_height = max(nmos_height, math.ceil(least / grid - EPSILON) * grid)
     nmos_top = round(devices_["nmos_bottom"] + nmos_height, 3)
     pmos_bottom = round(nmos_top + band, 3)
     if nmos_top > devices_["nmos_top"] + EPSILON or pmos_bottom < devices_["pmos_bottom"] - EPSILON:
@@ -144,15 +160,13 @@ def frame(style, rules, template):
     for name in names:
         levels[name] = (round(y, 3), round(y + wire, 3))
         y += wire + space
-    rail = t["rails"]["width"] / 2
-    # the rails are wider than M1.e_w over more than M1.e_cr, so the strap keeps M1.e from them
-    strap = (round(rail + r["M1.e"], 3), round(rail + r["M1.e"] + wire, 3))
-    # pin pads sit on Metal2 tracks above the DYN bus, with the via's narrow enclosure across them
+    # pin pads sit on Metal2 tracks above the levels that cross the legs, clear of the VDD rail
     across = r["V1.a"] / 2 + r["V1.c"]
-    pitch = t["pins"]["track_pitch_y"]
-    first = tracks(levels["dyn"][1] + space + across, t["row"]["height"], pitch)[0]
-    return Frame((devices_["nmos_bottom"], nmos_top), (pmos_bottom, devices_["pmos_top"]), levels, strap,
-                 [first, round(first + pitch, 3)])
+    top = t["row"]["height"] - rail - space - across
+    pins = tracks(levels[pins_above][1] + space + across, top, t["pins"]["track_pitch_y"])[:2]
+    if not pins:
+        raise DrawError(f"the {style} frame leaves no pin track above its {pins_above} level")
+    return Frame((devices_["nmos_bottom"], nmos_top), (pmos_bottom, devices_["pmos_top"]), levels, strap, pins)
 
 
 @dataclass
@@ -201,11 +215,19 @@ class Chain:
         for i, island in enumerate(self.islands):
             left = self.fingers[i - 1] if i > 0 else None
             right = self.fingers[i] if i < len(self.fingers) else None
-            height = max([tall] + [f.w for f in (left, right) if f])
+            bare = island.route == "none"
+            height = max(([] if bare else [tall]) + [f.w for f in (left, right) if f])
             steps = [step if f and height > f.w + EPSILON else 0.0 for f in (left, right)]
             inner_left = max(to_gate, steps[0] + enclosure) if left else enclosure
             inner_right = max(to_gate, steps[1] + enclosure) if right else enclosure
-            width = max(island.width, inner_left + contact + inner_right)
+            if bare:
+                # a series node between two gates: GatPoly spacing, and Gat.d beside any step
+                width = max(island.width, r["Gat.b"], steps[0] + steps[1] + r["Act.a"])
+            else:
+                width = max(island.width, inner_left + contact + inner_right)
+            if any(steps):
+                # past a step the wider gate's diffusion still extends Act.c
+                width = max(width, max(steps) + r["Act.c"])
             island.left = x
             island.right = x + width
             island.x = g.snap(x + inner_left + (width - inner_left - inner_right) / 2)
@@ -216,7 +238,8 @@ class Chain:
                 if f:
                     a, b = self.extent(f.w)
                     self.shapes.append(Shape("Activ", edge, a, edge + step, b))
-            self.contacts(island, lo, hi, floor)
+            if not bare:
+                self.contacts(island, lo, hi, floor)
             x += width
             if right:
                 right.x = g.snap(x + right.l / 2)
@@ -267,7 +290,8 @@ class Generator:
         self.rules, self.template = self.canvas.rules, self.canvas.template
         self.style = record["style"]
         self.devices = {d.name: d for d in devices(record)}
-        self.frame = frame(self.style, self.rules, self.template)
+        self.function = record["function"]
+        self.frame = frame(self.style, self.rules, self.template, self.function)
         self.board = Board(self.rules)
         self.grid = self.rules["grid"]
         self.margin = snap_up(max(self.edges().values()), self.grid)
@@ -293,7 +317,7 @@ class Generator:
     def check_box(self):
         limits = box(self.record)
         for name, device in self.devices.items():
-            key = name if name in limits else name.rstrip("0123456789")
+            key = device_key(self.record, name)
             low, high = limits[key]["w"]
             if not low - EPSILON <= device.w <= high + EPSILON:
                 raise DrawError(f"{name}: w {device.w} um is outside the box {low}..{high} um")
@@ -303,6 +327,11 @@ class Generator:
                 low = high = self.rules["Gat.a"]
             if not low - EPSILON <= device.l <= high + EPSILON:
                 raise DrawError(f"{name}: l {device.l} um is outside the box {low}..{high} um")
+            if key in UNDER_BRIDGE:
+                # the inverter's gate end cap keeps Gat.b above the FOOT bridge
+                limit = round(self.frame.nmos[1] - self.bridge_level()[1] - self.rules["Gat.b"] - self.rules["Gat.c"], 3)
+                if device.w > limit + EPSILON:
+                    raise DrawError(f"{name}: w {device.w} um is taller than the {limit} um left above the FOOT bridge")
             if key in SINGLE and device.w > self.fold_height(name) + EPSILON:
                 raise DrawError(f"{name}: w {device.w} um is taller than the {self.fold_height(name)} um "
                                 f"that its column leaves, and {SINGLE[key]}")
@@ -346,16 +375,17 @@ class Generator:
 
     # drawing pieces, in coordinates of their own group
 
-    def poly_contact(self, x, y, net):
-        """Contact on a GatPoly pad with its Metal1 capped along x."""
+    def poly_contact(self, x, y, net, along="x"):
+        """Contact on a GatPoly pad with its Metal1 capped along x, or along y beside a column."""
         r = self.rules
         half = r["Cnt.a"] / 2
         pad = half + r["Cnt.d"]
         cap = half + r["M1.c1"]
+        metal = (x - cap, y - half, x + cap, y + half) if along == "x" else (x - half, y - cap, x + half, y + cap)
         return [
             Shape("GatPoly", x - pad, y - pad, x + pad, y + pad, net),
             Shape("PolyCont", x - half, y - half, x + half, y + half, net),
-            Shape("Metal1", x - cap, y - half, x + cap, y + half, net),
+            Shape("Metal1", *metal, net),
         ]
 
     def vwire(self, x, y0, y1, net):
@@ -373,6 +403,8 @@ class Generator:
         """Metal from each island to its rail, strap or level; targets maps a net to (out, in) ends."""
         shapes = []
         for island in chain.islands:
+            if island.route == "none":
+                continue
             out, inner = targets[island.net]
             low, high = island.contacts[0][0], island.contacts[-1][1]
             if island.route in ("out", "both") and out is not None:
@@ -423,8 +455,7 @@ class Generator:
 
     def riser(self, x, width, y0, net):
         """GatPoly from y0 up to the next pin track, with its contact and the contact's Metal1."""
-        level = len(self.risers) % 2
-        y = self.frame.pins[level]
+        y = self.frame.pins[len(self.risers) % len(self.frame.pins)]
         self.risers.append({"net": net, "x": x, "y": y})
         return [self.poly_line(x, y0, y, net, width)] + self.poly_contact(x, y, net)
 
@@ -745,19 +776,182 @@ class Generator:
         self.output(self.margin, self.dyn_left, clock_x)
         return self.finish()
 
+    # compare partition
+
+    def bridge_level(self):
+        """GatPoly under the complement inverters, Gat.d above the VSS tap, that carries FOOT past their VSS."""
+        r = self.rules
+        low = self.template["taps"]["half"] + r["Gat.d"]
+        return low, low + r["Gat.a"]
+
+    def foot_pad(self, start):
+        """FOOT contact on the strap level, its GatPoly reaching down to the bridge level."""
+        pad = self.rules["Cnt.a"] / 2 + self.rules["Cnt.d"]
+        y = self.centre_of(self.frame.strap)
+        shapes = self.poly_contact(0.0, y, "FOOT")
+        shapes.append(Shape("GatPoly", -pad, self.bridge_level()[0], pad, y, "FOOT"))
+        return self.place(shapes, start)
+
+    def bridge(self, left, right):
+        low, high = self.bridge_level()
+        self.commit([Shape("GatPoly", left, low, right, high, "FOOT")])
+
+    def inverter_block(self, bit, side, start):
+        """Complement inverter of one input, NMOS under PMOS on one gate line, its output taken past the DYN bus in GatPoly.
+
+        The A inverter has its output on the left and its supply on the right, the B inverter the other way round.
+        """
+        r = self.rules
+        gate, out = f"{side}{bit}", f"{side}N{bit}"
+        nmos, pmos = self.devices[f"MC{side}{bit}N"], self.devices[f"MC{side}{bit}P"]
+        sign = 1 if side == "A" else -1
+        rows = []
+        for kind, device, supply in (("n", nmos, "VSS"), ("p", pmos, "VDD")):
+            items = [Island(out, "in"), Finger(gate, device.w, device.l, device.name), Island(supply, "out")]
+            rows.append(Chain(self, kind, items if side == "A" else items[::-1]).build())
+        lower, upper = rows
+        upper.moved(lower.fingers[0].x - upper.fingers[0].x)
+        finger = lower.fingers[0]
+        out_n = next(i for i in lower.islands if i.net == out)
+        out_p = next(i for i in upper.islands if i.net == out)
+        low, top1, top2 = self.centre("comb"), self.centre("top"), self.centre("top2")
+        pad = r["Cnt.a"] / 2 + r["Cnt.d"]
+        half = r["M1.a"] / 2
+        length = max(nmos.l, pmos.l)
+
+        extra = [self.poly_line(finger.x, self.frame.nmos[1], self.frame.pmos[0], gate, length)]
+        # gate contact on the low level, on the supply side, clear of the output column; its Metal1 is capped
+        # along x, because capped along y it would reach below the level towards the supply's contacts
+        cap = r["Cnt.a"] / 2 + r["M1.c1"]
+        contact = out_n.x + sign * (half + r["M1.b"] + cap)
+        contact = self.snap(sign * max(sign * contact, sign * finger.x))
+        extra += self.poly_contact(contact, low, gate)
+        extra.append(Shape("GatPoly", min(finger.x, contact), low - r["Gat.a"] / 2, max(finger.x, contact),
+                           low + r["Gat.a"] / 2, gate))
+        # output bridge beyond the output column, clear of the gate line
+        bridge = self.snap(finger.x - sign * (length / 2 + r["Gat.b"] + pad))
+        extra += [self.poly_line(bridge, low, top2, out)]
+        extra += self.poly_contact(bridge, low, out) + self.poly_contact(bridge, top2, out)
+        extra.append(self.hwire(self.level("comb")[0], self.level("comb")[1], bridge, out_n.x, out))
+        extra.append(self.hwire(self.level("top2")[0], self.level("top2")[1], bridge, out_p.x, out))
+        if side == "B":
+            # the B output leaves on the top level, so its two upper pads are one GatPoly plate
+            extra += self.poly_contact(bridge, top1, out)
+            extra.append(Shape("GatPoly", bridge - pad, top1 - pad, bridge + pad, top2 + pad, out))
+        rail = self.template["row"]["height"]
+        targets = {out: (None, None), "VSS": (0.0, None), "VDD": (rail, None)}
+        extra += self.route(lower, dict(targets, **{out: (None, self.level("comb")[1])}))
+        extra += self.route(upper, dict(targets, **{out: (None, self.level("top2")[0])}))
+        shapes = lower.shapes + upper.shapes + extra
+        x = self.board.least_x(shapes, start)
+        self.commit([s.moved(x) for s in shapes])
+        right = max(s.x1 for s in shapes if s.layer in ("Activ", "GatPoly")) + x
+        return {"gate": contact + x, "out": out_p.x + x, "bridge": bridge + x, "right": right}
+
+    def compare_legs(self, bit, start):
+        """The two XOR legs of one bit in one diffusion: FOOT, MXnB, MXnA, DYN, MYnA, MYnB, FOOT."""
+        r = self.rules
+        mxa, mxb = self.devices[f"MX{bit}A"], self.devices[f"MX{bit}B"]
+        mya, myb = self.devices[f"MY{bit}A"], self.devices[f"MY{bit}B"]
+        pad = r["Cnt.a"] / 2 + r["Cnt.d"]
+        half = r["M1.a"] / 2
+        # MXnA's low contact sits left of the DYN column, so MIDX widens to keep its pad clear of MXnB's gate
+        to_column = mxa.l / 2 + r["Cnt.f"] + r["Cnt.a"] / 2
+        cap = r["Cnt.a"] / 2 + r["M1.c1"]
+        shift = snap_up(max(0.0, cap + r["M1.b"] + half - to_column), self.grid)
+        midx = snap_up(shift + pad + r["Gat.b"] - mxa.l / 2, self.grid)
+        # MYnA's upper contact is centred, so MIDY keeps its pad clear of MYnB's gate
+        midy = snap_up(pad + r["Gat.b"] - mya.l / 2, self.grid)
+        items = [Island("FOOT", "out"), Finger(f"BN{bit}", mxb.w, mxb.l, mxb.name),
+                 Island(f"MIDX{bit}", "none", width=midx), Finger(f"A{bit}", mxa.w, mxa.l, mxa.name),
+                 Island("DYN", "in"), Finger(f"AN{bit}", mya.w, mya.l, mya.name),
+                 Island(f"MIDY{bit}", "none", width=midy), Finger(f"B{bit}", myb.w, myb.l, myb.name),
+                 Island("FOOT", "out")]
+        chain = Chain(self, "n", items).build(self.strap_floor())
+        g1, g2, g3, g4 = chain.fingers
+        low, top1, top2 = self.centre("comb"), self.centre("top"), self.centre("top2")
+        base = self.frame.nmos[1]
+        extra = [self.poly_line(g1.x, base, top1, g1.net, g1.l)] + self.poly_contact(g1.x, top1, g1.net)
+        a_contact = self.snap(g2.x - shift)
+        extra += self.poly_contact(a_contact, low, g2.net)
+        extra.append(Shape("GatPoly", a_contact, low - r["Gat.a"] / 2, g2.x, low + r["Gat.a"] / 2, g2.net))
+        extra += self.riser(g2.x, g2.l, base, g2.net)
+        extra += [self.poly_line(g3.x, base, top2, g3.net, g3.l)] + self.poly_contact(g3.x, top2, g3.net)
+        extra += self.poly_contact(g4.x, low, g4.net)
+        extra += self.riser(g4.x, g4.l, base, g4.net)
+        strap = self.frame.strap
+        x = self.settle(chain, extra, start, {"FOOT": (strap[0], None), "DYN": (None, self.level("dyn")[1])})
+        for riser in self.risers[-2:]:
+            riser["x"] += x
+        return chain, a_contact + x
+
+    def compare(self):
+        r = self.rules
+        bits = int(self.record["inputs"])
+        strap = self.frame.strap
+        comb, top1, top2 = self.level("comb"), self.level("top"), self.level("top2")
+        half = r["M1.a"] / 2
+        cap = r["Cnt.a"] / 2 + r["M1.c1"]
+        self.walls()
+        jumper = self.stack()
+
+        # FOOT runs on the strap under the legs and on a GatPoly bridge under the inverters
+        first = self.foot_pad(jumper)
+        straps = [(self.foot_left, first + cap)]
+        a_block = self.inverter_block(0, "A", first)
+        pad = self.foot_pad(a_block["right"])
+        self.bridge(first, pad)
+        wires = []
+        for bit in range(bits):
+            chain, a_contact = self.compare_legs(bit, pad)
+            g1, g2, g3, g4 = chain.fingers
+            before = self.foot_pad(chain.islands[-1].right)
+            straps.append((pad - cap, before + cap))
+            b_block = self.inverter_block(bit, "B", before)
+            wires += [
+                self.hwire(comb[0], comb[1], a_block["gate"], a_contact, f"A{bit}"),
+                self.hwire(top2[0], top2[1], a_block["out"], g3.x, f"AN{bit}"),
+                self.hwire(comb[0], comb[1], g4.x, b_block["gate"], f"B{bit}"),
+                self.hwire(top1[0], top1[1], g1.x, b_block["bridge"], f"BN{bit}"),
+            ]
+            right = b_block["right"]
+            if bit + 1 < bits:
+                a_block = self.inverter_block(bit + 1, "A", right)
+                right = a_block["right"]
+            pad = self.foot_pad(right)
+            self.bridge(before, pad)
+        self.commit(wires)
+
+        clock_x = self.clock_riser(pad)
+        bleeder = self.bleeder(clock_x)
+        straps.append((pad - cap, bleeder.islands[0].x + half))
+        self.commit([self.hwire(strap[0], strap[1], a, b, "FOOT") for a, b in straps])
+        self.pins()
+        self.output(self.margin, self.dyn_left, clock_x)
+        return self.finish()
 
 SINGLE = {
     "MK": "the keeper is drawn as one finger",
     "MP": "MP is drawn as one finger over the STK riser",
+    "MXA": "a series leg is one finger, so that its middle node stays one diffusion",
+    "MXB": "a series leg is one finger, so that its middle node stays one diffusion",
+    "MYA": "a series leg is one finger, so that its middle node stays one diffusion",
+    "MYB": "a series leg is one finger, so that its middle node stays one diffusion",
+    "MCAP": "a complement inverter is one finger",
+    "MCBP": "a complement inverter is one finger",
+    "MCAN": "a complement inverter is one finger",
+    "MCBN": "a complement inverter is one finger",
 }
-RECIPES = {"fl": "footless", "ss": "stack_scheme"}
+UNDER_BRIDGE = ("MCAN", "MCBN")
+RECIPES = {("fl", "or"): "footless", ("ss", "or"): "stack_scheme", ("ss", "compare"): "compare"}
 
 
 def build(record, rules=None, template=None):
     generator = Generator(record, rules, template)
-    if generator.style not in RECIPES:
-        raise DrawError(f"{record['name']}: no layout for style {generator.style}")
-    return getattr(generator, RECIPES[generator.style])()
+    recipe = RECIPES.get((generator.style, generator.function))
+    if recipe is None:
+        raise DrawError(f"{record['name']}: no layout for {generator.function} in style {generator.style}")
+    return getattr(generator, recipe)()
 
 
 def write(name, root=None):

@@ -7,19 +7,16 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .rules import layers
+from .template import load as load_template
+
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 GDS = f"{KIT_CELLS}/gds/sg13g2_stdcell.gds"
 LEF = f"{KIT_CELLS}/lef/sg13g2_stdcell.lef"
 
-ROW_HEIGHT = 3.78
-LAYERS = {
-    "Activ": (1, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "prBoundary": (189, 4),
-}
+# the kit cells measured are those of the template's row height
+ROW_HEIGHT = load_template()["row"]["height"]
+LAYERS = layers()
 
 # larger differences than this between the kit row and the template fail --check
 TOLERANCE = 0.001

@@ -7,25 +7,29 @@ import klayout.db as kdb
 
 from . import ROOT
 from .circuit import RecordError, read_record
+from .rules import layers as kit_layers
+from .rules import upper_layers
+from .template import load as load_template
 
 DBU = 0.001
 SITE = "CoreSite"
-SITE_WIDTH = 480
-ROW_HEIGHT = 3780
 
-METAL1 = ((8, 0), (8, 2))
-METAL1_TEXT = (8, 25)
-BOUNDARY = (189, 4)
-
-# Via1 up to TopMetal2, any datatype
-UPPER_METAL = {10, 19, 29, 30, 49, 50, 66, 67, 125, 126, 133, 134}
+# row sizes from the template and layers from the kit's layer table, in database units and (layer, datatype)
+_TEMPLATE = load_template()
+SITE_WIDTH = round(_TEMPLATE["row"]["site"] / DBU)
+ROW_HEIGHT = round(_TEMPLATE["row"]["height"] / DBU)
+_LAYERS = kit_layers()
+METAL1 = (_LAYERS["Metal1"], _LAYERS["Metal1.pin"])
+METAL1_TEXT = _LAYERS["Metal1.text"]
+BOUNDARY = _LAYERS["prBoundary"]
+UPPER_METAL = upper_layers()
 
 SUPPLIES = {
     "VDD": ("INOUT", "POWER"),
     "VSS": ("INOUT", "GROUND"),
 }
 SIGNALS = (
-    (re.compile(r"A\d+|CLK"), ("INPUT", "SIGNAL")),
+    (re.compile(r"A\d+|B\d+|CLK"), ("INPUT", "SIGNAL")),
     (re.compile(r"Z"), ("OUTPUT", "SIGNAL")),
 )
 

@@ -15,7 +15,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.21 1.995 0.64 2.205 ;
+        RECT 0.215 1.995 0.645 2.205 ;
     END
   END A0
   PIN A1
@@ -23,7 +23,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.695 2.415 1.15 2.625 ;
+        RECT 0.695 2.415 1.155 2.625 ;
     END
   END A1
   PIN A2
@@ -47,7 +47,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.25 1.995 2.68 2.205 ;
+        RECT 2.255 1.995 2.685 2.205 ;
     END
   END A4
   PIN A5
@@ -55,7 +55,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.76 2.415 3.19 2.625 ;
+        RECT 2.765 2.415 3.195 2.625 ;
     END
   END A5
   PIN A6
@@ -63,7 +63,7 @@ MACRO isb_dor8_fl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.215 1.995 3.7 2.205 ;
+        RECT 3.445 1.995 3.925 2.205 ;
     END
   END A6
   PIN A7
@@ -111,21 +111,21 @@ MACRO isb_dor8_fl_1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 7.68 0.22 ;
-        RECT 0.175 0.22 0.335 1.06 ;
-        RECT 1.195 0.22 1.355 1.06 ;
-        RECT 2.215 0.22 2.375 1.06 ;
-        RECT 3.235 0.22 3.395 1.06 ;
-        RECT 4.255 0.22 4.415 1.06 ;
+        RECT 0.18 0.22 0.34 1.06 ;
+        RECT 1.2 0.22 1.36 1.06 ;
+        RECT 2.22 0.22 2.38 1.06 ;
+        RECT 3.24 0.22 3.4 1.06 ;
+        RECT 4.26 0.22 4.42 1.06 ;
         RECT 6.495 0.22 6.655 1.06 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.685 1 0.845 1.44 ;
-      RECT 1.705 1 1.865 1.44 ;
-      RECT 2.725 1 2.885 1.44 ;
-      RECT 3.745 1 3.905 1.44 ;
-      RECT 0.685 1.44 6.565 1.6 ;
+      RECT 0.69 1 0.85 1.44 ;
+      RECT 1.71 1 1.87 1.44 ;
+      RECT 2.73 1 2.89 1.44 ;
+      RECT 3.75 1 3.91 1.44 ;
+      RECT 0.69 1.44 6.565 1.6 ;
       RECT 5.455 1.6 5.615 2.38 ;
   END
 END isb_dor8_fl_1
