@@ -441,3 +441,62 @@ the flip-flop path with ``-rise_from`` as the plan expects, and Yosys
 ``read_liberty -lib`` read the nochange, ``min_pulse_width_low`` and
 statetable groups of ``tests/cases/review_domino.lib`` without a message. The
 definition of the window end was read and not simulated.
+
+Review of the generator and timing changes
+------------------------------------------
+
+The design review of the architecture, in its section Review of the generator
+and timing changes, read the generator, the sizing box, the four timing rules,
+the delay metric of the study and the CI table once more. Its ids are R1 to
+R5 in that section, which are not the R1 to R3 above. The generator of
+``isobleed.domino`` answers R1 and R5, and the rest stay open with the parts
+that apply them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Candidates of the sizing loop pass only the LVS match of ``signoff
+       extract``. isb_dor8_ss_1 with a single 0.80 um leg gave 15 M1.b errors
+       with intact nets, so a DRC-dirty optimum could reach the record.
+     - high
+     - Every device that the box lets fold is a box point at its fold width
+       and 10 nm past it, judged by the kit's DRC and LVS on every landing.
+       The loop is to judge every improving candidate by DRC.
+     - The box points of ``signoff/box.toml`` (``make boxpoints`` in
+       ``.ci/run``), all 48 clean at this landing. The loop's part is open as
+       ``plan:rule:candidate_drc``.
+   * - R2
+     - The four timing rules add about 3,400 CPU-s to a characterisation
+       budgeted at 1,600 CPU-s.
+     - high
+     - The CI table carries the rules with the cuts of the architecture's CI
+       section.
+     - Not covered: ``plan:rule:char_budget``.
+   * - R3
+     - The CLK low pulse with the leg inputs held, applied to the footless
+       cell, ends with DYN at 0.197 V after 5 ns, so the bisection never
+       converges.
+     - medium
+     - Legs held only in footed, stack-scheme and compare cells.
+     - Not covered: ``plan:rule:clk_low_pulse``.
+   * - R4
+     - The study set the domino rise beside the static OR8's worse edge.
+     - medium
+     - Edge for edge in the study.
+     - Not covered: ``plan:study:or8``.
+   * - R5
+     - Folding at the template's device bound left widths below it that
+       could not be drawn (ss MA 0.80 and 0.90, fl MIP 1.2).
+     - high
+     - The generator folds each device at the height of its band, which the
+       frame computes from the wiring levels, refuses a size that it cannot
+       draw with the reason, and the fold widths are box points.
+     - Box points ``fold_*`` and ``past_*`` of every cell; the finger split
+       tests in ``tests/test_domino.py``.

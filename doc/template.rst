@@ -148,6 +148,11 @@ between the bands by ``[frame] pmos_share`` of the template.
      - 0.48 to 1.14
      - comb 1.30 to 1.46, DYN 1.64 to 1.80, top 1.98 to 2.14
      - 2.30 to 3.30
+   * - ss, compare
+     - 0.48 to 1.06
+     - comb 1.22 to 1.38, DYN 1.56 to 1.72, top 1.90 to 2.06, top2 2.24
+       to 2.40
+     - 2.56 to 3.30
 
 The DYN level carries the DYN bus from the first drain column to the
 inverter's gate contact. The top level carries the CLK bar over the clocked
@@ -155,9 +160,12 @@ gates, the Z comb from the keeper's gate contact to the last output drain,
 and in the stack-scheme cell the FOOT line from MP's drain to the jumper. The
 comb level joins the drains of a folded bleeder. In the stack-scheme cell
 the FOOT strap runs on Metal1 M1.e above the VSS rail (0.44 to 0.60), and the
-sources of MN share it as the STK link left of the FOOT jumper. Input pins
-sit above the legs on the first two Metal2 tracks above the DYN level (y =
-2.10 and 2.52), alternating from one input to the next.
+sources of MN share it as the STK link left of the FOOT jumper. A
+stack-scheme band is never lower than a drain contact over that strap needs
+(1.06), which sets the compare cell's NMOS band. Input pins sit above the
+legs on the first two Metal2 tracks above the DYN level (y = 2.10 and 2.52),
+alternating from one input to the next. In the compare cell they share the
+one track above its top2 level (y = 2.94).
 
 Placing
 ~~~~~~~
@@ -174,6 +182,46 @@ the output NMOS. The cell is then as many sites wide as its rightmost shape
 needs with half its spacing to the side, and the row template is drawn. A
 shape of one net that overlaps a shape of another on Metal1 or GatPoly stops
 the build.
+
+Compare partition
+~~~~~~~~~~~~~~~~~
+
+isb_dcmp4_ss_1 has the stack, bleeder and output stage of isb_dor8_ss_1 and
+one slice a bit between them. A slice holds the A inverter, the two series
+legs of the bit in one diffusion (FOOT, MXnB, MIDXn, MXnA, DYN, MYnA, MIDYn,
+MYnB, FOOT) and the B inverter. Each inverter has its NMOS under its PMOS on
+one gate line. Its output crosses the DYN bus on a GatPoly bridge beside the
+output column, with contacts on the comb and top2 levels, because a Metal1
+column there would cut the bus. The nets reach the leg gates on the levels
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 58
+
+   * - net
+     - level
+     - from and to
+   * - An
+     - comb
+     - A inverter's gate line to MXnA's riser, which goes on to the An pin
+   * - ANn
+     - top2
+     - A inverter's PMOS output column to MYnA's riser
+   * - Bn
+     - comb
+     - B inverter's gate line to MYnB's riser, which goes on to the Bn pin
+   * - BNn
+     - top
+     - B inverter's bridge to MXnB's riser
+
+The series nodes MIDXn and MIDYn carry no contact. MIDXn is widened so that
+the An contact left of the DYN column clears MXnB's gate, and MIDYn so that
+the centred ANn contact clears MYnB's gate. The inverters' VSS columns cross
+the height of the FOOT strap, so FOOT passes under each inverter pair on a
+GatPoly bridge Gat.d above the VSS tap (0.22 to 0.35), between contacts on
+the strap on both sides. The complement NMOS is therefore no wider than the
+gate end cap allows above that bridge.
 
 Folding
 ~~~~~~~
@@ -194,8 +242,8 @@ Sizing box
 Each record has a ``[box]`` table with the range of every width, and of the
 keeper length, that the sizing loop may choose. The generator refuses a
 record whose sizes lie outside its box, a keeper or MP taller than its band,
-and a finger narrower than Act.a, each with its reason. The box of the
-first cells is below. The least widths keep one contact on each diffusion,
+and a finger narrower than Act.a, each with its reason. The box of the OR
+cells is below. The least widths keep one contact on each diffusion,
 except the keeper's, which is the kit's least.
 
 .. list-table::
@@ -238,6 +286,15 @@ except the keeper's, which is the kit's least.
      -
      - 0.30 to 1.00
      - one finger over the STK riser, the whole PMOS band
+
+The compare cell's box is in its record with the reasons. It differs from
+the table above for these devices: the series legs (MXA, MXB, MYA, MYB)
+0.30 to 0.58, one finger in the 0.58 NMOS band, because a folded series leg
+would split its middle node; the complement PMOS (MCAP, MCBP) 0.15 to 0.74
+and NMOS (MCAN, MCBN) 0.15 to 0.35; the keeper 0.15 to 0.74, MP 0.30 to
+0.74 and MPRE up to 2.00 in three fingers, all in the 0.74 PMOS band; MIP up
+to 3.00 in five fingers. These are short of the keeper and MP reach of the
+other cells, which ``signoff/pending`` lists.
 
 Box points
 ~~~~~~~~~~

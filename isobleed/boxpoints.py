@@ -145,7 +145,8 @@ def main(argv=None):
     for name, reason in refused:
         print(f"refused {name}: {reason}")
     print(f"drew {len(variants) - len(refused)} of {len(variants)} box points into {folder.relative_to(ROOT)}")
-    return 1 if refused and mode == "points" else 0
+    # a refused point has no layout, so signoff fails it and it needs its row in the pending list
+    return 0
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from isobleed import ROOT, schematic
+from isobleed import ROOT, ngspice
 
 NOTE = ROOT / "doc" / "stack_scheme.rst"
 DECK = ROOT / "benches" / "stack_scheme.sp"
@@ -48,7 +48,7 @@ def table(heading):
 @pytest.fixture(scope="module")
 def levels():
     names = [f"{node}_{state}{suffix}" for node in NODES for state in STATES.values() for suffix in TIMES.values()]
-    return schematic.run(DECK, "isb_dor8_ss_1", "tt", names + list(FIGURES.values()))
+    return ngspice.run(DECK, "isb_dor8_ss_1", "tt", names + list(FIGURES.values()))
 
 
 def test_note_levels_match_the_run(levels):
@@ -94,6 +94,6 @@ def test_note_ung_matches_the_run():
     }
     for cell, corner, value in rows:
         deck = ROOT / "benches" / f"ung_{cell.split('_')[2]}.sp"
-        ung = schematic.run(deck, cell, corner, ["ung"])["ung"]
+        ung = ngspice.run(deck, cell, corner, ["ung"])["ung"]
         assert ung == pytest.approx(float(value), abs=0.001), (cell, corner)
         assert ung >= 0.40
