@@ -89,7 +89,8 @@ def write(records, folder):
             continue
         path = folder / "lef" / f"{record['name']}.lef"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(lef.text(result, gds.relative_to(ROOT).as_posix()))
+        source = gds.relative_to(ROOT) if gds.is_relative_to(ROOT) else gds
+        path.write_text(lef.text(result, source.as_posix()))
     return refused
 
 

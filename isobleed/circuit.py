@@ -72,6 +72,8 @@ def box(record):
                 continue
             value = entry[dimension]
             try:
+                if not isinstance(value, list) or len(value) != 2:
+                    raise TypeError
                 low, high = (float(v) for v in value)
             except (TypeError, ValueError):
                 raise RecordError(f"{record['name']}: [box] {key}.{dimension} is not a pair of numbers") from None

@@ -738,12 +738,13 @@ class Generator:
         self.board.add([Shape(layer, -far, -far, -edge, far, "edge") for layer, edge in self.edges().items()])
 
     def verify(self):
-        """Shapes of two nets that touch on one layer are a short, which no size may draw."""
+        """Shapes of two nets that overlap or touch on one layer are a short, which no size may draw."""
         pieces = [s for s in self.board.shapes if s.layer in JOINING and s.net not in ("", "edge")]
         for i, a in enumerate(pieces):
             for b in pieces[i + 1:]:
-                if a.layer == b.layer and a.net != b.net and a.x0 < b.x1 - EPSILON and b.x0 < a.x1 - EPSILON \
-                        and a.y0 < b.y1 - EPSILON and b.y0 < a.y1 - EPSILON:
+                # pieces that only touch merge as well, so touching counts
+                if a.layer == b.layer and a.net != b.net and a.x0 <= b.x1 + EPSILON and b.x0 <= a.x1 + EPSILON \
+                        and a.y0 <= b.y1 + EPSILON and b.y0 <= a.y1 + EPSILON:
                     raise DrawError(f"{a.layer} of {a.net} and {b.net} overlap at x {max(a.x0, b.x0):.3f}, "
                                     f"y {max(a.y0, b.y0):.3f}")
 

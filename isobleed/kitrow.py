@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .rules import layers
+from .rules import RuleError, layers
 from .template import load as load_template
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell"
@@ -16,7 +16,6 @@ LEF = f"{KIT_CELLS}/lef/sg13g2_stdcell.lef"
 
 # the kit cells measured are those of the template's row height
 ROW_HEIGHT = load_template()["row"]["height"]
-LAYERS = layers()
 
 # larger differences than this between the kit row and the template fail --check
 TOLERANCE = 0.001
@@ -113,7 +112,7 @@ def core_cells(sites, macros, height=ROW_HEIGHT):
 # one cell
 
 def layer_region(layout, cell, layer):
-    index = layout.find_layer(*LAYERS[layer])
+    index = layout.find_layer(*layers()[layer])
     if index is None:
         return db.Region()
     return db.Region(cell.begin_shapes_rec(index)).merged()
@@ -329,7 +328,7 @@ def main(argv=None):
         if template is None:
             return 0
         differences = compare(summary, template)
-    except MeasureError as err:
+    except (MeasureError, RuleError) as err:
         print(f"kitrow: {err}", file=sys.stderr)
         return 2
 

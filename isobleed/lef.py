@@ -1,3 +1,4 @@
+import functools
 import re
 import sys
 from dataclasses import dataclass, field
@@ -7,6 +8,7 @@ import klayout.db as kdb
 
 from . import ROOT
 from .circuit import RecordError, read_record
+from .rules import RuleError
 from .rules import layers as kit_layers
 from .rules import upper_layers
 from .template import load as load_template
@@ -14,15 +16,21 @@ from .template import load as load_template
 DBU = 0.001
 SITE = "CoreSite"
 
-# row sizes from the template and layers from the kit's layer table, in database units and (layer, datatype)
+# row sizes from the template, in database units
 _TEMPLATE = load_template()
 SITE_WIDTH = round(_TEMPLATE["row"]["site"] / DBU)
 ROW_HEIGHT = round(_TEMPLATE["row"]["height"] / DBU)
-_LAYERS = kit_layers()
-METAL1 = (_LAYERS["Metal1"], _LAYERS["Metal1.pin"])
-METAL1_TEXT = _LAYERS["Metal1.text"]
-BOUNDARY = _LAYERS["prBoundary"]
-UPPER_METAL = upper_layers()
+
+
+@functools.cache
+def kit_layer(name):
+    """(layer, datatype) of a project layer name, from the kit's layer table when first asked."""
+    return kit_layers()[name]
+
+
+@functools.cache
+def upper_metal():
+    return upper_layers()
 
 SUPPLIES = {
     "VDD": ("INOUT", "POWER"),
@@ -122,9 +130,9 @@ def _region(cell, indices):
 
 
 def _boundary(layout, cell, path):
-    region = _region(cell, _layers(layout, [BOUNDARY])).merged()
+    region = _region(cell, _layers(layout, [kit_layer("prBoundary")])).merged()
     if region.is_empty():
-        raise LefError(f"{path} has no prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]})")
+        raise LefError(f"{path} has no prBoundary ({'/'.join(map(str, kit_layer('prBoundary')))})")
     if region.count() != 1 or not region.is_box():
         raise LefError(f"{path}: prBoundary is not one rectangle")
     box = region.bbox()
@@ -139,7 +147,7 @@ def _boundary(layout, cell, path):
 
 
 def _labels(layout, cell):
-    index = layout.find_layer(*METAL1_TEXT)
+    index = layout.find_layer(*kit_layer("Metal1.text"))
     if index is None:
         return []
     labels = []
@@ -176,12 +184,12 @@ def abstract(path, name, ports):
     upper = sorted(
         f"{layout.get_info(index).layer}/{layout.get_info(index).datatype}"
         for index in layout.layer_indexes()
-        if layout.get_info(index).layer in UPPER_METAL and not _region(cell, [index]).is_empty()
+        if layout.get_info(index).layer in upper_metal() and not _region(cell, [index]).is_empty()
     )
     if upper:
         raise LefError(f"{path}: shapes on {', '.join(upper)}, but only Metal1 is abstracted")
 
-    pieces = list(_region(cell, _layers(layout, METAL1)).merged().each())
+    pieces = list(_region(cell, _layers(layout, [kit_layer("Metal1"), kit_layer("Metal1.pin")])).merged().each())
     owners = [set() for _ in pieces]
     for text, point in _labels(layout, cell):
         if text not in ports:
@@ -273,7 +281,7 @@ def main(argv=None):
     for name in argv:
         try:
             out = write(name, folder=folder)
-        except (LefError, RecordError) as err:
+        except (LefError, RecordError, RuleError) as err:
             print(f"isobleed.lef: {name}: {err}", file=sys.stderr)
             return 1
         print(f"wrote {out.relative_to(ROOT)}")

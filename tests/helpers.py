@@ -1,5 +1,6 @@
 import klayout.db as db
 
+from isobleed.rules import layers, upper_layers
 from isobleed.rules import load as load_rules
 from isobleed.template import load as load_template
 
@@ -79,3 +80,26 @@ def check_pin_access(canvas):
             assert access_points(piece), f"pin {inside[0]} at {piece.bbox()} covers no Metal2 access point"
     nets = {net for net, _ in found}
     assert placed == nets, f"labels {sorted(nets - placed)} are on no pin shape"
+
+
+def check_layers(canvas):
+    # wiring stays on GatPoly and Metal1, so no layer past the row's own is drawn
+    own = set(layers().values())
+    upper = upper_layers()
+    used = {(canvas.layout.get_info(index).layer, canvas.layout.get_info(index).datatype)
+            for index in canvas.layout.layer_indexes() if not canvas.cell.shapes(index).is_empty()}
+    assert used <= own, f"layers {sorted(used - own)} are not the row's"
+    assert not {number for number, _ in used} & upper
+
+
+# width and spacing of the layers that the shape board places; the kit deck judges the rest
+WIDTHS = {"Activ": ("Act.a", "Act.b"), "GatPoly": ("Gat.a", "Gat.b"), "Metal1": ("M1.a", "M1.b")}
+
+
+def check_spacing(canvas):
+    for layer, (width, space) in WIDTHS.items():
+        shapes = region(canvas, layer)
+        narrow = shapes.width_check(round(RULES[width] * 1000))
+        close = shapes.space_check(round(RULES[space] * 1000))
+        assert narrow.is_empty(), f"{layer} narrower than {width} at {narrow.bbox()}"
+        assert close.is_empty(), f"{layer} closer than {space} at {close.bbox()}"

@@ -5,8 +5,12 @@ import pytest
 from isobleed import ROOT
 from isobleed.circuit import RecordError, cdl, devices, main, read_record, spice
 
-CELLS = ["isb_dor8_fl_1", "isb_dor8_ss_1"]
-PORTS = "A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS".split()
+CELLS = ["isb_dor8_fl_1", "isb_dor8_ss_1", "isb_dcmp4_ss_1"]
+PORTS = {
+    "isb_dor8_fl_1": "A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS".split(),
+    "isb_dor8_ss_1": "A0 A1 A2 A3 A4 A5 A6 A7 CLK Z VDD VSS".split(),
+    "isb_dcmp4_ss_1": "A0 A1 A2 A3 B0 B1 B2 B3 CLK Z VDD VSS".split(),
+}
 
 
 def record(name):
@@ -24,7 +28,7 @@ def parse(text):
 def test_port_order(name):
     head, _ = parse(cdl(record(name)))
     assert head[0] == ".SUBCKT" and head[1] == name
-    assert head[2:] == PORTS
+    assert head[2:] == PORTS[name]
 
 
 def test_footless_devices():
@@ -47,6 +51,18 @@ def test_stack_scheme_devices():
     assert "MF" not in table
 
 
+def test_compare_devices():
+    _, body = parse(cdl(record("isb_dcmp4_ss_1")))
+    table = {b[0]: b[1:6] for b in body}
+    assert len(table) == 2 + 4 * 8 + 3 + 2
+    assert table["MX2A"] == ["DYN", "A2", "MIDX2", "VSS", "sg13_lv_nmos"]
+    assert table["MX2B"] == ["MIDX2", "BN2", "FOOT", "VSS", "sg13_lv_nmos"]
+    assert table["MY2A"] == ["DYN", "AN2", "MIDY2", "VSS", "sg13_lv_nmos"]
+    assert table["MY2B"] == ["MIDY2", "B2", "FOOT", "VSS", "sg13_lv_nmos"]
+    assert table["MCA2P"] == ["AN2", "A2", "VDD", "VDD", "sg13_lv_pmos"]
+    assert table["MCB2N"] == ["BN2", "B2", "VSS", "VSS", "sg13_lv_nmos"]
+
+
 def test_sizes_in_nanometres():
     _, body = parse(cdl(record("isb_dor8_fl_1")))
     mpre = next(b for b in body if b[0] == "MPRE")
@@ -65,9 +81,12 @@ def test_committed_schematic_is_generated(name):
     assert (ROOT / "cells" / f"{name}.cdl").read_text() == cdl(record(name))
 
 
-def test_length_just_under_minimum_fails():
+# the least length comes from the box, or Gat.a where the box has no l range, so the
+# generator refuses l = 0.129 um (tests/test_domino.py) and the record only needs a positive one
+@pytest.mark.parametrize("l", [0.0, -0.13])
+def test_length_that_is_not_positive_fails(l):
     rec = record("isb_dor8_fl_1")
-    rec["devices"]["MK"] = {"w": 0.3, "l": 0.129}
+    rec["devices"]["MK"] = {"w": 0.3, "l": l}
     with pytest.raises(RecordError, match="MK"):
         devices(rec)
 

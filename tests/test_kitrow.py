@@ -87,7 +87,7 @@ def row_shapes(template, sites=3):
 def write_row(folder, cells, lef_extra=""):
     layout = db.Layout()
     layout.dbu = 0.001
-    indexes = {layer: layout.layer(*number) for layer, number in kitrow.LAYERS.items()}
+    indexes = {layer: layout.layer(*number) for layer, number in kitrow.layers().items()}
     macros = []
     for name, shapes in cells.items():
         cell = layout.create_cell(name)

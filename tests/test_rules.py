@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -102,6 +103,62 @@ def test_wrong_kit_fails():
         rules.load(kit="nokit")
     with pytest.raises(RuleError, match="nokit"):
         rules.table_path("nokit", pdk_root="/nonexistent")
+
+
+# the kit's layer table
+
+@pytest.fixture(scope="module")
+def layer_text():
+    return rules.table_path(table=rules.LAYER_TABLE).read_text()
+
+
+def without(text, name):
+    """The layer table with every entry whose name starts with name taken out."""
+    out, count = re.subn(rf"\s*<name>{re.escape(name)}[^<]*</name>\s*<source>[^<]*</source>", "", text)
+    assert count, f"the kit table names no {name}"
+    return out
+
+
+def test_kit_layer_table_is_read():
+    found = rules.layers()
+    assert set(found) == set(rules.PURPOSES)
+    assert found["Metal1"] == (8, 0)
+    assert found["Metal1.pin"] == (8, 2)
+    assert found["Metal1.text"] == (8, 25)
+    assert found["prBoundary"] == (189, 4)
+    upper = rules.upper_layers()
+    assert 10 in upper and 8 not in upper
+
+
+def test_layer_table_without_metal1_pin_fails(tmp_path, layer_text):
+    path = tmp_path / "sg13g2.lyp"
+    path.write_text(without(layer_text, "Metal1.pin"))
+    assert "Metal1.pin" not in rules.layer_table(path=path)
+    with pytest.raises(RuleError, match="Metal1.pin"):
+        rules.layers(path=path)
+
+
+def test_layer_table_without_metal2_fails(tmp_path, layer_text):
+    path = tmp_path / "sg13g2.lyp"
+    path.write_text(without(layer_text, "Metal2."))
+    rules.layers(path=path)
+    with pytest.raises(RuleError, match="above Metal1"):
+        rules.upper_layers(path=path)
+
+
+def test_garbled_layer_table_fails():
+    with pytest.raises(RuleError, match="names no layer"):
+        rules.layer_table(path=CASES / "layers_garbled.lyp")
+
+
+def test_missing_layer_table_fails(tmp_path):
+    with pytest.raises(RuleError, match="missing"):
+        rules.layers(path=tmp_path / "sg13g2.lyp")
+
+
+def test_wrong_kit_has_no_layer_table():
+    with pytest.raises(RuleError, match="nokit"):
+        rules.layers(kit="nokit")
 
 
 # template values against the kit rules
