@@ -1,5 +1,4 @@
 import math
-from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -7,6 +6,7 @@ import klayout.db as db
 from . import template as row_template
 from .rules import layers as load_layers
 from .rules import load as load_rules
+
 
 def snap_up(value, grid):
     return round(math.ceil(round(value / grid, 6)) * grid, 6)
@@ -42,33 +42,6 @@ class Canvas:
     def metal(self, x1, y1, x2, y2):
         self.rect("Metal1", x1, y1, x2, y2)
 
-    def vwire(self, x, y1, y2, width=None):
-        half = (width or self.rules["M1.a"]) / 2
-        self.metal(x - half, y1, x + half, y2)
-
-    def hwire(self, y, x1, x2, width=None):
-        half = (width or self.rules["M1.a"]) / 2
-        self.metal(x1, y - half, x2, y + half)
-
-    def poly(self, x1, y1, x2, y2):
-        self.rect("GatPoly", x1, y1, x2, y2)
-
-    def contact(self, x, y):
-        half = self.rules["Cnt.a"] / 2
-        self.rect("Cont", x - half, y - half, x + half, y + half)
-
-    def poly_contact(self, x, y, cap="y"):
-        """Contact on GatPoly at (x, y) with its poly pad and a Metal1 pad capped along cap."""
-        r = self.rules
-        half = r["Cnt.a"] / 2
-        pad = half + r["Cnt.d"]
-        self.poly(x - pad, y - pad, x + pad, y + pad)
-        self.contact(x, y)
-        if cap == "y":
-            self.metal(x - half, y - half - r["M1.c1"], x + half, y + half + r["M1.c1"])
-        else:
-            self.metal(x - half - r["M1.c1"], y - half, x + half + r["M1.c1"], y + half)
-
     def pin(self, net, x1, y1, x2, y2):
         self.metal(x1, y1, x2, y2)
         self.rect("Metal1.pin", x1, y1, x2, y2)
@@ -84,19 +57,6 @@ class Canvas:
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
         return path
-
-
-def via_halves(rules):
-    """Half sizes of a Via1 with its Metal1 enclosure: along the end caps (V1.c1), and across (V1.c)."""
-    return rules["V1.a"] / 2 + rules["V1.c1"], rules["V1.a"] / 2 + rules["V1.c"]
-
-
-def nearest_track(lo, hi, pitch, target):
-    """The track k * pitch within [lo, hi] nearest to target."""
-    options = tracks(lo, hi, pitch)
-    if not options:
-        raise ValueError(f"no track of pitch {pitch} within {lo:.3f}..{hi:.3f}")
-    return min(options, key=lambda value: (abs(value - target), value))
 
 
 def tracks(lo, hi, pitch):
