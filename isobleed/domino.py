@@ -314,6 +314,17 @@ class Generator:
             raise DrawError(f"{name}: {device.w} um in {count} fingers is narrower than Act.a")
         return count, width
 
+    def folded(self, name, gate, first, second, routes):
+        """A device as fingers whose diffusions alternate between two nets, first and last at either end."""
+        count, width = self.fingers(name)
+        device = self.devices[name]
+        items = [Island(first, routes[first])]
+        net = first
+        for _ in range(count):
+            net = second if net == first else first
+            items += [Finger(gate, width, device.l, name), Island(net, routes[net])]
+        return items
+
     def check_box(self):
         limits = box(self.record)
         for name, device in self.devices.items():
@@ -518,18 +529,15 @@ class Generator:
 
     def pull_up(self, start):
         r = self.rules
-        pre_count, pre_w = self.fingers("MPRE")
-        mk, mip, mpre = self.devices["MK"], self.devices["MIP"], self.devices["MPRE"]
-        mip_count, mip_w = self.fingers("MIP")
+        pre_count, _ = self.fingers("MPRE")
+        mk = self.devices["MK"]
         pad = r["Cnt.a"] / 2 + r["Cnt.d"]
         cap = r["Cnt.a"] / 2 + r["M1.c1"]
 
         # precharge fingers end on DYN, which the keeper shares
-        net = "VDD" if pre_count % 2 else "DYN"
-        items = [Island(net, "out" if net == "VDD" else "in")]
-        for _ in range(pre_count):
-            net = "DYN" if net == "VDD" else "VDD"
-            items += [Finger("CLK", pre_w, mpre.l, "MPRE"), Island(net, "out" if net == "VDD" else "in")]
+        routes = {"VDD": "out", "DYN": "in", "Z": "in"}
+        first = "VDD" if pre_count % 2 else "DYN"
+        items = self.folded("MPRE", "CLK", first, "VDD" if first == "DYN" else "DYN", routes)
 
         # the keeper contact moves right of the DYN column by a GatPoly dog-leg
         shift = (r["Cnt.a"] / 2 + r["M1.b"] + cap) - (r["Cnt.f"] + r["Cnt.a"] / 2 + mk.l / 2)
@@ -539,10 +547,7 @@ class Generator:
         keeper_right = max(shift + pad, mk.l / 2)
         items += [Finger("Z", mk.w, mk.l, "MK"),
                   Island("VDD", "out", width=snap_up(keeper_right - mk.l / 2 + r["Gat.b"], self.grid))]
-        net = "VDD"
-        for _ in range(mip_count):
-            net = "Z" if net == "VDD" else "VDD"
-            items += [Finger("DYN", mip_w, mip.l, "MIP"), Island(net, "out" if net == "VDD" else "in")]
+        items += self.folded("MIP", "DYN", "VDD", "Z", routes)[1:]
         chain = Chain(self, "p", items).build()
         clocked = chain.fingers[:pre_count]
         keeper = chain.fingers[pre_count]
@@ -572,14 +577,8 @@ class Generator:
 
     def pull_down(self, start):
         """Output NMOS fingers under the inverter, their gates joined to the DYN pad's bar."""
-        count, width = self.fingers("MIN")
         device = self.devices["MIN"]
-        net = "VSS"
-        items = [Island(net, "out")]
-        for _ in range(count):
-            net = "Z" if net == "VSS" else "VSS"
-            items += [Finger("DYN", width, device.l, "MIN"), Island(net, "out" if net == "VSS" else "in")]
-        chain = Chain(self, "n", items).build()
+        chain = Chain(self, "n", self.folded("MIN", "DYN", "VSS", "Z", {"VSS": "out", "Z": "in"})).build()
         dyn = self.centre("dyn")
         extra = [self.poly_line(f.x, self.frame.nmos[1], dyn + self.rules["Gat.a"] / 2, "DYN", f.l)
                  for f in chain.fingers]
@@ -640,7 +639,7 @@ class Generator:
     def stack(self):
         """MP over the STK riser, MN beside it, and the GatPoly jumper that carries FOOT past the DYN bus."""
         r = self.rules
-        mp, mn = self.devices["MP"], self.devices["MN"]
+        mp = self.devices["MP"]
         strap = self.frame.strap
         top, dyn = self.centre("top"), self.centre("dyn")
         pad = r["Cnt.a"] / 2 + r["Cnt.d"]
@@ -662,12 +661,8 @@ class Generator:
         foot_x = foot.x
 
         # MN fingers: drains up to the DYN bus, sources down to the STK link
-        count, width = self.fingers("MN")
-        net = "DYN"
-        items = [Island(net, "in")]
-        for _ in range(count):
-            net = "STK" if net == "DYN" else "DYN"
-            items += [Finger("FOOT", width, mn.l, "MN"), Island(net, "in" if net == "DYN" else "out")]
+        count, _ = self.fingers("MN")
+        items = self.folded("MN", "FOOT", "DYN", "STK", {"DYN": "in", "STK": "out"})
         mn_chain = Chain(self, "n", items).build(self.strap_floor())
         extra = [self.bar(mn_chain.fingers, "n", "FOOT")] if count > 1 else []
         extra += [self.poly_line(f.x, self.frame.nmos[1], self.frame.nmos[1] + r["Gat.d"] + r["Gat.a"], "FOOT", f.l)
@@ -695,13 +690,9 @@ class Generator:
     def bleeder(self, clock_x):
         """Clocked bleeder fingers after the CLK riser: FOOT up to the comb, VSS down to the rail."""
         r = self.rules
-        count, width = self.fingers("M1")
-        device = self.devices["M1"]
-        net = "FOOT"
-        items = [Island(net, "both")]
-        for _ in range(count):
-            net = "VSS" if net == "FOOT" else "FOOT"
-            items += [Finger("CLK", width, device.l, "M1"), Island(net, "out" if net == "VSS" else "in")]
+        items = self.folded("M1", "CLK", "FOOT", "VSS", {"FOOT": "in", "VSS": "out"})
+        # the first FOOT diffusion also reaches down to the strap
+        items[0].route = "both"
         chain = Chain(self, "n", items).build()
         top = self.centre("top")
         half = r["Gat.a"] / 2
