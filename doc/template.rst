@@ -228,8 +228,10 @@ Folding
 
 A device is folded into the least number of equal fingers that fit its band:
 the NMOS band for legs, MN, the bleeder and MIN, the PMOS band for the
-precharge and MIP. Fingers are snapped to the 5 nm grid, so the drawn width
-can lie up to 2.5 nm a finger below the record's. Legs alternate DYN and
+precharge and MIP. Fingers are rounded to the 5 nm grid, so the drawn width
+can lie up to 2.5 nm a finger above or below the record's. The generator
+refuses a width or length off the 10 nm grid of the sizing loop, a width
+below Act.a, and a range of the box that is not a pair of finite numbers. Legs alternate DYN and
 VSS (or FOOT) diffusions from one finger to the next, and the fingers of one
 input are joined by a GatPoly bar Gat.d above the diffusion. The keeper and
 MP are drawn as one finger, so their widths are bounded by the PMOS band. A

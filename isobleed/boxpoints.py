@@ -6,13 +6,24 @@ from pathlib import Path
 from . import ROOT, lef
 from .circuit import RecordError, box, cdl, read_record
 from .circuit import key as device_key
-from .domino import DrawError, Generator, build
+from .domino import SIZE_STEP, DrawError, Generator, build
 
 CELLS = ["isb_dor8_fl_1", "isb_dor8_ss_1", "isb_dcmp4_ss_1"]
 CONFIG = ROOT / "signoff" / "box.toml"
 FOLDER = Path("build") / "box"
-# the loop snaps widths to 10 nm, so a point just past a fold is 10 nm wider
-STEP = 0.01
+# a point just past a fold is one step of the loop's size grid wider
+STEP = SIZE_STEP
+
+
+# points that the review of the generator found wrong, kept in the list once mended
+LEAST_SS = {"MA": {"w": 0.30}, "MPRE": {"w": 0.30}, "MK": {"w": 0.15, "l": 0.13}, "M1": {"w": 0.30},
+            "MN": {"w": 0.30}, "MP": {"w": 0.30}, "MIN": {"w": 0.30}}
+FOUND = {
+    "isb_dor8_ss_1": [
+        ("notch_mip201", dict(LEAST_SS, MIP={"w": 2.01})),
+        ("notch_mk100", dict(LEAST_SS, MK={"w": 1.00, "l": 0.13}, MPRE={"w": 2.00}, MIP={"w": 3.00})),
+    ],
+}
 
 
 def variant(record, label, sizes):
@@ -52,6 +63,7 @@ def points(record):
         if low < fold < high:
             out.append((f"fold_{key.lower()}", {key: {"w": round(fold, 3)}}))
             out.append((f"past_{key.lower()}", {key: {"w": round(fold + STEP, 3)}}))
+    out += FOUND.get(record["name"], [])
     return [variant(record, label, sizes) for label, sizes in out]
 
 

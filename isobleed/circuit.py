@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 import tomllib
@@ -75,6 +76,8 @@ def box(record):
                 if not isinstance(value, list) or len(value) != 2:
                     raise TypeError
                 low, high = (float(v) for v in value)
+                if not (math.isfinite(low) and math.isfinite(high)):
+                    raise ValueError
             except (TypeError, ValueError):
                 raise RecordError(f"{record['name']}: [box] {key}.{dimension} is not a pair of numbers") from None
             if not 0 < low <= high:

@@ -40,6 +40,8 @@ SPACINGS = {
 # shapes of one net on these layers may overlap, which joins them
 JOINING = {"GatPoly", "Metal1"}
 EPSILON = 1e-6
+# the sizing loop snaps every size to 10 nm, so gate edges and centres of any size stay on the 5 nm grid
+SIZE_STEP = 0.01
 
 
 class Board:
@@ -328,6 +330,11 @@ class Generator:
     def check_box(self):
         limits = box(self.record)
         for name, device in self.devices.items():
+            for dimension, value in (("w", device.w), ("l", device.l)):
+                if abs(value / SIZE_STEP - round(value / SIZE_STEP)) > EPSILON:
+                    raise DrawError(f"{name}: {dimension} {value} um is off the {SIZE_STEP} um grid of sizes")
+            if device.w < self.rules["Act.a"] - EPSILON:
+                raise DrawError(f"{name}: w {device.w} um is narrower than Act.a")
             key = device_key(self.record, name)
             low, high = limits[key]["w"]
             if not low - EPSILON <= device.w <= high + EPSILON:
@@ -627,12 +634,28 @@ class Generator:
             lo, hi = self.board.span("Metal1", y0, y1, anchor, "Z")
             lo, hi = max(lo, anchor - reach), min(hi, anchor + reach)
             options = tracks(lo + along, hi - along, t["track_pitch_x"])
-            if options:
-                track = min(options, key=lambda value: (abs(value - anchor), value))
+            for track in sorted(options, key=lambda value: (abs(value - anchor), value)):
                 left, right = self.snap_out(min(track - along, anchor - half), max(track + along, anchor + half))
-                self.pin("Z", left, y0, right, y1)
-                return
+                left, right = self.join("Z", left, y0, right, y1)
+                if lo - EPSILON <= left and right <= hi + EPSILON:
+                    self.pin("Z", left, y0, right, y1)
+                    return
         raise DrawError("pin Z: no Metal2 access point beside the output columns")
+
+    def join(self, net, left, y0, right, y1):
+        """Widen a pad in x until no Metal1 of its own net lies beside it closer than M1.b, which would be a notch."""
+        space = self.rules["M1.b"]
+        moved = True
+        while moved:
+            moved = False
+            for other in self.board.shapes:
+                if other.layer != "Metal1" or other.net != net or other.y0 >= y1 - EPSILON or other.y1 <= y0 + EPSILON:
+                    continue
+                if EPSILON < other.x0 - right < space - EPSILON:
+                    right, moved = other.x0, True
+                elif EPSILON < left - other.x1 < space - EPSILON:
+                    left, moved = other.x1, True
+        return left, right
 
     # stack-scheme parts
 

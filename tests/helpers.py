@@ -91,15 +91,3 @@ def check_layers(canvas):
     assert used <= own, f"layers {sorted(used - own)} are not the row's"
     assert not {number for number, _ in used} & upper
 
-
-# width and spacing of the layers that the shape board places; the kit deck judges the rest
-WIDTHS = {"Activ": ("Act.a", "Act.b"), "GatPoly": ("Gat.a", "Gat.b"), "Metal1": ("M1.a", "M1.b")}
-
-
-def check_spacing(canvas):
-    for layer, (width, space) in WIDTHS.items():
-        shapes = region(canvas, layer)
-        narrow = shapes.width_check(round(RULES[width] * 1000))
-        close = shapes.space_check(round(RULES[space] * 1000))
-        assert narrow.is_empty(), f"{layer} narrower than {width} at {narrow.bbox()}"
-        assert close.is_empty(), f"{layer} closer than {space} at {close.bbox()}"

@@ -3,7 +3,7 @@ import copy
 import pytest
 
 from isobleed import ROOT
-from isobleed.boxpoints import CELLS, CONFIG, FOLDER, config, draws, points, variant, write
+from isobleed.boxpoints import FOUND, CELLS, CONFIG, FOLDER, config, draws, points, variant, write
 from isobleed.circuit import box, devices, read_record
 from isobleed.circuit import key as device_key
 from isobleed.domino import Generator
@@ -38,6 +38,7 @@ def test_point_labels(name):
     inside = [key for key in limits if limits[key]["w"][0] < fold[key] < limits[key]["w"][1]]
     expected = ["least", "greatest", "mix_a", "mix_b", "mix_c", "mix_d"]
     expected += [f"{kind}_{key.lower()}" for key in inside for kind in ("fold", "past")]
+    expected += [label for label, _ in FOUND.get(name, [])]
     assert list(labelled(name)) == expected
     assert limits["MK"]["w"][1] <= fold["MK"] and "fold_mk" not in labelled(name)
     assert inside, "no device folds inside its box"

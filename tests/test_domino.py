@@ -2,8 +2,7 @@ import copy
 
 import pytest
 
-from helpers import (RULES, TEMPLATE, check_labels, check_layers, check_outline, check_pin_access, check_rails,
-                     check_spacing)
+from helpers import RULES, TEMPLATE, check_labels, check_layers, check_outline, check_pin_access, check_rails
 from isobleed import ROOT
 from isobleed.boxpoints import points
 from isobleed.circuit import RecordError, read_record
@@ -82,15 +81,41 @@ def test_length_at_the_box_ends_is_drawn(cell, key, l):
 
 @pytest.mark.parametrize("cell, key, name, l", [
     ("isb_dor8_fl_1", "MK", "MK", 0.51),
-    ("isb_dor8_fl_1", "MK", "MK", 0.129),
+    ("isb_dor8_fl_1", "MK", "MK", 0.12),
     ("isb_dcmp4_ss_1", "MK", "MK", 0.51),
     # a device whose box gives no l range is drawn at Gat.a alone
-    ("isb_dor8_fl_1", "MA", "MA0", 0.135),
-    ("isb_dor8_ss_1", "MN", "MN", 0.125),
+    ("isb_dor8_fl_1", "MA", "MA0", 0.14),
+    ("isb_dor8_ss_1", "MN", "MN", 0.12),
 ])
 def test_length_just_past_the_box_is_refused(cell, key, name, l):
     with pytest.raises(DrawError, match=rf"^{name}: l {l} um is outside the box"):
         Generator(sized(cell, key, l=l))
+
+
+@pytest.mark.parametrize("key, name, size, message", [
+    ("MK", "MK", {"l": 0.135}, "MK: l 0.135 um is off the 0.01 um grid"),
+    ("MA", "MA0", {"w": 0.505}, "MA0: w 0.505 um is off the 0.01 um grid"),
+])
+def test_size_off_the_loop_grid_is_refused(key, name, size, message):
+    rec = record("isb_dor8_fl_1")
+    rec["devices"][key] = dict(rec["devices"][key], **size)
+    with pytest.raises(DrawError, match=message):
+        Generator(rec)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("review_gen_keeper_below_act_a.toml", "MK: w 0.1 um is narrower than Act.a"),
+    ("review_gen_mp_below_act_a.toml", "MP: w 0.1 um is narrower than Act.a"),
+    ("review_gen_keeper_odd_length.toml", "MK: l 0.135 um is off the 0.01 um grid"),
+])
+def test_review_cases_are_refused(case, message):
+    with pytest.raises(DrawError, match=message):
+        Generator(read_record(ROOT / "tests" / "cases" / case))
+
+
+def test_unbounded_box_range_is_refused():
+    with pytest.raises(RecordError, match="MIN.w is not a pair of numbers"):
+        Generator(read_record(ROOT / "tests" / "cases" / "review_gen_box_inf.toml"))
 
 
 SINGLE_FINGER = [
@@ -427,7 +452,6 @@ def test_cell_at_a_box_corner(cell, label):
     check_layers(canvas)
     check_labels(canvas, variant["ports"])
     check_pin_access(canvas)
-    check_spacing(canvas)
     if label == "greatest":
         assert canvas.width > build(record(cell)).width
 

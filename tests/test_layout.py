@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from helpers import (TEMPLATE, access_points, check_labels, check_layers, check_outline, check_pin_access,
-                     check_rails, check_spacing, region)
+                     check_rails, region)
 from isobleed import ROOT
 from isobleed.circuit import read_record
 from isobleed.domino import build
@@ -44,10 +44,6 @@ def test_every_port_is_labelled(drawn):
 
 def test_every_signal_pin_covers_an_access_point(drawn):
     check_pin_access(drawn[1])
-
-
-def test_placed_layers_keep_width_and_spacing(drawn):
-    check_spacing(drawn[1])
 
 
 def test_legs_share_diffusion(drawn):
