@@ -88,8 +88,8 @@ MACRO isb_dcmp4_ss_1
     PORT
       LAYER Metal1 ;
         RECT 25.64 0.78 25.8 1.575 ;
-        RECT 25.475 1.575 25.8 1.9 ;
-        RECT 24.46 1.9 25.8 2.06 ;
+        RECT 25.64 1.575 26.185 1.9 ;
+        RECT 24.46 1.9 26.185 2.06 ;
         RECT 25.17 2.06 25.33 2.84 ;
     END
   END Z
