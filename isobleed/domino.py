@@ -143,15 +143,16 @@ def frame(style, rules, template, function="or"):
     clear = space - (r["Cnt.c"] - cap)
     band = 2 * clear + len(names) * wire + (len(names) - 1) * space
     free = devices_["pmos_top"] - devices_["nmos_bottom"] - band
-    grid = r["grid"]
-    nmos_height = math.floor(free * (1 - t["frame"]["pmos_share"]) / grid + EPSILON) * grid
+    # bands on the size grid, so that a fold width is a size the loop can choose
+    step = SIZE_STEP
+    nmos_height = round(math.floor(free * (1 - t["frame"]["pmos_share"]) / step + EPSILON) * step, 3)
     rail = t["rails"]["width"] / 2
     # the rails are wider than M1.e_w over more than M1.e_cr, so the strap keeps M1.e from them
     strap = (round(rail + r["M1.e"], 3), round(rail + r["M1.e"] + wire, 3))
     if style == "ss":
         # a drain over the FOOT strap keeps one contact above it
         least = strap[1] + space + cap + r["Cnt.a"] + r["Cnt.c"] - devices_["nmos_bottom"]
-        nmos_height = max(nmos_height, math.ceil(least / grid - EPSILON) * grid)
+        nmos_height = max(nmos_height, round(math.ceil(least / step - EPSILON) * step, 3))
     nmos_top = round(devices_["nmos_bottom"] + nmos_height, 3)
     pmos_bottom = round(nmos_top + band, 3)
     if nmos_top > devices_["nmos_top"] + EPSILON or pmos_bottom < devices_["pmos_bottom"] - EPSILON:
@@ -774,7 +775,7 @@ class Generator:
         clock_x = self.clock_riser(legs.islands[-1].right)
         self.pins()
         first = next(i for i in legs.islands if i.net == "DYN")
-        self.output(self.margin, first.x - self.rules["M1.a"] / 2, clock_x)
+        self.output(clock_x, first.x - self.rules["M1.a"] / 2, clock_x)
         return self.finish()
 
     def stack_scheme(self):
@@ -788,7 +789,7 @@ class Generator:
         self.commit([self.hwire(strap[0], strap[1], self.foot_left, bleeder.islands[0].x + self.rules["M1.a"] / 2,
                                 "FOOT")])
         self.pins()
-        self.output(self.margin, self.dyn_left, clock_x)
+        self.output(clock_x, self.dyn_left, clock_x)
         return self.finish()
 
     # compare partition
@@ -942,7 +943,7 @@ class Generator:
         straps.append((pad - cap, bleeder.islands[0].x + half))
         self.commit([self.hwire(strap[0], strap[1], a, b, "FOOT") for a, b in straps])
         self.pins()
-        self.output(self.margin, self.dyn_left, clock_x)
+        self.output(clock_x, self.dyn_left, clock_x)
         return self.finish()
 
 SINGLE = {

@@ -460,3 +460,20 @@ def test_build_of_an_unknown_recipe_fails(monkeypatch):
     monkeypatch.delitem(RECIPES, ("fl", "or"))
     with pytest.raises(DrawError, match="isb_dor8_fl_1: no layout for or in style fl"):
         build(record("isb_dor8_fl_1"))
+
+
+# cases of the generator's review
+
+def test_fold_width_stays_a_size_when_the_share_moves():
+    template = copy.deepcopy(TEMPLATE)
+    template["frame"]["pmos_share"] = 0.61
+    rec = record("isb_dor8_ss_1")
+    fold = round(Generator(rec, template=template).fold_height("MA0"), 3)
+    assert round(fold * 100) == round(fold * 100, 6)
+    rec["devices"]["MA"] = dict(rec["devices"]["MA"], w=fold)
+    build(rec, template=template)
+
+
+def test_pull_up_stays_right_of_long_legs():
+    canvas = build(read_record(ROOT / "tests" / "cases" / "review_gen_pull_up_left_of_legs.toml"))
+    check_outline(canvas)
