@@ -637,26 +637,33 @@ class Generator:
             options = tracks(lo + along, hi - along, t["track_pitch_x"])
             for track in sorted(options, key=lambda value: (abs(value - anchor), value)):
                 left, right = self.snap_out(min(track - along, anchor - half), max(track + along, anchor + half))
-                left, right = self.join("Z", left, y0, right, y1)
-                if lo - EPSILON <= left and right <= hi + EPSILON:
-                    self.pin("Z", left, y0, right, y1)
+                left, low_edge, right, high_edge = self.join("Z", left, y0, right, y1)
+                room = self.board.span("Metal1", low_edge, high_edge, anchor, "Z")
+                if room[0] - EPSILON <= left and right <= room[1] + EPSILON:
+                    self.pin("Z", left, low_edge, right, high_edge)
                     return
         raise DrawError("pin Z: no Metal2 access point beside the output columns")
 
     def join(self, net, left, y0, right, y1):
-        """Widen a pad in x until no Metal1 of its own net lies beside it closer than M1.b, which would be a notch."""
+        """Grow a pad until no Metal1 of its own net lies beside, above or below it closer than M1.b, a notch."""
         space = self.rules["M1.b"]
         moved = True
         while moved:
             moved = False
             for other in self.board.shapes:
-                if other.layer != "Metal1" or other.net != net or other.y0 >= y1 - EPSILON or other.y1 <= y0 + EPSILON:
+                if other.layer != "Metal1" or other.net != net:
                     continue
-                if EPSILON < other.x0 - right < space - EPSILON:
+                beside = other.y0 < y1 - EPSILON and other.y1 > y0 + EPSILON
+                over = other.x0 < right - EPSILON and other.x1 > left + EPSILON
+                if beside and EPSILON < other.x0 - right < space - EPSILON:
                     right, moved = other.x0, True
-                elif EPSILON < left - other.x1 < space - EPSILON:
+                elif beside and EPSILON < left - other.x1 < space - EPSILON:
                     left, moved = other.x1, True
-        return left, right
+                elif over and EPSILON < other.y0 - y1 < space - EPSILON:
+                    y1, moved = other.y0, True
+                elif over and EPSILON < y0 - other.y1 < space - EPSILON:
+                    y0, moved = other.y1, True
+        return left, y0, right, y1
 
     # stack-scheme parts
 

@@ -477,3 +477,29 @@ def test_fold_width_stays_a_size_when_the_share_moves():
 def test_pull_up_stays_right_of_long_legs():
     canvas = build(read_record(ROOT / "tests" / "cases" / "review_gen_pull_up_left_of_legs.toml"))
     check_outline(canvas)
+
+
+# pads grown past a notch of their own net
+
+SPACE = RULES["M1.b"]
+
+
+@pytest.mark.parametrize("other, grown", [
+    ((1.0 + SPACE - 0.005, 0.0, 2.0, 1.0), (0.0, 0.0, 1.0 + SPACE - 0.005, 1.0)),
+    ((-2.0, 0.0, -SPACE + 0.005, 1.0), (-SPACE + 0.005, 0.0, 1.0, 1.0)),
+    ((0.0, 1.0 + SPACE - 0.005, 1.0, 2.0), (0.0, 0.0, 1.0, 1.0 + SPACE - 0.005)),
+    ((0.0, -2.0, 1.0, -SPACE + 0.005), (0.0, -SPACE + 0.005, 1.0, 1.0)),
+])
+def test_pad_grows_to_its_own_net_closer_than_the_spacing(empty, other, grown):
+    empty.board.add([Shape("Metal1", *other, "Z")])
+    left, y0, right, y1 = empty.join("Z", 0.0, 0.0, 1.0, 1.0)
+    assert (left, y0, right, y1) == pytest.approx(grown)
+
+
+@pytest.mark.parametrize("other", [
+    (1.0 + SPACE, 0.0, 2.0, 1.0),
+    (0.0, -2.0, 1.0, -SPACE),
+])
+def test_pad_stays_at_the_spacing_and_beside_other_nets(empty, other):
+    empty.board.add([Shape("Metal1", *other, "Z"), Shape("Metal1", 1.05, 0.0, 2.0, 1.0, "A")])
+    assert empty.join("Z", 0.0, 0.0, 1.0, 1.0) == pytest.approx((0.0, 0.0, 1.0, 1.0))
