@@ -500,3 +500,87 @@ that apply them.
        draw with the reason, and the fold widths are box points.
      - Box points ``fold_*`` and ``past_*`` of every cell; the finger split
        tests in ``tests/test_domino.py``.
+
+Review of the generator
+-----------------------
+
+The generator, the sizing box and the box points were read by two independent
+readings that had no part in writing them, each hunting for sizes that the
+generator draws wrong. The first was given the plan, the project's pages and
+the code, and through an error in its brief not the issue that asked for the
+generator. Its findings are G1 to G7. Each was shown by a run of the kit's
+DRC and LVS through ``signoff run`` on the variant named, or by running the
+generator, and each is mended. The cases stay as inputs in ``tests/cases``
+(``review_gen_*``), in the tests of the generator, or as points of the box
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - isb_dor8_ss_1 with every device at its least and MIP from 2.01 to
+       3.00 um (three fingers), and with MK 1.00, MPRE 2.00 and MIP 3.00:
+       M1.b at (9.012, 1.741), a notch of 0.165 um between the Z pad and
+       the drain column of MIN. 12 of 1,500 random stack-scheme draws failed
+       so. The box points folded each device only once.
+     - high
+     - The Z pad grows to any Metal1 of its own net closer than M1.b,
+       beside, above or below it.
+     - Box points ``notch_mip201`` and ``notch_mk100`` of isb_dor8_ss_1;
+       the pad tests in ``tests/test_domino.py``.
+   * - G2
+     - Keeper lengths off the 10 nm grid (0.135, 0.145, 0.495 um), inside
+       the box: Cnt.f at (6.247, 2.27), because the gate after the keeper
+       lands 2.5 nm off the grid.
+     - medium
+     - Sizes off the 10 nm grid of the sizing loop are refused with the
+       reason.
+     - ``review_gen_keeper_odd_length.toml`` and the grid tests.
+   * - G3
+     - A keeper or MP of 0.10 um under a box widened to allow it is drawn,
+       and fails Act.a, where a leg finger of that width is refused.
+     - low
+     - Every device below Act.a is refused.
+     - ``review_gen_keeper_below_act_a.toml``,
+       ``review_gen_mp_below_act_a.toml``.
+   * - G4
+     - ``w = [0.30, inf]`` in a box is taken, and drawing its greatest point
+       stops with an OverflowError.
+     - low
+     - A range must be a pair of finite numbers.
+     - ``review_gen_box_inf.toml``.
+   * - G5
+     - The template page said that a finger is snapped below the record's
+       width, while the generator rounds to the nearest 5 nm (MA 1.99 um is
+       drawn as four fingers of 0.50 um).
+     - low
+     - The page says above or below, at most 2.5 nm a finger.
+     - The template page.
+   * - G6
+     - With a leg length range added to the box (outside the box of today),
+       MA 2.00 um at l = 0.40 stopped the build on a short of A0 and DYN:
+       the pull-up was placed from the left side of the cell and its DYN bar
+       crossed the input risers.
+     - low
+     - The output stage is placed from the CLK riser.
+     - ``review_gen_pull_up_left_of_legs.toml`` and its test.
+   * - G7
+     - With ``pmos_share = 0.61`` the NMOS band is 0.645 um, a width that the
+       10 nm check then refuses, so the fold box point could not be drawn.
+     - low
+     - The bands are floored to the 10 nm size grid.
+     - A test that moves the share.
+
+With G1 mended the first reading found these clean in DRC and LVS: the box
+points, 300 random draws inside the boxes, 648 points at and beside every
+fold, every keeper length on the 10 nm grid in three bases, and input counts
+1 to 5 and 16. Before that fix, one of 300 random draws (isb_dcmp4_ss_1) had
+the notch of G1, and every other was clean. Abutment, LEF and original
+passed on a sample of 500 junctions of the first box points. It read the
+compare cell only through random draws.
