@@ -584,3 +584,60 @@ fold, every keeper length on the 10 nm grid in three bases, and input counts
 the notch of G1, and every other was clean. Abutment, LEF and original
 passed on a sample of 500 junctions of the first box points. It read the
 compare cell only through random draws.
+
+The second reading was given the issue, the plan and the code. It found again
+the notch of G1, the odd keeper lengths of G2 and the unbounded range of G4,
+each on a commit before its fix and clean after it, and these faults besides.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 36 8 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - FOOT of isb_dcmp4_ss_1 is five Metal1 pieces joined by GatPoly
+       bridges under the complement inverters, where isb_dor8_ss_1 has one.
+       From bit 0 to the bleeder the discharge crosses about 600 ohm.
+       Extracted at record sizes, CLK to Z with a mismatch on bit 0 is
+       548.1 ps with capacitance only and 580.9 ps with resistance (tt), and
+       1006.7 against 1048.4 ps at ss. The netlist that the library is
+       characterised on had no resistance.
+     - medium
+     - isb_dcmp4_ss_1 is extracted with ``parasitics = "rc"``. Carrying FOOT
+       on Metal1 past the inverters is not built.
+     - ``tests/test_review_cases.py``, a strict expected failure that names
+       the miss, and ``plan:layout:dcmp4_foot``.
+   * - H2
+     - A record with ``inputs = "eight"``, 0, -1 or 7.9, or ports without
+       VSS, was drawn or stopped with a KeyError or ValueError.
+     - low
+     - The input count must be a whole number of at least 1, and the
+       generator checks the ports. The box points write a schematic only for
+       a record that they can draw.
+     - ``review3_garbled_inputs.py`` through
+       ``tests/test_review_cases.py``.
+   * - H3
+     - The reason of isb_dor8_fl_1's leg range named four fingers at 2.00 um,
+       where three of 0.665 um are drawn, and the keeper's reason named the
+       band where the range stops at 1.00 um.
+     - low
+     - Reasons and the template page corrected.
+     - ``tests/test_box_reasons.py`` holds every finger count that a reason
+       names to the generator.
+   * - H4
+     - A range given as strings or with a boolean end was taken as numbers.
+     - low
+     - Each end of a range must be a number.
+     - The garbled record cases of ``tests/test_domino.py``.
+
+The second reading drew about 6,000 cells through ``signoff run``, all clean
+in DRC and LVS but the cases above: every width of every device on the 10 nm
+grid over its box and keeper lengths at four widths (isb_dor8_fl_1 and
+isb_dor8_ss_1 on the first generator commit, isb_dcmp4_ss_1 on a later one),
+every pair of box ends, input counts 1 to 6 and 16, and 353 box points and
+random draws at its last commit. Abutment, LEF and original passed on the box
+points. It did not run pex or the UNG benches of the compare cell, nor CI.

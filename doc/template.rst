@@ -259,7 +259,7 @@ except the keeper's, which is the kit's least.
    * - MA (legs)
      - 0.30 to 2.00
      - 0.30 to 2.00
-     - four fingers in the NMOS band (fl 0.80, ss 0.66)
+     - three fingers in the 0.80 NMOS band (fl), four in the 0.66 band (ss)
    * - MPRE
      - 0.30 to 2.00
      - 0.30 to 2.00
@@ -267,7 +267,7 @@ except the keeper's, which is the kit's least.
    * - MK
      - 0.15 to 1.00, l 0.13 to 0.50
      - 0.15 to 1.00, l 0.13 to 0.50
-     - one finger in the PMOS band (ss 1.00)
+     - the reach asked of every keeper, one finger in the PMOS band
    * - MIP
      - 0.30 to 3.00
      - 0.30 to 3.00
@@ -293,10 +293,17 @@ The compare cell's box is in its record with the reasons. It differs from
 the table above for these devices: the series legs (MXA, MXB, MYA, MYB)
 0.30 to 0.58, one finger in the 0.58 NMOS band, because a folded series leg
 would split its middle node; the complement PMOS (MCAP, MCBP) 0.15 to 0.74
-and NMOS (MCAN, MCBN) 0.15 to 0.35; the keeper 0.15 to 0.74, MP 0.30 to
-0.74 and MPRE up to 2.00 in three fingers, all in the 0.74 PMOS band; MIP up
-to 3.00 in five fingers. These are short of the keeper and MP reach of the
-other cells, which ``signoff/pending`` lists.
+and NMOS (MCAN, MCBN) 0.15 to 0.35; MP 0.30 to 0.74, one finger in the 0.74
+PMOS band; the keeper up to 1.00 and MPRE up to 2.00, each folded in that
+band; MIP up to 3.00 in five fingers. The legs and MP are short of the reach
+of the other cells, which ``signoff/pending`` lists.
+
+Precharge and keeper fingers share one run of VDD and DYN diffusions, which
+ends on the VDD diffusion where MIP starts. The fingers of a folded keeper
+join on a GatPoly plate on the top level, contacted right of the last.
+
+The GatPoly bridges put resistance in FOOT, about 600 ohm from bit 0 to the
+bleeder, so isb_dcmp4_ss_1 is extracted with ``parasitics = "rc"``.
 
 Box points
 ~~~~~~~~~~

@@ -87,13 +87,14 @@ def write(records, folder):
     for record in records:
         try:
             canvas = build(record)
+            schematic = cdl(record)
         except (DrawError, RecordError) as err:
             refused.append((record["name"], str(err)))
             continue
         gds = canvas.write(folder / "gds" / f"{record['name']}.gds")
         path = folder / "cdl" / f"{record['name']}.cdl"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(cdl(record))
+        path.write_text(schematic)
         try:
             result = lef.abstract(gds, record["name"], list(record["ports"]))
         except lef.LefError as err:

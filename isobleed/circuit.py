@@ -73,7 +73,8 @@ def box(record):
                 continue
             value = entry[dimension]
             try:
-                if not isinstance(value, list) or len(value) != 2:
+                if not isinstance(value, list) or len(value) != 2 or \
+                        any(isinstance(v, bool) or not isinstance(v, (int, float)) for v in value):
                     raise TypeError
                 low, high = (float(v) for v in value)
                 if not (math.isfinite(low) and math.isfinite(high)):
@@ -99,11 +100,18 @@ def key(record, name):
     return name if name in record["devices"] else re.sub(r"\d+", "", name)
 
 
+def inputs_of(record):
+    inputs = record["inputs"]
+    if isinstance(inputs, bool) or not isinstance(inputs, int) or inputs < 1:
+        raise RecordError(f"{record['name']}: inputs {inputs!r} is not a whole number of at least 1")
+    return inputs
+
+
 def devices(record):
     style, function = record["style"], record["function"]
     if style not in STYLES or function not in FUNCTIONS or (function == "compare" and style != "ss"):
         raise RecordError(f"{record['name']}: no topology for {function} in style {style}")
-    inputs = int(record["inputs"])
+    inputs = inputs_of(record)
     leg_source = "VSS" if style == "fl" else "FOOT"
     out = [
         Device("MPRE", PMOS, "DYN", "CLK", "VDD", *size(record, "MPRE")),
@@ -138,7 +146,7 @@ def devices(record):
 
 
 def check_ports(record):
-    inputs = int(record["inputs"])
+    inputs = inputs_of(record)
     if record["function"] == "compare":
         data = [f"A{i}" for i in range(inputs)] + [f"B{i}" for i in range(inputs)]
     else:

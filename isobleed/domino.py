@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
-from .circuit import RecordError, box, devices, read_record
+from .circuit import RecordError, box, check_ports, devices, inputs_of, read_record
 from .circuit import key as device_key
 from .draw import Canvas, snap_up, tracks
 
@@ -292,6 +292,7 @@ class Generator:
         self.canvas = Canvas(record["name"], rules, template)
         self.rules, self.template = self.canvas.rules, self.canvas.template
         self.style = record["style"]
+        check_ports(record)
         self.devices = {d.name: d for d in devices(record)}
         self.function = record["function"]
         self.frame = frame(self.style, self.rules, self.template, self.function)
@@ -538,14 +539,17 @@ class Generator:
     def pull_up(self, start):
         r = self.rules
         pre_count, _ = self.fingers("MPRE")
+        keep_count, _ = self.fingers("MK")
         mk = self.devices["MK"]
         pad = r["Cnt.a"] / 2 + r["Cnt.d"]
         cap = r["Cnt.a"] / 2 + r["M1.c1"]
 
-        # precharge fingers end on DYN, which the keeper shares
+        # precharge and keeper fingers share one run of VDD and DYN diffusions that ends on VDD, where MIP starts
         routes = {"VDD": "out", "DYN": "in", "Z": "in"}
-        first = "VDD" if pre_count % 2 else "DYN"
+        first = "VDD" if (pre_count + keep_count) % 2 == 0 else "DYN"
         items = self.folded("MPRE", "CLK", first, "VDD" if first == "DYN" else "DYN", routes)
+        between = items[-1].net
+        keeping = self.folded("MK", "Z", between, "VDD" if between == "DYN" else "DYN", routes)[1:]
 
         # the keeper contact moves right of the DYN column by a GatPoly dog-leg
         shift = (r["Cnt.a"] / 2 + r["M1.b"] + cap) - (r["Cnt.f"] + r["Cnt.a"] / 2 + mk.l / 2)
@@ -553,13 +557,13 @@ class Generator:
         # the VDD island after the keeper holds its pad clear of the first inverter gate
         # the DYN pad clears the keeper's GatPoly, pad or gate, whichever reaches further right
         keeper_right = max(shift + pad, mk.l / 2)
-        items += [Finger("Z", mk.w, mk.l, "MK"),
-                  Island("VDD", "out", width=snap_up(keeper_right - mk.l / 2 + r["Gat.b"], self.grid))]
-        items += self.folded("MIP", "DYN", "VDD", "Z", routes)[1:]
+        keeping[-1].width = snap_up(keeper_right - mk.l / 2 + r["Gat.b"], self.grid)
+        items += keeping + self.folded("MIP", "DYN", "VDD", "Z", routes)[1:]
         chain = Chain(self, "p", items).build()
         clocked = chain.fingers[:pre_count]
-        keeper = chain.fingers[pre_count]
-        inverter = chain.fingers[pre_count + 1:]
+        keepers = chain.fingers[pre_count:pre_count + keep_count]
+        keeper = keepers[-1]
+        inverter = chain.fingers[pre_count + keep_count:]
         top, dyn = self.centre("top"), self.centre("dyn")
         bottom = self.frame.pmos[0]
         half = r["Gat.a"] / 2
@@ -567,9 +571,10 @@ class Generator:
         extra = [self.poly_line(f.x, bottom, top, "CLK", f.l) for f in clocked]
         extra.append(Shape("GatPoly", clocked[0].x - clocked[0].l / 2, top - half,
                            clocked[-1].x + clocked[-1].l / 2, top + half, "CLK"))
+        # keeper fingers down to one GatPoly plate on the top level, contacted right of the last
         keeper_contact = keeper.x + shift
-        extra.append(self.poly_line(keeper.x, bottom, top, "Z", keeper.l))
-        extra.append(Shape("GatPoly", keeper.x - keeper.l / 2, top - pad, keeper_contact + pad, top + pad, "Z"))
+        extra += [self.poly_line(f.x, bottom, top, "Z", f.l) for f in keepers]
+        extra.append(Shape("GatPoly", keepers[0].x - keeper.l / 2, top - pad, keeper_contact + pad, top + pad, "Z"))
         extra += self.poly_contact(keeper_contact, top, "Z")
         # inverter gates down to the DYN level, where the DYN pad sits left of the first one
         dyn_pad = self.snap(keeper.x + keeper_right + r["Gat.b"] + pad)
@@ -776,7 +781,7 @@ class Generator:
         return self.canvas
 
     def footless(self):
-        inputs = int(self.record["inputs"])
+        inputs = inputs_of(self.record)
         self.walls()
         legs = self.legs(inputs, "VSS", {"VSS": (0.0, None), "DYN": (None, self.level("dyn")[1])})
         clock_x = self.clock_riser(legs.islands[-1].right)
@@ -786,7 +791,7 @@ class Generator:
         return self.finish()
 
     def stack_scheme(self):
-        inputs = int(self.record["inputs"])
+        inputs = inputs_of(self.record)
         strap = self.frame.strap
         self.walls()
         jumper = self.stack()
@@ -910,7 +915,7 @@ class Generator:
 
     def compare(self):
         r = self.rules
-        bits = int(self.record["inputs"])
+        bits = inputs_of(self.record)
         strap = self.frame.strap
         comb, top1, top2 = self.level("comb"), self.level("top"), self.level("top2")
         half = r["M1.a"] / 2
@@ -954,7 +959,6 @@ class Generator:
         return self.finish()
 
 SINGLE = {
-    "MK": "the keeper is drawn as one finger",
     "MP": "MP is drawn as one finger over the STK riser",
     "MXA": "a series leg is one finger, so that its middle node stays one diffusion",
     "MXB": "a series leg is one finger, so that its middle node stays one diffusion",

@@ -40,7 +40,7 @@ def test_point_labels(name):
     expected += [f"{kind}_{key.lower()}" for key in inside for kind in ("fold", "past")]
     expected += [label for label, _ in FOUND.get(name, [])]
     assert list(labelled(name)) == expected
-    assert limits["MK"]["w"][1] <= fold["MK"] and "fold_mk" not in labelled(name)
+    assert ("fold_mk" in labelled(name)) == (limits["MK"]["w"][1] > fold["MK"])
     assert inside, "no device folds inside its box"
 
 

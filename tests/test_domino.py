@@ -119,8 +119,6 @@ def test_unbounded_box_range_is_refused():
 
 
 SINGLE_FINGER = [
-    ("isb_dor8_fl_1", "MK", "MK", "keeper is drawn as one finger"),
-    ("isb_dor8_ss_1", "MK", "MK", "keeper is drawn as one finger"),
     ("isb_dor8_ss_1", "MP", "MP", "over the STK riser"),
     ("isb_dcmp4_ss_1", "MXA", "MX0A", "middle node stays one diffusion"),
     ("isb_dcmp4_ss_1", "MYB", "MY0B", "middle node stays one diffusion"),
@@ -139,6 +137,12 @@ def test_single_finger_device_just_past_its_band_is_refused(cell, key, name, rea
     grown["devices"][key]["w"] = round(fold + 0.01, 3)
     with pytest.raises(DrawError, match=rf"^{name}: w .* its column leaves, and .*{reason}"):
         Generator(grown)
+
+
+def test_keeper_folds_past_its_band():
+    fold = Generator(record("isb_dcmp4_ss_1")).fold_height("MK")
+    assert Generator(sized("isb_dcmp4_ss_1", "MK", w=round(fold, 2))).fingers("MK")[0] == 1
+    assert Generator(sized("isb_dcmp4_ss_1", "MK", w=round(fold + 0.01, 2))).fingers("MK")[0] == 2
 
 
 @pytest.mark.parametrize("key, name", [("MCAN", "MCA0N"), ("MCBN", "MCB0N")])
@@ -188,6 +192,11 @@ GARBLED = [
     ("missing reason", drop(["box", "MA", "reason"]), "MA gives no reason"),
     ("blank reason", put(["box", "MA", "reason"], "  "), "MA gives no reason"),
     ("range as a number", put(["box", "MA"], 0.5), "no range for MA"),
+    ("numbers as strings", put(["box", "MA", "w"], ["0.30", "2.00"]), "MA.w is not a pair"),
+    ("boolean end", put(["box", "MA", "w"], [True, 2.00]), "MA.w is not a pair"),
+    ("infinite end", put(["box", "MA", "w"], [0.30, float("inf")]), "MA.w is not a pair"),
+    ("input count as a word", put(["inputs"], "eight"), "inputs 'eight' is not a whole number"),
+    ("no inputs", put(["inputs"], 0), "inputs 0 is not a whole number"),
 ]
 
 

@@ -85,8 +85,10 @@ def delay(rfoot, corner="tt"):
 
 
 if __name__ == "__main__":
+    split = 0
     for cell in CELLS:
         pieces = foot_pieces(cell)
+        split += len(pieces) != 1
         spans = ", ".join(f"{p.bbox().left / 1000:.3f}..{p.bbox().right / 1000:.3f}" for p in pieces)
         print(f"{cell}: FOOT of the NMOS band in {len(pieces)} Metal1 pieces ({spans})")
     if "--simulate" in sys.argv:
@@ -94,3 +96,4 @@ if __name__ == "__main__":
             short, bridged = delay("1m", corner), delay(BRIDGES, corner)
             print(f"{corner}: clk to z {short * 1e12:.1f} ps with FOOT on metal, "
                   f"{bridged * 1e12:.1f} ps through {BRIDGES} ohm")
+    sys.exit(1 if split else 0)
