@@ -470,7 +470,7 @@ that apply them.
        and 10 nm past it, judged by the kit's DRC and LVS on every landing.
        The loop is to judge every improving candidate by DRC.
      - The box points of ``signoff/box.toml`` (``make boxpoints`` in
-       ``.ci/run``), all 48 clean at this landing. The loop's part is open as
+       ``.ci/run``), all 82 clean at this landing. The loop's part is open as
        ``plan:rule:candidate_drc``.
    * - R2
      - The four timing rules add about 3,400 CPU-s to a characterisation
@@ -498,8 +498,9 @@ that apply them.
      - The generator folds each device at the height of its band, which the
        frame computes from the wiring levels, refuses a size that it cannot
        draw with the reason, and the fold widths are box points.
-     - Box points ``fold_*`` and ``past_*`` of every cell; the finger split
-       tests in ``tests/test_domino.py``.
+     - Box points ``fold_*`` and ``past_*`` (and ``fold2_*`` and on, at the
+       later folds) of every cell; the finger split tests in
+       ``tests/test_domino.py``.
 
 Review of the generator
 -----------------------
@@ -532,8 +533,9 @@ list.
      - high
      - The Z pad grows to any Metal1 of its own net closer than M1.b,
        beside, above or below it.
-     - Box points ``notch_mip201`` and ``notch_mk100`` of isb_dor8_ss_1;
-       the pad tests in ``tests/test_domino.py``.
+     - Box points ``notch_mip201`` and ``notch_mk100`` of isb_dor8_ss_1,
+       and the points at every later fold; the pad tests in
+       ``tests/test_domino.py``.
    * - G2
      - Keeper lengths off the 10 nm grid (0.135, 0.145, 0.495 um), inside
        the box: Cnt.f at (6.247, 2.27), because the gate after the keeper

@@ -315,7 +315,9 @@ The list holds, for each cell, every device at its least and at its greatest
 (points ``least`` and ``greatest``), four mixes of the two ends (neighbours
 in the record at opposite ends and the inverse, the first half of the record
 at its greatest and the rest at its least, and the inverse), and every device
-that the box lets fold at its fold width and 10 nm past it with the rest of
-the record unchanged. ``python3 -m isobleed.boxpoints --config`` writes the
+that the box lets fold at its fold width and 10 nm past it, and again at
+every later multiple of the fold width inside the box, with the rest of the
+record unchanged. Points that a review found wrong stay in the list once
+mended (``notch_mip201`` and ``notch_mk100`` of isb_dor8_ss_1). ``python3 -m isobleed.boxpoints --config`` writes the
 configuration from the records, and a test holds the committed one equal to
 it. A point that fails stays in the list as a row of ``signoff/pending``.

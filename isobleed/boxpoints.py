@@ -63,6 +63,12 @@ def points(record):
         if low < fold < high:
             out.append((f"fold_{key.lower()}", {key: {"w": round(fold, 3)}}))
             out.append((f"past_{key.lower()}", {key: {"w": round(fold + STEP, 3)}}))
+        # later folds too, where the fingers first outgrow the band once more
+        count = 2
+        while low < count * fold < high:
+            out.append((f"fold{count}_{key.lower()}", {key: {"w": round(count * fold, 3)}}))
+            out.append((f"past{count}_{key.lower()}", {key: {"w": round(count * fold + STEP, 3)}}))
+            count += 1
     out += FOUND.get(record["name"], [])
     return [variant(record, label, sizes) for label, sizes in out]
 

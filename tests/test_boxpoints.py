@@ -37,7 +37,12 @@ def test_point_labels(name):
     fold = folds(name)
     inside = [key for key in limits if limits[key]["w"][0] < fold[key] < limits[key]["w"][1]]
     expected = ["least", "greatest", "mix_a", "mix_b", "mix_c", "mix_d"]
-    expected += [f"{kind}_{key.lower()}" for key in inside for kind in ("fold", "past")]
+    for key in inside:
+        expected += [f"fold_{key.lower()}", f"past_{key.lower()}"]
+        count = 2
+        while limits[key]["w"][0] < count * fold[key] < limits[key]["w"][1]:
+            expected += [f"fold{count}_{key.lower()}", f"past{count}_{key.lower()}"]
+            count += 1
     expected += [label for label, _ in FOUND.get(name, [])]
     assert list(labelled(name)) == expected
     assert ("fold_mk" in labelled(name)) == (limits["MK"]["w"][1] > fold["MK"])
