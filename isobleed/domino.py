@@ -166,6 +166,7 @@ def frame(style, rules, template, function="or"):
     # pin pads sit on Metal2 tracks above the levels that cross the legs, clear of the VDD rail
     across = r["V1.a"] / 2 + r["V1.c"]
     top = t["row"]["height"] - rail - space - across
+    # two tracks, so that neighbouring inputs alternate between them
     pins = tracks(levels[pins_above][1] + space + across, top, t["pins"]["track_pitch_y"])[:2]
     if not pins:
         raise DrawError(f"the {style} frame leaves no pin track above its {pins_above} level")
@@ -634,6 +635,7 @@ class Generator:
         half = r["M1.a"] / 2
         top = self.level("top")
         low = self.frame.nmos[1] + self.rules["M1.b"] - (r["Cnt.c"] - r["M1.c1"])
+        # the pad may reach two tracks from the comb's end, because the nearest can lie under another net
         reach = 2 * t["track_pitch_x"] + along
         for y in reversed(tracks(low + across, top[1] - across, t["track_pitch_y"])):
             y0, y1 = min(y - across, top[0]), max(y + across, top[1])
@@ -761,6 +763,7 @@ class Generator:
         return {"Activ": activ, "GatPoly": r["Gat.b"] / 2, "Metal1": r["M1.b"] / 2}
 
     def walls(self):
+        # the walls only need to outreach any cell, so their extent is arbitrary
         far = 10.0
         self.board.add([Shape(layer, -far, -far, -edge, far, "edge") for layer, edge in self.edges().items()])
 
