@@ -1,6 +1,8 @@
 import subprocess
 import sys
 
+import pytest
+
 from isobleed import ROOT
 
 SCRIPT = ROOT / "tests" / "faults" / "make_patches.py"
@@ -14,22 +16,10 @@ def test_committed_patches_are_the_written_ones():
     assert result.returncode == 0, result.stderr
 
 
-def test_a_change_missing_from_the_source_fails():
-    try:
-        patch_text("nothing here\n", "header\n", [("missing", "new")])
-    except PatchError as err:
-        assert "not once" in str(err)
-    else:
-        raise AssertionError("a patch was written for text the source lacks")
-
-
-def test_a_change_found_twice_fails():
-    try:
-        patch_text("same\nsame\n", "header\n", [("same", "new")])
-    except PatchError as err:
-        assert "not once" in str(err)
-    else:
-        raise AssertionError("a patch was written for text found twice")
+@pytest.mark.parametrize("source, old", [("nothing here\n", "missing"), ("same\nsame\n", "same")])
+def test_a_change_not_found_exactly_once_fails(source, old):
+    with pytest.raises(PatchError, match="not once"):
+        patch_text(source, "header\n", [(old, "new")])
 
 
 def test_a_patch_starts_with_its_header():
