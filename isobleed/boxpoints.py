@@ -11,17 +11,12 @@ from .domino import SIZE_STEP, DrawError, Generator, build
 CELLS = ["isb_dor8_fl_1", "isb_dor8_ss_1", "isb_dcmp4_ss_1"]
 CONFIG = ROOT / "signoff" / "box.toml"
 FOLDER = Path("build") / "box"
-# a point just past a fold is one step of the loop's size grid wider
-STEP = SIZE_STEP
-
-
-# points that the review of the generator found wrong, kept in the list once mended
-LEAST_SS = {"MA": {"w": 0.30}, "MPRE": {"w": 0.30}, "MK": {"w": 0.15, "l": 0.13}, "M1": {"w": 0.30},
-            "MN": {"w": 0.30}, "MP": {"w": 0.30}, "MIN": {"w": 0.30}}
+# points that the review of the generator found wrong, kept in the list once mended: every device at the least
+# of its box but those named
 FOUND = {
     "isb_dor8_ss_1": [
-        ("notch_mip201", dict(LEAST_SS, MIP={"w": 2.01})),
-        ("notch_mk100", dict(LEAST_SS, MK={"w": 1.00, "l": 0.13}, MPRE={"w": 2.00}, MIP={"w": 3.00})),
+        ("notch_mip201", {"MIP": {"w": 2.01}}),
+        ("notch_mk100", {"MK": {"w": 1.00}, "MPRE": {"w": 2.00}, "MIP": {"w": 3.00}}),
     ],
 }
 
@@ -45,8 +40,8 @@ def points(record):
     """The fixed box points of a cell: both corners, four mixes of extremes, and each fold."""
     limits = box(record)
     keys = list(limits)
-    out = [("least", {k: ends(limits, k, 0) for k in keys}),
-           ("greatest", {k: ends(limits, k, 1) for k in keys})]
+    least = {k: ends(limits, k, 0) for k in keys}
+    out = [("least", least), ("greatest", {k: ends(limits, k, 1) for k in keys})]
 
     # neighbours in the record sit at opposite ends, then halves of the record do
     half = len(keys) // 2
@@ -60,16 +55,14 @@ def points(record):
         name = next(n for n in generator.devices if device_key(record, n) == key)
         fold = generator.fold_height(name)
         low, high = limits[key]["w"]
-        if low < fold < high:
-            out.append((f"fold_{key.lower()}", {key: {"w": round(fold, 3)}}))
-            out.append((f"past_{key.lower()}", {key: {"w": round(fold + STEP, 3)}}))
-        # later folds too, where the fingers first outgrow the band once more
-        count = 2
+        # every fold inside the box, where the fingers outgrow the band once more
+        count = 1
         while low < count * fold < high:
-            out.append((f"fold{count}_{key.lower()}", {key: {"w": round(count * fold, 3)}}))
-            out.append((f"past{count}_{key.lower()}", {key: {"w": round(count * fold + STEP, 3)}}))
+            suffix = f"{'' if count == 1 else count}_{key.lower()}"
+            out.append((f"fold{suffix}", {key: {"w": round(count * fold, 3)}}))
+            out.append((f"past{suffix}", {key: {"w": round(count * fold + SIZE_STEP, 3)}}))
             count += 1
-    out += FOUND.get(record["name"], [])
+    out += [(label, dict(least, **sizes)) for label, sizes in FOUND.get(record["name"], [])]
     return [variant(record, label, sizes) for label, sizes in out]
 
 
@@ -81,7 +74,7 @@ def draws(record, count, seed):
     for k in range(count):
         sizes = {}
         for key, ranges in limits.items():
-            sizes[key] = {d: round(rng.randint(round(lo / STEP), round(hi / STEP)) * STEP, 3)
+            sizes[key] = {d: round(rng.randint(round(lo / SIZE_STEP), round(hi / SIZE_STEP)) * SIZE_STEP, 3)
                           for d, (lo, hi) in ranges.items()}
         out.append(variant(record, f"draw{seed}_{k:02d}", sizes))
     return out

@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass, field
 
+from . import ROOT
 from .circuit import RecordError, box, check_ports, devices, inputs_of, read_record
 from .circuit import key as device_key
 from .draw import Canvas, snap_up, tracks
@@ -176,7 +177,7 @@ def frame(style, rules, template, function="or"):
 @dataclass
 class Island:
     net: str
-    route: str              # "out" to the rail side, "in" to a level, "both"
+    route: str              # "out" to the rail side, "in" to a level, "both", or "none" for a bare series node
     width: float = 0.0      # least width, for a pad placed over it
     x: float = 0.0
     left: float = 0.0
@@ -199,7 +200,6 @@ class Chain:
     def __init__(self, generator, kind, items):
         self.g = generator
         self.kind = kind
-        self.items = items
         self.islands = items[0::2]
         self.fingers = items[1::2]
         self.shapes = []
@@ -372,13 +372,6 @@ class Generator:
             layer = "Cont" if s.layer == "PolyCont" else s.layer
             self.canvas.rect(layer, s.x0, s.y0, s.x1, s.y1)
 
-    def chain(self, kind, items, floor=None, start=None):
-        chain = Chain(self, kind, items).build(floor)
-        x = self.board.least_x(chain.shapes, self.margin if start is None else start)
-        chain.moved(x)
-        self.commit(chain.shapes)
-        return chain
-
     def settle(self, chain, extra, start, targets=None):
         """Place a built chain with its own extra shapes and routes at the least legal x, and commit it."""
         extra = list(extra) + (self.route(chain, targets) if targets else [])
@@ -396,17 +389,16 @@ class Generator:
 
     # drawing pieces, in coordinates of their own group
 
-    def poly_contact(self, x, y, net, along="x"):
-        """Contact on a GatPoly pad with its Metal1 capped along x, or along y beside a column."""
+    def poly_contact(self, x, y, net):
+        """Contact on a GatPoly pad with its Metal1 capped along x, so that it stays within a level's height."""
         r = self.rules
         half = r["Cnt.a"] / 2
         pad = half + r["Cnt.d"]
         cap = half + r["M1.c1"]
-        metal = (x - cap, y - half, x + cap, y + half) if along == "x" else (x - half, y - cap, x + half, y + cap)
         return [
             Shape("GatPoly", x - pad, y - pad, x + pad, y + pad, net),
             Shape("PolyCont", x - half, y - half, x + half, y + half, net),
-            Shape("Metal1", *metal, net),
+            Shape("Metal1", x - cap, y - half, x + cap, y + half, net),
         ]
 
     def vwire(self, x, y0, y1, net):
@@ -498,7 +490,7 @@ class Generator:
         cap = r["Cnt.a"] / 2 + r["M1.c1"]
         least = r["M1.d"] / (2 * across)
         pads = []
-        for k, pin in enumerate(self.risers):
+        for pin in self.risers:
             y0, y1 = pin["y"] - across, pin["y"] + across
             same = [p["x"] for p in self.risers if p["y"] == pin["y"] and p is not pin]
             lo, hi = self.board.span("Metal1", y0, y1, pin["x"], pin["net"])
@@ -601,21 +593,20 @@ class Generator:
         self.settle(chain, extra, start, {"VSS": (0.0, None), "Z": (None, self.level("top")[1])})
         return chain
 
-    def output(self, start, dyn_left, clock_x):
-        """Pull-up row, inverter NMOS, and the DYN, Z and CLK wiring of the output stage."""
+    def output(self, dyn_left, clock_x):
+        """Pull-up row, inverter NMOS, and the DYN, Z and CLK wiring of the output stage, right of the CLK riser."""
         r = self.rules
         top, dyn = self.level("top"), self.level("dyn")
-        rail = self.template["row"]["height"]
         cap = r["Cnt.a"] / 2 + r["M1.c1"]
         half = r["Gat.a"] / 2
-        pull_up = self.pull_up(start)
+        pull_up = self.pull_up(clock_x)
         first = pull_up.fingers[0]
         shapes = []
         shapes.append(self.hwire(dyn[0], dyn[1], dyn_left, self.dyn_pad + cap, "DYN"))
         shapes.append(Shape("GatPoly", clock_x - half, self.centre("top") - half, first.x, self.centre("top") + half, "CLK"))
         self.commit(shapes)
 
-        pull_down = self.pull_down(start)
+        pull_down = self.pull_down(clock_x)
         shapes = []
         last = max(pull_up.fingers[-1].x, pull_down.fingers[-1].x)
         shapes.append(Shape("GatPoly", self.dyn_pad, self.centre("dyn") - half, last + half,
@@ -790,7 +781,7 @@ class Generator:
         clock_x = self.clock_riser(legs.islands[-1].right)
         self.pins()
         first = next(i for i in legs.islands if i.net == "DYN")
-        self.output(clock_x, first.x - self.rules["M1.a"] / 2, clock_x)
+        self.output(first.x - self.rules["M1.a"] / 2, clock_x)
         return self.finish()
 
     def stack_scheme(self):
@@ -804,7 +795,7 @@ class Generator:
         self.commit([self.hwire(strap[0], strap[1], self.foot_left, bleeder.islands[0].x + self.rules["M1.a"] / 2,
                                 "FOOT")])
         self.pins()
-        self.output(clock_x, self.dyn_left, clock_x)
+        self.output(self.dyn_left, clock_x)
         return self.finish()
 
     # compare partition
@@ -870,9 +861,8 @@ class Generator:
             extra += self.poly_contact(bridge, top1, out)
             extra.append(Shape("GatPoly", bridge - pad, top1 - pad, bridge + pad, top2 + pad, out))
         rail = self.template["row"]["height"]
-        targets = {out: (None, None), "VSS": (0.0, None), "VDD": (rail, None)}
-        extra += self.route(lower, dict(targets, **{out: (None, self.level("comb")[1])}))
-        extra += self.route(upper, dict(targets, **{out: (None, self.level("top2")[0])}))
+        extra += self.route(lower, {out: (None, self.level("comb")[1]), "VSS": (0.0, None)})
+        extra += self.route(upper, {out: (None, self.level("top2")[0]), "VDD": (rail, None)})
         shapes = lower.shapes + upper.shapes + extra
         x = self.board.least_x(shapes, start)
         self.commit([s.moved(x) for s in shapes])
@@ -958,7 +948,7 @@ class Generator:
         straps.append((pad - cap, bleeder.islands[0].x + half))
         self.commit([self.hwire(strap[0], strap[1], a, b, "FOOT") for a, b in straps])
         self.pins()
-        self.output(clock_x, self.dyn_left, clock_x)
+        self.output(self.dyn_left, clock_x)
         return self.finish()
 
 SINGLE = {
@@ -984,9 +974,7 @@ def build(record, rules=None, template=None):
     return getattr(generator, recipe)()
 
 
-def write(name, root=None):
-    from . import ROOT
-    root = root or ROOT
+def write(name, root=ROOT):
     record = read_record(root / "cells" / f"{name}.toml")
     canvas = build(record)
     path = canvas.write(root / "build" / "gds" / f"{name}.gds")
