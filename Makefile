@@ -2,6 +2,11 @@ PYTHON ?= python3
 CELLS := isb_dor8_fl_1 isb_dor8_ss_1 isb_dcmp4_ss_1
 export PDK_ROOT ?= /opt/pdk
 
+# cells with Liberty and Verilog so far; the kit reference cells are characterised alike
+TIMED := isb_dor8_fl_1 isb_dor8_ss_1
+KITREF := sg13g2_or4_1
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+
 CDL := $(CELLS:%=build/cdl/%.cdl)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -13,7 +18,7 @@ LAYER_TABLE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 GENERATOR := isobleed/domino.py isobleed/draw.py isobleed/template.py isobleed/rules.py isobleed/circuit.py \
 	tech/template.toml $(RULE_TABLE) $(LAYER_TABLE)
 
-.PHONY: all setup cells extract views boxpoints box-config signoff test clean
+.PHONY: all setup cells extract lib verilog kitref views boxpoints box-config signoff test clean
 
 all: cells signoff
 
@@ -39,10 +44,24 @@ build/lef/%.lef: build/gds/%.gds cells/%.toml isobleed/lef.py
 extract: cells
 	signoff extract signoff/isobleed.toml $(CELLS)
 
+# Liberty at tt and ss from ngspice on the extracted netlists, one folder a session under build/char
+lib: extract
+	$(PYTHON) -m isobleed.characterise $(TIMED)
+
+verilog: lib
+	$(PYTHON) -m isobleed.verilog --lib build/lib/isobleed_typ_1p20V_25C.lib --out build/verilog $(TIMED)
+
+# the kit's own cells on their extracted layouts, for signoff/kitref.toml
+kitref: $(STAMP)
+	signoff extract signoff/kitref.toml $(KITREF)
+	$(PYTHON) -m isobleed.characterise --kit --name kitref --out build/kitref $(KITREF)
+
 # committed views, written from the build
-views: cells
+views: cells verilog
 	cp $(CDL) cells/
 	cp $(LEF) lef/
+	cp $(CORNERS:%=build/lib/isobleed_%.lib) lib/
+	cp $(TIMED:%=build/verilog/%.v) verilog/
 
 # the fixed box points of every cell, drawn and judged by drc and lvs
 boxpoints: $(STAMP)
@@ -53,7 +72,7 @@ boxpoints: $(STAMP)
 box-config: $(STAMP)
 	$(PYTHON) -m isobleed.boxpoints --config
 
-signoff: cells
+signoff: cells verilog
 	signoff run signoff/isobleed.toml
 
 test: $(STAMP)

@@ -235,13 +235,19 @@ def prepare(deck, cell, corner, sizes, folder):
 
     folder = Path(folder) if folder else run_folder(deck, cell, corner, sizes)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    write_spiceinit(spiceinit, folder)
     for path in includes:
         shutil.copyfile(path, folder / path.name)
     for name, content in files.items():
         (folder / name).write_text(content)
     (folder / deck.name).write_text(text)
     return folder
+
+
+def write_spiceinit(spiceinit, folder):
+    # ngspice runs two OpenMP threads unless told otherwise, and ignores OMP_NUM_THREADS
+    text = Path(spiceinit).read_text()
+    Path(folder, ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\n")
 
 
 def run(deck, cell=None, corner=None, figures=None, sizes=None, folder=None):
@@ -270,7 +276,7 @@ def run(deck, cell=None, corner=None, figures=None, sizes=None, folder=None):
     except SimulationError as err:
         raise SimulationError(f"{deck.name}: {err}") from None
 
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=KIT)
     result = subprocess.run(
         [executable, "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True
     )

@@ -1,0 +1,1343 @@
+import argparse
+import shutil
+import json
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+from . import ROOT
+from .circuit import RecordError, check_ports, read_record
+from .ngspice import CORNERS, SimulationError, corner_text
+from .session import Session, child_seconds
+
+KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{}.lib"
+LIBRARY_CORNERS = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
+TEMPLATE = "TIMING_DELAY_7x7ds1"
+
+# the kit's thresholds: delay at 50%, slew from 20% to 80%, a straight input ramp
+LOW, MIDDLE, HIGH = 0.2, 0.5, 0.8
+SWING = HIGH - LOW
+
+# five of the kit's seven index points on each axis
+SUBSET = (0, 1, 3, 5, 6)
+
+# a point is added midway in the intervals beside an index point whose value lies
+# further than this share, and than FLOOR, from the straight line through its neighbours
+BEND = 0.15
+FLOOR = 2e-12
+REFINE_PASSES = 1
+
+# setups and pulses are bisected to this, in s, and then again to FINE with ACCURATE
+# settings at the slew pair that bound them, inside REFINE of the first result
+RESOLUTION = 1e-12
+SEARCH_STEPS = 16
+FINE = 0.25e-12
+REFINE = 5e-12
+
+# the stated value keeps this share (at least GUARD_FLOOR) on the safe side of the
+# bisected one, because at the bisected value the margin is a fraction of a millivolt
+GUARD = 0.01
+GUARD_FLOOR = 0.5e-12
+ACCURATE = ".option method=gear reltol=1e-5"
+ACCURATE_STEP = 1e-12
+
+# DYN must stay above this share of VDD through an evaluation, and Z below LEVEL_LOW after a precharge
+DYN_HELD = 0.9
+LEVEL_LOW = 0.1
+
+# the default trtol lets the step grow across a fast output edge, which reads a 29 ps slew as 41 ps
+OPTIONS = ".option method=gear reltol=1e-4 trtol=0.1"
+START = 0.1e-9
+
+# the edge of an input that an arc does not time: the kit's fastest slew
+FAST = 18.6e-12
+
+# the bottom of a CLK low pulse shorter than its ramps
+FLAT = 1e-12
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# breakpoints of the stimulus
+
+def ramp(start, slew, low, high):
+    return [(start, low), (start + slew / SWING, high)]
+
+
+def full(slew):
+    return slew / SWING
+
+
+def settle(load):
+    # generous: the weakest output stage here takes under 10 kohm at ss
+    return 0.5e-9 + 30e3 * load
+
+
+@dataclass
+class Point:
+    """One transient: source breakpoints, the load, the stop time and the measures."""
+
+    sources: dict
+    load: float
+    stop: float
+    measures: list
+    step: float = 1e-12
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    netlist: Path
+    inputs: list
+    output: str
+    style: str = "static"
+    function: str = ""
+    area: float = 0.0
+    legs: list = field(default_factory=list)
+
+
+# decks
+
+def deck(cell, corner, point, options=None):
+    # every breakpoint's time and level is a parameter, so that a session's points
+    # differ only in parameters and alterparam can step them
+    vdd = CORNERS[corner].supply
+    lines = [f"* {cell.name} at {corner}", corner_text(corner).rstrip(), f'.include "{cell.netlist}"']
+    values = parameters(point)
+    sources = []
+    for net, breakpoints in point.sources.items():
+        words = [f"0 {{v_{net.lower()}_0}}"]
+        for index in range(len(breakpoints)):
+            words.append(f"{{t_{net.lower()}_{index}}} {{v_{net.lower()}_{index}}}")
+        sources.append(f"v{net.lower()} {net.lower()} 0 pwl({' '.join(words)})")
+    lines.append(".param " + " ".join(f"{name}={value:.12g}" for name, value in values.items()))
+    nets = " ".join(port.lower() for port in cell.ports)
+    lines.append(f"xdut {nets} {cell.name}")
+    lines.append(f"vvdd vdd 0 {vdd}")
+    lines.append("vvss vss 0 0")
+    lines += sources
+    lines.append(f"cload {cell.output.lower()} 0 {{load}}")
+    lines += [options or OPTIONS, ".end", ""]
+    return "\n".join(lines)
+
+
+def parameters(point):
+    values = {"load": point.load}
+    for net, breakpoints in point.sources.items():
+        for index, (time, level) in enumerate(breakpoints):
+            values[f"t_{net.lower()}_{index}"] = time
+            values[f"v_{net.lower()}_{index}"] = level
+    return values
+
+
+def shape(point):
+    return {net: len(breakpoints) for net, breakpoints in point.sources.items()}
+
+
+def analysis(point, accurate=False):
+    if accurate:
+        return f"tran {ACCURATE_STEP / 2:.4g} {point.stop:.6g} 0 {ACCURATE_STEP:.4g}"
+    return f"tran {point.step:.4g} {point.stop:.6g} 0 {max(point.step * 20, 2e-12):.4g}"
+
+
+def refine(cell, corner, folder, make, holds, value, safe_side):
+    """The value again at FINE resolution with ACCURATE settings, within REFINE of the first.
+
+    A margin of a millivolt decides the searches, and the coarse settings misplace a
+    node by about that much, so the stated value is settled with the settings that the
+    project's own benches use.
+    """
+    runs = 0
+    with Session(folder, deck(cell, corner, make(value), options=ACCURATE)) as session:
+
+        def accurate(candidate):
+            nonlocal runs
+            runs += 1
+            point = make(candidate)
+            return holds(session.point(parameters(point), analysis(point, accurate=True), point.measures))
+
+        found = bisect(accurate, value + safe_side * REFINE, value - safe_side * REFINE, resolution=FINE)
+    return guarded(found, safe_side), runs
+
+
+def guarded(value, safe_side):
+    return value + safe_side * max(GUARD * abs(value), GUARD_FLOOR)
+
+
+def simulate(task):
+    """Worker: the points of one session in order, each a dictionary of figures."""
+    cell, corner, folder, points = task
+    before = child_seconds()
+    figures = []
+    with Session(folder, deck(cell, corner, points[0])) as session:
+        first = shape(points[0])
+        for point in points:
+            if shape(point) != first:
+                raise SimulationError(f"{folder}: a point changes the breakpoints of the session's sources")
+            figures.append(session.point(parameters(point), analysis(point), point.measures))
+    return figures, child_seconds() - before
+
+
+# crossings and worst-of picks
+
+def crossing_delay(figures, start, end):
+    return figures[end] - figures[start]
+
+
+def slew_of(figures, rising, low="t_low", high="t_high"):
+    return figures[high] - figures[low] if rising else figures[low] - figures[high]
+
+
+def slowest(candidates):
+    """The key whose delay is greatest; a tie keeps the first."""
+    if not candidates:
+        raise CharacteriseError("no candidates to choose the slowest from")
+    worst = None
+    for key, delay in candidates:
+        if delay is None or delay != delay:
+            raise CharacteriseError(f"candidate {key} has no delay")
+        if worst is None or delay > worst[1]:
+            worst = (key, delay)
+    return worst
+
+
+def bisect(holds, safe, unsafe, resolution=RESOLUTION, steps=SEARCH_STEPS):
+    """The value nearest `unsafe` at which holds() is true, to within resolution.
+
+    Both ends are tried first: a safe end that fails or an unsafe end that holds
+    leaves no bracket, and the search fails rather than return an end.
+    """
+    if not holds(safe):
+        raise CharacteriseError(f"the safe end {safe:.4g} does not hold")
+    if holds(unsafe):
+        raise CharacteriseError(f"the unsafe end {unsafe:.4g} holds")
+    for _ in range(steps):
+        if abs(safe - unsafe) <= resolution:
+            return safe
+        middle = (safe + unsafe) / 2
+        if holds(middle):
+            safe = middle
+        else:
+            unsafe = middle
+    if abs(safe - unsafe) > resolution:
+        raise CharacteriseError(f"no bracket of {resolution:.3g} after {steps} steps")
+    return safe
+
+
+def bends(axis, values, threshold=BEND, floor=FLOOR):
+    """Midpoints to add along one axis of a row of values."""
+    if len(values) != len(axis):
+        raise CharacteriseError(f"{len(values)} values on an axis of {len(axis)} points")
+    added = set()
+    for index in range(1, len(axis) - 1):
+        before, here, after = axis[index - 1], axis[index], axis[index + 1]
+        line = values[index - 1] + (values[index + 1] - values[index - 1]) * (here - before) / (after - before)
+        if abs(values[index] - line) > max(threshold * abs(values[index]), floor):
+            added.add((before + here) / 2)
+            added.add((here + after) / 2)
+    return added
+
+
+def refined(axis, table, along_rows, threshold=BEND, floor=FLOOR):
+    # table[i][j] is at slew i, load j
+    added = set()
+    if along_rows:
+        for row in table:
+            added |= bends(axis, row, threshold, floor)
+    else:
+        for column in zip(*table):
+            added |= bends(axis, list(column), threshold, floor)
+    return sorted(added - set(axis))
+
+
+# cells
+
+def domino_cell(name, netlist):
+    try:
+        record = read_record(ROOT / "cells" / f"{name}.toml")
+        ports = check_ports(record)
+    except RecordError as err:
+        raise CharacteriseError(str(err)) from None
+    if record["function"] != "or":
+        raise CharacteriseError(f"{name}: only OR cells are characterised so far")
+    inputs = [port for port in ports if port not in ("CLK", "Z", "VDD", "VSS")]
+    return Cell(name, ports, Path(netlist), ["CLK", *inputs], "Z", record["style"], record["function"], legs=inputs)
+
+
+def kit_cell(name, netlist, kit):
+    """A combinational kit cell: pins, function and area from the kit's Liberty."""
+    if name not in kit["cells"]:
+        raise CharacteriseError(f"{name} is not in the kit's Liberty")
+    entry = kit["cells"][name]
+    ports = read_ports(netlist, name)
+    return Cell(name, ports, Path(netlist), entry["inputs"], entry["output"], "static", entry["function"], entry["area"])
+
+
+def read_ports(netlist, name):
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing; run signoff extract first")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise CharacteriseError(f"{path} has no subcircuit {name}")
+
+
+def function_value(function, levels):
+    """A Liberty function at 0/1 levels: ! and postfix ' not, * & and space and, ^ xor, + | or."""
+    tokens = []
+    index = 0
+    while index < len(function):
+        char = function[index]
+        if char.isalnum() or char == "_":
+            end = index
+            while end < len(function) and (function[end].isalnum() or function[end] == "_"):
+                end += 1
+            tokens.append(function[index:end])
+            index = end
+            continue
+        if char in "!'*&^+|()":
+            tokens.append(char)
+        elif not char.isspace():
+            raise CharacteriseError(f"function {function!r}: cannot read {char!r}")
+        elif tokens and tokens[-1] not in "!*&^+|(" and next_operand(function, index):
+            tokens.append("&")
+        index += 1
+
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def operand():
+        token = peek()
+        if token is None:
+            raise CharacteriseError(f"function {function!r} ends too soon")
+        take()
+        if token == "!":
+            value = 1 - operand()
+        elif token == "(":
+            value = either()
+            if peek() != ")":
+                raise CharacteriseError(f"function {function!r} has an open parenthesis")
+            take()
+        elif token in ("0", "1"):
+            value = int(token)
+        elif token in levels:
+            value = int(bool(levels[token]))
+        elif token[0].isalpha() or token[0] == "_":
+            raise CharacteriseError(f"function {function!r} names {token}, which is no input")
+        else:
+            raise CharacteriseError(f"function {function!r}: {token!r} is out of place")
+        while peek() == "'":
+            take()
+            value = 1 - value
+        return value
+
+    def both():
+        value = operand()
+        while peek() in ("*", "&"):
+            take()
+            value &= operand()
+        return value
+
+    def differ():
+        value = both()
+        while peek() == "^":
+            take()
+            value ^= both()
+        return value
+
+    def either():
+        value = differ()
+        while peek() in ("+", "|"):
+            take()
+            value |= differ()
+        return value
+
+    value = either()
+    if position != len(tokens):
+        raise CharacteriseError(f"function {function!r}: {tokens[position]!r} is out of place")
+    return value
+
+
+def next_operand(text, index):
+    # a space between two operands is an AND
+    rest = text[index:].lstrip()
+    return bool(rest) and (rest[0].isalnum() or rest[0] in "_(!")
+
+
+def sensitising(cell, pin):
+    """Side states in which the output follows the pin, with the sense."""
+    others = [name for name in cell.inputs if name != pin]
+    found = []
+    for bits in product((0, 1), repeat=len(others)):
+        side = dict(zip(others, bits))
+        low = function_value(cell.function, {**side, pin: 0})
+        high = function_value(cell.function, {**side, pin: 1})
+        if low != high:
+            found.append((side, high > low))
+    if not found:
+        raise CharacteriseError(f"{cell.name}: {cell.output} never follows {pin}")
+    return found
+
+
+# points
+
+def constant(level):
+    return [(START, level)]
+
+
+def measures_out(output, vdd, rising, after=0.0):
+    edge = "rise" if rising else "fall"
+    delay = f"td={after:.6g} " if after else ""
+    return [
+        f"meas tran t_mid when v({output})={MIDDLE * vdd:.6g} {delay}{edge}=1",
+        f"meas tran t_low when v({output})={LOW * vdd:.6g} {delay}{edge}=1",
+        f"meas tran t_high when v({output})={HIGH * vdd:.6g} {delay}{edge}=1",
+    ]
+
+
+def data_rise(cell, corner, pin, slew, load):
+    """A leg input rising while CLK is high, then falling again."""
+    vdd = CORNERS[corner].supply
+    fast = full(FAST)
+    start = START + fast + 0.3e-9
+    rise = full(slew)
+    fall = start + rise + settle(load)
+    stop = fall + rise + 0.3e-9
+    sources = {"CLK": ramp(START, FAST, 0, vdd)}
+    times = (start, start + rise, fall, fall + rise)
+    for name in cell.legs:
+        # the other legs keep the same breakpoints, so that one session can step the pin
+        levels = (0, vdd, vdd, 0) if name == pin else (0, 0, 0, 0)
+        sources[name] = list(zip(times, levels))
+    z, node = cell.output.lower(), f"v{pin.lower()}"
+    measures = [
+        f"meas tran t_in when v({pin.lower()})={MIDDLE * vdd:.6g} rise=1",
+        *measures_out(z, vdd, True),
+        f"meas tran level_end find v({z}) at={fall:.6g}",
+        f"meas tran q_supply integ i(vvdd) from={start:.6g} to={fall:.6g}",
+        f"meas tran i_quiet avg i(vvdd) from={start - 0.2e-9:.6g} to={start:.6g}",
+        f"meas tran q_pin_rise integ i({node}) from={start:.6g} to={fall:.6g}",
+        f"meas tran q_pin_fall integ i({node}) from={fall:.6g} to={stop:.6g}",
+    ]
+    return Point(sources, load, stop, measures, step=min(rise, 20e-12) / 10)
+
+
+def clock_fall(cell, corner, state, slew, load):
+    """The precharge: CLK falls after an evaluation that raised Z."""
+    vdd = CORNERS[corner].supply
+    fast = full(FAST)
+    sources = {}
+    if cell.style == "fl":
+        # a footless leg must be off before CLK falls
+        (leg,) = [name for name, level in state.items() if level]
+        on = START + fast + 0.1e-9
+        off = on + fast + settle(load)
+        falls = off + fast + 0.2e-9
+        times = (on, on + fast, off, off + fast)
+        for name in cell.legs:
+            levels = (0, vdd, vdd, 0) if name == leg else (0, 0, 0, 0)
+            sources[name] = list(zip(times, levels))
+    else:
+        falls = START + fast + 0.3e-9 + settle(load)
+        for name in cell.legs:
+            sources[name] = constant(vdd if state.get(name) else 0)
+    down = full(slew)
+    sources["CLK"] = [(START, 0), (START + fast, vdd), (falls, vdd), (falls + down, 0)]
+    stop = falls + down + settle(load)
+    z = cell.output.lower()
+    measures = [
+        f"meas tran t_in when v(clk)={MIDDLE * vdd:.6g} fall=1",
+        *measures_out(z, vdd, False, after=falls),
+        f"meas tran level_start find v({z}) at={falls:.6g}",
+        f"meas tran level_end find v({z}) at={stop - 10e-12:.6g}",
+        f"meas tran q_supply integ i(vvdd) from={falls:.6g} to={stop:.6g}",
+        f"meas tran i_quiet avg i(vvdd) from={falls - 0.2e-9:.6g} to={falls:.6g}",
+    ]
+    return Point(sources, load, stop, measures, step=min(down, 20e-12) / 10)
+
+
+def clock_rise(cell, corner, state, slew, load):
+    """An evaluation started by CLK with the state's legs already on."""
+    vdd = CORNERS[corner].supply
+    up = full(slew)
+    rises = START + 0.3e-9
+    stop = rises + up + settle(load)
+    sources = {"CLK": [(rises, 0), (rises + up, vdd)]}
+    for name in cell.legs:
+        sources[name] = constant(vdd if state.get(name) else 0)
+    z = cell.output.lower()
+    measures = [
+        f"meas tran t_in when v(clk)={MIDDLE * vdd:.6g} rise=1",
+        *measures_out(z, vdd, True),
+        f"meas tran level_end find v({z}) at={stop - 10e-12:.6g}",
+        f"meas tran q_supply integ i(vvdd) from={rises:.6g} to={stop:.6g}",
+        f"meas tran i_quiet avg i(vvdd) from={rises - 0.2e-9:.6g} to={rises:.6g}",
+    ]
+    return Point(sources, load, stop, measures, step=min(up, 20e-12) / 10)
+
+
+def through(cell, corner, pin, side, slew, load):
+    """A combinational arc: the pin rises and falls with the side inputs held."""
+    vdd = CORNERS[corner].supply
+    edge = full(slew)
+    start = START + 0.2e-9
+    back = start + edge + settle(load)
+    stop = back + edge + settle(load)
+    sources = {name: constant(vdd if side.get(name) else 0) for name in cell.inputs}
+    sources[pin] = [(start, 0), (start + edge, vdd), (back, vdd), (back + edge, 0)]
+    out, node = cell.output.lower(), f"v{pin.lower()}"
+    measures = []
+    for label, begin, rising in (("a", start, True), ("b", back, False)):
+        measures += [f"meas tran t_in_{label} when v({pin.lower()})={MIDDLE * vdd:.6g} td={begin:.6g} {'rise' if rising else 'fall'}=1"]
+        for level, fraction in (("mid", MIDDLE), ("low", LOW), ("high", HIGH)):
+            measures.append(f"meas tran t_{level}_{label} when v({out})={fraction * vdd:.6g} td={begin:.6g} cross=1")
+    measures += [
+        f"meas tran level_a find v({out}) at={back:.6g}",
+        f"meas tran level_b find v({out}) at={stop - 10e-12:.6g}",
+        f"meas tran q_supply_a integ i(vvdd) from={start:.6g} to={back:.6g}",
+        f"meas tran q_supply_b integ i(vvdd) from={back:.6g} to={stop:.6g}",
+        f"meas tran i_quiet avg i(vvdd) from={start - 0.2e-9:.6g} to={start:.6g}",
+        f"meas tran q_pin_rise integ i({node}) from={start:.6g} to={back:.6g}",
+        f"meas tran q_pin_fall integ i({node}) from={back:.6g} to={stop:.6g}",
+    ]
+    return Point(sources, load, stop, measures, step=min(edge, 20e-12) / 10)
+
+
+
+def setup_point(cell, corner, falling, setup, data_slew, clock_slew, load):
+    """Inputs falling together `setup` before the CLK rise, both at their 50% points."""
+    vdd = CORNERS[corner].supply
+    data, clock = full(data_slew), full(clock_slew)
+    middle = START + 0.2e-9 + data + clock
+    # a breakpoint at the CLK 50% point puts a time step exactly where the window opens
+    sources = {"CLK": [(middle - clock / 2, 0), (middle, vdd / 2), (middle + clock / 2, vdd)]}
+    edge = middle - setup
+    for name in cell.legs:
+        if name in falling:
+            sources[name] = [(edge - data / 2, vdd), (edge + data / 2, 0)]
+        else:
+            sources[name] = constant(0)
+    # DYN is lowest before the later edge ends, and the keeper has restored it 1 ns after
+    stop = max(middle + clock / 2, edge + data / 2) + 1e-9
+    measures = [f"meas tran dyn_least min v(xdut.dyn) from={middle:.6g} to={stop:.6g}",
+                f"meas tran dyn_open find v(xdut.dyn) at={middle:.6g}"]
+    return Point(sources, load, stop, measures, step=min(data, clock, 20e-12) / 10)
+
+
+def setup_ends(data_slew, clock_slew):
+    # safe: the inputs are low before CLK starts to rise; unsafe: they fall long after it is high
+    data, clock = full(data_slew), full(clock_slew)
+    return data / 2 + clock / 2 + 0.05e-9, -(data / 2 + clock / 2 + 1e-9)
+
+
+def setup_search(task):
+    """Worker: the least setup that holds at every pair of slews, one session."""
+    cell, corner, folder, slews, load = task
+    vdd = CORNERS[corner].supply
+    falling = list(cell.legs)
+    pairs = [(data, clock) for data in slews for clock in slews]
+    before = child_seconds()
+    runs = 0
+    first = setup_point(cell, corner, falling, 0.0, *pairs[0], load)
+    with Session(folder, deck(cell, corner, first)) as session:
+
+        def holds_at(pair):
+            def holds(setup):
+                nonlocal runs
+                runs += 1
+                point = setup_point(cell, corner, falling, setup, *pair, load)
+                figures = session.point(parameters(point), analysis(point), point.measures)
+                return min(figures["dyn_least"], figures["dyn_open"]) >= DYN_HELD * vdd
+            return holds
+
+        safe, unsafe = setup_ends(*pairs[0])
+        value = bisect(holds_at(pairs[0]), safe, unsafe)
+        binding = pairs[0]
+        for pair in pairs[1:]:
+            holds = holds_at(pair)
+            if holds(value):
+                continue
+            safe, _ = setup_ends(*pair)
+            value = bisect(holds, safe, value)
+            binding = pair
+
+    value, extra = refine(cell, corner, Path(folder).with_name(Path(folder).name + "-fine"),
+                          lambda setup: setup_point(cell, corner, falling, setup, *binding, load),
+                          lambda figures: min(figures["dyn_least"], figures["dyn_open"]) >= DYN_HELD * vdd,
+                          value, +1)
+    return {"value": value, "data_slew": binding[0], "clock_slew": binding[1], "inputs": falling,
+            "load": load, "runs": runs + extra}, child_seconds() - before
+
+
+def pulse_clock(start, slew, width, vdd):
+    """CLK falling at `start` and back high `width` later, 50% to 50%."""
+    edge = full(slew)
+    if width >= edge + FLAT:
+        return [(start, vdd), (start + edge, 0), (start + width, 0), (start + width + edge, vdd)]
+    # CLK turns before reaching ground, after a short flat that keeps the breakpoints apart
+    turn = (width + edge - FLAT) / 2
+    bottom = vdd * (1 - turn / edge)
+    return [(start, vdd), (start + turn, bottom), (start + turn + FLAT, bottom), (start + 2 * turn + FLAT, vdd)]
+
+
+def pulse_point(cell, corner, leg, width, slew, load, setup):
+    vdd = CORNERS[corner].supply
+    fast = full(FAST)
+    sources = {name: constant(0) for name in cell.legs}
+    # Z needs only to be high before CLK falls, which z_high checks, not to settle for an energy
+    falls = START + fast + 0.8e-9 + 20e3 * load
+    back = falls + full(slew) / 2 + width
+    if cell.style == "fl":
+        on = START + fast + 0.1e-9
+        sources[leg] = [(on, 0), (on + fast, vdd), (falls - 0.2e-9 - fast, vdd), (falls - 0.2e-9, 0)]
+    else:
+        # the leg is held on through the low pulse and falls at the CLK rise, or at the setup before it
+        release = back - max(setup, 0.0)
+        sources[leg] = [(START, vdd), (release - fast / 2, vdd), (release + fast / 2, 0)]
+    sources["CLK"] = [(START, 0), (START + fast, vdd), *pulse_clock(falls, slew, width, vdd)]
+    stop = back + 0.02e-9
+    measures = [
+        f"meas tran dyn_end find v(xdut.dyn) at={back:.6g}",
+        f"meas tran z_end find v({cell.output.lower()}) at={back:.6g}",
+        f"meas tran z_high find v({cell.output.lower()}) at={falls:.6g}",
+    ]
+    return Point(sources, load, stop, measures, step=min(full(slew), 20e-12) / 10)
+
+
+def pulse_search(task):
+    """Worker: the least CLK low pulse after an evaluation, at the largest load and CLK slew."""
+    cell, corner, folder, leg, slews, load, setup = task
+    vdd = CORNERS[corner].supply
+    slew = max(slews)
+    before = child_seconds()
+    runs = 0
+    first = pulse_point(cell, corner, leg, 2 * full(slew), slew, load, setup)
+    with Session(folder, deck(cell, corner, first)) as session:
+
+        def holds_at(clock_slew):
+            def holds(width):
+                nonlocal runs
+                runs += 1
+                point = pulse_point(cell, corner, leg, width, clock_slew, load, setup)
+                figures = session.point(parameters(point), analysis(point), point.measures)
+                if figures["z_high"] < (1 - LEVEL_LOW) * vdd:
+                    raise CharacteriseError(f"{cell.name}: Z is not high before the pulse")
+                return figures["dyn_end"] >= DYN_HELD * vdd and figures["z_end"] <= LEVEL_LOW * vdd
+            return holds
+
+        value = bisect(holds_at(slew), full(slew) + 5e-9, 1e-12)
+
+    def held(figures):
+        if figures["z_high"] < (1 - LEVEL_LOW) * vdd:
+            raise CharacteriseError(f"{cell.name}: Z is not high before the pulse")
+        return figures["dyn_end"] >= DYN_HELD * vdd and figures["z_end"] <= LEVEL_LOW * vdd
+
+    value, extra = refine(cell, corner, Path(folder).with_name(Path(folder).name + "-fine"),
+                          lambda width: pulse_point(cell, corner, leg, width, slew, load, setup), held, value, +1)
+    with Session(Path(folder).with_name(Path(folder).name + "-fastest"), deck(cell, corner, first)) as session:
+        point = pulse_point(cell, corner, leg, value, min(slews), load, setup)
+        if not held(session.point(parameters(point), analysis(point), point.measures)):
+            raise CharacteriseError(f"{cell.name}: the fastest CLK slew fails at the pulse {value:.4g}")
+    return {"value": value, "clock_slew": slew, "load": load, "leg": leg, "runs": runs + extra + 1}, child_seconds() - before
+
+
+def leakage_states(cell):
+    """(when, input levels, node guesses) of each standing state, levels as 0 or 1."""
+    states = []
+    if cell.style == "static":
+        for bits in product((0, 1), repeat=len(cell.inputs)):
+            levels = dict(zip(cell.inputs, bits))
+            states.append((condition(levels), levels, {}))
+        return states
+
+    # the keeper loop is bistable with CLK high, so each state names its branch
+    none = {name: 0 for name in cell.legs}
+    precharged = {"dyn": 1, cell.output: 0}
+    states.append((condition({"CLK": 0, **none}), {"CLK": 0, **none}, precharged))
+    states.append((condition({"CLK": 1, **none}, held={cell.output: 0}), {"CLK": 1, **none}, precharged))
+    first = {**none, cell.legs[0]: 1}
+    states.append((condition({"CLK": 1, **first}), {"CLK": 1, **first}, {"dyn": 0, cell.output: 1}))
+    if cell.style != "fl":
+        every = {name: 1 for name in cell.legs}
+        states.append((condition({"CLK": 0, **every}), {"CLK": 0, **every}, precharged))
+    return states
+
+
+def leakage_deck(cell, corner, states):
+    vdd = CORNERS[corner].supply
+    values = {f"level_{net.lower()}": 0.0 for net in cell.inputs}
+    guesses = sorted({node for _, _, nodes in states for node in nodes})
+    values.update({f"guess_{node.lower()}": 0.0 for node in guesses})
+    lines = [f"* {cell.name} standing states at {corner}", corner_text(corner).rstrip(), f'.include "{cell.netlist}"',
+             ".param " + " ".join(f"{name}={value:.6g}" for name, value in values.items()),
+             f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}",
+             f"vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+    lines += [f"v{net.lower()} {net.lower()} 0 {{level_{net.lower()}}}" for net in cell.inputs]
+    if guesses:
+        nodes = " ".join(f"v({probe(cell, node)})={{guess_{node.lower()}}}" for node in guesses)
+        lines.append(f".nodeset {nodes}")
+    lines += [OPTIONS, ".end", ""]
+    return "\n".join(lines)
+
+
+def probe(cell, node):
+    return node.lower() if node == cell.output else f"xdut.{node.lower()}"
+
+
+def leakage(task):
+    """Worker: the power that every source delivers in each standing state, from an operating point."""
+    cell, corner, folder, states = task
+    vdd = CORNERS[corner].supply
+    before = child_seconds()
+    powers = []
+    with Session(folder, leakage_deck(cell, corner, states)) as session:
+        for _, levels, guesses in states:
+            values = {f"level_{net.lower()}": vdd * levels[net] for net in cell.inputs}
+            values.update({f"guess_{node.lower()}": vdd * level for node, level in guesses.items()})
+            sources = ["vdd", *[net.lower() for net in cell.inputs]]
+            measures = [line for net in sources for line in (f"let current_{net} = i(v{net})", f"print current_{net}")]
+            figures = session.point(values, "op", measures)
+            delivered = -vdd * figures["current_vdd"]
+            delivered -= sum(vdd * levels[net] * figures[f"current_{net.lower()}"] for net in cell.inputs)
+            powers.append(delivered)
+    return powers, child_seconds() - before
+
+
+def condition(levels, held=None):
+    terms = [name if level else f"!{name}" for name, level in levels.items()]
+    terms += [name if level else f"!{name}" for name, level in (held or {}).items()]
+    return "&".join(terms)
+
+
+def clock_pins(cell, corner):
+    """CLK up and down with every leg off: the pin's charge and the energy of each edge."""
+    vdd = CORNERS[corner].supply
+    fast = full(FAST)
+    up, down, stop = START, START + 1e-9, START + 2e-9
+    sources = {"CLK": [(up, 0), (up + fast, vdd), (down, vdd), (down + fast, 0)]}
+    for name in cell.legs:
+        sources[name] = constant(0)
+    measures = [
+        f"meas tran q_pin_rise integ i(vclk) from={up:.6g} to={down:.6g}",
+        f"meas tran q_pin_fall integ i(vclk) from={down:.6g} to={stop:.6g}",
+        f"meas tran q_supply_rise integ i(vvdd) from={up:.6g} to={down:.6g}",
+        f"meas tran q_supply_fall integ i(vvdd) from={down:.6g} to={stop:.6g}",
+        f"meas tran i_quiet avg i(vvdd) from={up - 0.1e-9:.6g} to={up:.6g}",
+    ]
+    return Point(sources, 0.0, stop, measures, step=2e-12)
+
+
+# tables
+
+@dataclass
+class Table:
+    cell: Cell
+    corner: str
+    name: str
+    kind: str
+    pin: str
+    state: dict
+    slews: list
+    loads: list
+    values: dict = field(default_factory=dict)
+
+    def point(self, slew, load):
+        if self.kind == "data_rise":
+            return data_rise(self.cell, self.corner, self.pin, slew, load)
+        if self.kind == "clock_fall":
+            return clock_fall(self.cell, self.corner, self.state, slew, load)
+        if self.kind == "clock_rise":
+            return clock_rise(self.cell, self.corner, self.state, slew, load)
+        if self.kind == "through":
+            return through(self.cell, self.corner, self.pin, self.state, slew, load)
+        raise CharacteriseError(f"unknown table kind {self.kind}")
+
+    def missing(self):
+        return [(slew, load) for slew in self.slews for load in self.loads if (slew, load) not in self.values]
+
+    def read(self, pair, figures):
+        self.values[pair] = edges(self, pair, figures)
+
+    def read_all(self, figures):
+        for pair, point in zip(self.missing(), figures):
+            self.read(pair, point)
+
+    def grow(self):
+        """Adds index points where the delay or slew bends; true if any were added."""
+        added_slews, added_loads = set(), set()
+        for edge in ("rise", "fall"):
+            if edge not in next(iter(self.values.values())):
+                continue
+            for figure in ("delay", "slew"):
+                grid = self.grid(edge, figure)
+                added_slews |= set(refined(self.slews, grid, along_rows=False))
+                added_loads |= set(refined(self.loads, grid, along_rows=True))
+        self.slews = sorted(set(self.slews) | added_slews)
+        self.loads = sorted(set(self.loads) | added_loads)
+        return bool(added_slews or added_loads)
+
+    def grid(self, edge, figure):
+        return [[self.values[(slew, load)][edge][figure] for load in self.loads] for slew in self.slews]
+
+
+def edges(table, pair, figures):
+    """Delay, slew, energy and pin charge of each output edge that the point made."""
+    vdd = CORNERS[table.corner].supply
+    slew, load = pair
+    where = f"{table.cell.name} {table.name} at {slew * 1e12:.1f} ps, {load * 1e15:.1f} fF"
+    result = {}
+    if table.kind == "through":
+        for label, rising_input in (("a", True), ("b", False)):
+            out_high = figures[f"level_{label}"] > (1 - LEVEL_LOW) * vdd
+            out_low = figures[f"level_{label}"] < LEVEL_LOW * vdd
+            if not (out_high or out_low):
+                raise CharacteriseError(f"{where}: output settled at {figures[f'level_{label}']:.3g} V")
+            rising = out_high
+            if ("rise" if rising else "fall") in result:
+                raise CharacteriseError(f"{where}: the output ended at the same level after both input edges")
+            window = figures[f"t_in_{label}"]
+            energy = -vdd * figures[f"q_supply_{label}"] + vdd * figures["i_quiet"] * settle_window(table, pair)
+            if rising:
+                energy -= load * vdd * vdd
+            result["rise" if rising else "fall"] = {
+                "delay": figures[f"t_mid_{label}"] - window,
+                "slew": abs(figures[f"t_high_{label}"] - figures[f"t_low_{label}"]),
+                "energy": energy,
+                "input_rising": rising_input,
+            }
+        result["charge_rise"] = -figures["q_pin_rise"]
+        result["charge_fall"] = figures["q_pin_fall"]
+        return result
+
+    rising = table.kind in ("data_rise", "clock_rise")
+    if rising and figures["level_end"] < (1 - LEVEL_LOW) * vdd:
+        raise CharacteriseError(f"{where}: Z settled at {figures['level_end']:.3g} V, not high")
+    if not rising and (figures["level_start"] < (1 - LEVEL_LOW) * vdd or figures["level_end"] > LEVEL_LOW * vdd):
+        raise CharacteriseError(f"{where}: Z went from {figures['level_start']:.3g} to {figures['level_end']:.3g} V")
+    energy = -vdd * figures["q_supply"] + vdd * figures["i_quiet"] * settle_window(table, pair)
+    if rising:
+        energy -= load * vdd * vdd
+    result["rise" if rising else "fall"] = {
+        "delay": figures["t_mid"] - figures["t_in"],
+        "slew": slew_of(figures, rising),
+        "energy": energy,
+    }
+    if table.kind == "data_rise":
+        result["charge_rise"] = -figures["q_pin_rise"]
+        result["charge_fall"] = figures["q_pin_fall"]
+    return result
+
+
+def settle_window(table, pair):
+    slew, load = pair
+    return full(slew) + settle(load)
+
+
+# the run
+
+@dataclass
+class Tally:
+    sessions: int = 0
+    points: int = 0
+    seconds: float = 0.0
+
+    def add(self, points, seconds):
+        self.sessions += 1
+        self.points += points
+        self.seconds += seconds
+
+
+class Run:
+    def __init__(self, folder, workers):
+        self.folder = Path(folder)
+        self.workers = workers
+        self.tally = {}
+        self.counter = 0
+
+    def place(self, cell, corner, label):
+        self.counter += 1
+        return self.folder / cell.name / corner / f"{self.counter:03d}-{label}"
+
+    def count(self, cell, corner, points, seconds):
+        self.tally.setdefault((cell.name, corner), Tally()).add(points, seconds)
+
+    def session(self, cell, corner, label, points, done):
+        """A job of points in one ngspice session, handed to done() as a list of figures."""
+        return simulate, (cell, corner, self.place(cell, corner, label), points), done
+
+    def batch(self, jobs):
+        """jobs: (worker, task, done); every worker returns its result and CPU seconds.
+
+        The jobs of a round share the pool, so a long search runs beside the tables.
+        """
+        if not jobs:
+            return
+        # the searches take longest, so they start first
+        jobs = sorted(jobs, key=lambda job: job[0] not in (setup_search, pulse_search))
+        if self.workers == 1:
+            results = [worker(task) for worker, task, _ in jobs]
+        else:
+            with ProcessPoolExecutor(max_workers=self.workers) as executor:
+                futures = [executor.submit(worker, task) for worker, task, _ in jobs]
+                results = [future.result() for future in futures]
+        for (worker, task, done), (result, seconds) in zip(jobs, results):
+            cell, corner = task[0], task[1]
+            self.count(cell, corner, runs_of(worker, result), seconds)
+            done(result)
+
+
+def runs_of(worker, result):
+    if worker in (setup_search, pulse_search):
+        return result["runs"]
+    return len(result)
+
+
+def index(kit, corner, subset):
+    slews, loads = kit["index"][corner]
+    if subset:
+        return [slews[i] for i in SUBSET], [loads[i] for i in SUBSET]
+    return list(slews), list(loads)
+
+
+def middle_point(slews, loads):
+    return slews[len(slews) // 2], loads[len(loads) // 2]
+
+
+def characterise(cells, corners, kit, run, subset=True):
+    """Liberty figures of every cell at every corner, in three rounds of sessions."""
+    plans = {}
+    for corner in corners:
+        slews, loads = index(kit, corner, subset)
+        for cell in cells:
+            plans[(cell.name, corner)] = {"cell": cell, "corner": corner, "slews": slews, "loads": loads}
+
+    # slowest states, each scanned at the middle of the table, and the setups
+    jobs = []
+    for plan in plans.values():
+        jobs += scans(plan, run)
+        cell, corner = plan["cell"], plan["corner"]
+        if cell.style == "ss":
+            task = (cell, corner, run.place(cell, corner, "setup"), plan["slews"], min(plan["loads"]))
+            jobs.append((setup_search, task, searched(plan, "setup")))
+    run.batch(jobs)
+
+    # tables, pins, leakage and the low pulses
+    jobs = []
+    for plan in plans.values():
+        cell, corner = plan["cell"], plan["corner"]
+        plan["tables"] = tables_of(plan)
+        for table in plan["tables"]:
+            jobs.append(run.session(cell, corner, table.name, [table.point(*pair) for pair in table.missing()],
+                                    lambda figures, table=table: table.read_all(figures)))
+        states = leakage_states(cell)
+        jobs.append((leakage, (cell, corner, run.place(cell, corner, "leakage"), states),
+                     lambda powers, plan=plan, states=states: plan.__setitem__(
+                         "leakage", [(when, power) for (when, _, _), power in zip(states, powers)])))
+        if cell.style == "static":
+            continue
+        jobs.append(run.session(cell, corner, "clock-pin", [clock_pins(cell, corner)],
+                                lambda figures, plan=plan: plan.__setitem__("clock_pin", figures[0])))
+        leg = [name for name, level in plan["leg"].items() if level][0]
+        setup = plan["setup"]["value"] if "setup" in plan else 0.0
+        task = (cell, corner, run.place(cell, corner, "pulse"), leg, plan["slews"], max(plan["loads"]), setup)
+        jobs.append((pulse_search, task, searched(plan, "pulse")))
+    run.batch(jobs)
+
+    # points where a table bends
+    for _ in range(REFINE_PASSES):
+        jobs = []
+        for plan in plans.values():
+            for table in plan["tables"]:
+                if table.grow():
+                    jobs.append(run.session(table.cell, table.corner, f"{table.name}-bends",
+                                            [table.point(*pair) for pair in table.missing()],
+                                            lambda figures, table=table: table.read_all(figures)))
+        if not jobs:
+            break
+        run.batch(jobs)
+    return plans
+
+
+def searched(plan, key):
+    def done(result):
+        plan[key] = result
+    return done
+
+
+def scans(plan, run):
+    """Sessions that find the slowest side state of each arc that has several."""
+    cell, corner = plan["cell"], plan["corner"]
+    slew, load = middle_point(plan["slews"], plan["loads"])
+
+    def pick(what, states, delay):
+        def done(figures):
+            worst, _ = slowest([(tuple(sorted(state.items())), delay(point)) for state, point in zip(states, figures)])
+            plan[what] = dict(worst)
+        return done
+
+    jobs = []
+    if cell.style == "static":
+        plan["sides"] = {}
+        for pin in cell.inputs:
+            states = sensitising(cell, pin)
+            plan["sides"][pin] = states[0][0]
+            if len(states) > 1:
+                sides = [side for side, _ in states]
+                points = [through(cell, corner, pin, side, slew, load) for side in sides]
+                later = lambda point: max(point["t_mid_a"] - point["t_in_a"], point["t_mid_b"] - point["t_in_b"])
+                jobs.append(run.session(cell, corner, f"scan-{pin}", points,
+                                        pick_side(plan, pin, sides, later)))
+        return jobs
+
+    one_hot = [{name: int(name == leg) for name in cell.legs} for leg in cell.legs]
+    delay = lambda point: point["t_mid"] - point["t_in"]
+    if cell.style == "fl":
+        points = [data_rise(cell, corner, leg, slew, load) for leg in cell.legs]
+        jobs.append(run.session(cell, corner, "scan-legs", points, pick("leg", one_hot, delay)))
+    else:
+        points = [clock_rise(cell, corner, state, slew, load) for state in one_hot]
+        jobs.append(run.session(cell, corner, "scan-evaluate", points, pick("leg", one_hot, delay)))
+        states = [*one_hot, {name: 1 for name in cell.legs}]
+        points = [clock_fall(cell, corner, state, slew, load) for state in states]
+        jobs.append(run.session(cell, corner, "scan-precharge", points, pick("precharge", states, delay)))
+    return jobs
+
+
+def pick_side(plan, pin, sides, delay):
+    def done(figures):
+        worst, _ = slowest([(index, delay(point)) for index, point in enumerate(figures)])
+        plan["sides"][pin] = sides[worst]
+    return done
+
+
+def tables_of(plan):
+    cell, corner = plan["cell"], plan["corner"]
+
+    def make(name, kind, pin, state):
+        return Table(cell, corner, name, kind, pin, state, list(plan["slews"]), list(plan["loads"]))
+
+    if cell.style == "static":
+        return [make(f"{pin}-{cell.output}", "through", pin, plan["sides"][pin]) for pin in cell.inputs]
+    tables = [make(f"{leg}-{cell.output}", "data_rise", leg, {}) for leg in cell.legs]
+    if cell.style == "fl":
+        leg = [name for name, level in plan["leg"].items() if level][0]
+        tables.append(make("CLK-fall", "clock_fall", "CLK", {name: int(name == leg) for name in cell.legs}))
+    else:
+        tables.append(make("CLK-rise", "clock_rise", "CLK", plan["leg"]))
+        tables.append(make("CLK-fall", "clock_fall", "CLK", plan["precharge"]))
+    return tables
+
+
+# the kit's Liberty
+
+def kit_library(corners, names=()):
+    """Index of the kit's delay tables at each corner, and the named kit cells."""
+    from liberty.parser import parse_liberty
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    kit = {"index": {}, "cells": {}}
+    for corner in corners:
+        path = Path(pdk_root) / KIT_LIB.format(LIBRARY_CORNERS[corner])
+        if not path.is_file():
+            raise CharacteriseError(f"{path} is missing")
+        library = parse_liberty(path.read_text())
+        templates = {str(group.args[0]).strip('"'): group for group in library.get_groups("lu_table_template")}
+        if TEMPLATE not in templates:
+            raise CharacteriseError(f"{path} has no template {TEMPLATE}")
+        template = templates[TEMPLATE]
+        slews = [float(x) * 1e-9 for x in template.get_array("index_1").flatten()]
+        loads = [float(x) * 1e-12 for x in template.get_array("index_2").flatten()]
+        kit["index"][corner] = (slews, loads)
+        for name in names:
+            if name in kit["cells"]:
+                continue
+            for group in library.get_groups("cell"):
+                if str(group.args[0]).strip('"') != name:
+                    continue
+                pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
+                inputs = [pin for pin, body in pins.items() if str(body["direction"]).strip('"') == "input"]
+                outputs = [pin for pin, body in pins.items() if str(body["direction"]).strip('"') == "output"]
+                if len(outputs) != 1 or "function" not in pins[outputs[0]]:
+                    raise CharacteriseError(f"{name}: not a combinational cell with one output")
+                kit["cells"][name] = {
+                    "inputs": inputs,
+                    "output": outputs[0],
+                    "function": str(pins[outputs[0]]["function"]).strip('"'),
+                    "area": float(group["area"]),
+                }
+    missing = [name for name in names if name not in kit["cells"]]
+    if missing:
+        raise CharacteriseError(f"not in the kit's Liberty: {', '.join(missing)}")
+    return kit
+
+
+# Liberty
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values, scale):
+    return ", ".join(number(value * scale) for value in values)
+
+
+def table_lines(kind, slews, loads, grid, scale, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} (delay_template) {{" if "power" not in kind else f"{pad}{kind} (energy_template) {{"]
+    lines.append(f'{pad}  index_1 ("{row(slews, 1e9)}");')
+    lines.append(f'{pad}  index_2 ("{row(loads, 1e12)}");')
+    rows = [f'{pad}    "{row(values, scale)}"' for values in grid]
+    lines.append(f"{pad}  values ( \\")
+    lines.append(", \\\n".join(rows) + " \\")
+    lines.append(f"{pad}  );")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def header(name, corner):
+    settings = CORNERS[corner]
+    return [
+        f"library ({name}) {{",
+        '  comment : "written by python3 -m isobleed.characterise from ngspice runs on the extracted netlists";',
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  input_threshold_pct_fall : 50;",
+        "  input_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  slew_derate_from_library : 1;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {number(settings.temperature)};",
+        f"  nom_voltage : {number(settings.supply)};",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {number(settings.temperature)};",
+        f"    voltage : {number(settings.supply)};",
+        "  }",
+        f"  default_operating_conditions : {name};",
+        "  lu_table_template (delay_template) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        "  }",
+        "  power_lut_template (energy_template) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        "  }",
+    ]
+
+
+def capacitance(values, vdd):
+    ordered = sorted(values)
+    return ordered[len(ordered) // 2] / vdd
+
+
+def cell_lines(plan, area):
+    cell, corner = plan["cell"], plan["corner"]
+    vdd = CORNERS[corner].supply
+    lines = [f"  cell ({cell.name}) {{", f"    area : {number(area)};"]
+    leakage = plan["leakage"]
+    lines.append(f"    cell_leakage_power : {number(sum(value for _, value in leakage) / len(leakage) * 1e12)};")
+    for when, value in leakage:
+        lines += ["    leakage_power () {", f"      value : {number(value * 1e12)};", f'      when : "{when}";', "    }"]
+    tables = {table.pin: table for table in plan["tables"] if table.kind in ("data_rise", "through")}
+    if cell.style != "static":
+        rows = ["L " + " ".join("-" for _ in cell.legs) + " : - : L"]
+        for leg in cell.legs:
+            rows.append("H " + " ".join("H" if name == leg else "-" for name in cell.legs) + " : - : H")
+        rows.append("H " + " ".join("L" for _ in cell.legs) + " : - : N")
+        joined = ", \\\n                 ".join(rows)
+        lines += [f'    statetable ("CLK {" ".join(cell.legs)}", "IQ") {{', f'      table : "{joined}";', "    }"]
+
+    for pin in cell.inputs:
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if pin == "CLK" and cell.style != "static":
+            figures = plan["clock_pin"]
+            rise, fall = -figures["q_pin_rise"] / vdd, figures["q_pin_fall"] / vdd
+            lines += ["      clock : true;",
+                      f"      max_transition : {number(plan['pulse']['clock_slew'] * 1e9)};",
+                      f"      min_pulse_width_low : {number(plan['pulse']['value'] * 1e9)};"]
+            leak = -vdd * figures["i_quiet"] * 1e-9
+            energies = (-vdd * figures["q_supply_rise"] - leak, -vdd * figures["q_supply_fall"] - leak)
+        else:
+            table = tables[pin]
+            rise = capacitance([v["charge_rise"] for v in table.values.values()], vdd)
+            fall = capacitance([v["charge_fall"] for v in table.values.values()], vdd)
+            energies = None
+        lines += [f"      capacitance : {number((rise + fall) / 2 * 1e12)};",
+                  f"      rise_capacitance : {number(rise * 1e12)};",
+                  f"      fall_capacitance : {number(fall * 1e12)};"]
+        if pin in cell.legs and cell.style == "ss":
+            if "setup" not in plan:
+                raise CharacteriseError(f"{cell.name} at {corner}: no setup was found")
+            setup = plan["setup"]["value"]
+            lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : setup_rising;",
+                      f'        fall_constraint (scalar) {{ values ("{number(setup * 1e9)}"); }}', "      }"]
+        if energies:
+            lines += ["      internal_power () {",
+                      f'        rise_power (scalar) {{ values ("{number(energies[0] * 1e12)}"); }}',
+                      f'        fall_power (scalar) {{ values ("{number(energies[1] * 1e12)}"); }}',
+                      "      }"]
+        lines.append("    }")
+
+    output = cell.output
+    lines += [f"    pin ({output}) {{", "      direction : output;"]
+    if cell.style == "static":
+        lines.append(f'      function : "{cell.function}";')
+    else:
+        lines.append('      state_function : "IQ";')
+    lines.append(f"      max_capacitance : {number(max(plan['loads']) * 1e12)};")
+    for table in plan["tables"]:
+        if table.kind == "through":
+            related, kind = table.pin, "combinational"
+            sample = next(iter(table.values.values()))
+            sense = "positive_unate" if sample["rise"]["input_rising"] else "negative_unate"
+        elif table.kind == "data_rise":
+            related, kind, sense = table.pin, "combinational", "positive_unate"
+        elif table.kind == "clock_rise":
+            related, kind, sense = "CLK", "rising_edge", None
+        else:
+            related, kind, sense = "CLK", "clear", "positive_unate"
+        lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
+        if table.kind == "clock_rise":
+            # written for single legs, the slowest of which the table holds; more legs are faster
+            single = " | ".join(f"({condition({name: int(name == leg) for name in cell.legs})})" for leg in cell.legs)
+            lines += [f'        when : "{single}";', f'        sdf_cond : "{single}";']
+        if sense:
+            lines.append(f"        timing_sense : {sense};")
+        power = []
+        for edge in ("rise", "fall"):
+            if edge not in next(iter(table.values.values())):
+                continue
+            lines += table_lines(f"cell_{edge}", table.slews, table.loads, table.grid(edge, "delay"), 1e9, 8)
+            lines += table_lines(f"{edge}_transition", table.slews, table.loads, table.grid(edge, "slew"), 1e9, 8)
+            power += table_lines(f"{edge}_power", table.slews, table.loads, table.grid(edge, "energy"), 1e12, 8)
+        lines.append("      }")
+        lines += ["      internal_power () {", f'        related_pin : "{related}";', *power, "      }"]
+    lines += ["    }", "  }"]
+    return lines
+
+
+def liberty(name, corner, plans, areas):
+    lines = header(name, corner)
+    for plan in plans:
+        lines += cell_lines(plan, areas[plan["cell"].name])
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# command line
+
+def lef_area(name):
+    path = ROOT / "lef" / f"{name}.lef"
+    if not path.is_file():
+        raise CharacteriseError(f"{path} is missing")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0] == "SIZE" and words[2] == "BY":
+            return round(float(words[1]) * float(words[3]), 4)
+    raise CharacteriseError(f"{path} has no SIZE line")
+
+
+def summary(plan):
+    out = {}
+    for key in ("setup", "pulse"):
+        if key in plan:
+            out[key] = {name: value for name, value in plan[key].items()}
+    out["slowest_leg"] = next((name for name, level in plan.get("leg", {}).items() if level), None)
+    out["precharge_state"] = [name for name, level in plan.get("precharge", {}).items() if level]
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m isobleed.characterise")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corner", action="append", choices=sorted(LIBRARY_CORNERS))
+    parser.add_argument("--kit", action="store_true", help="kit cells, on the kit's full index")
+    parser.add_argument("--name", default="isobleed", help="library name before the corner")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--work", default="build/char")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("ISOBLEED_WORKERS", len(os.sched_getaffinity(0)))))
+    args = parser.parse_args(argv)
+    corners = args.corner or ["tt", "ss"]
+
+    try:
+        kit = kit_library(corners, args.cells if args.kit else ())
+        cells, areas = [], {}
+        for name in args.cells:
+            netlist = Path(args.netlists) / f"{name}.spice"
+            if not netlist.is_file():
+                raise CharacteriseError(f"{netlist} is missing; run signoff extract first")
+            if args.kit:
+                cells.append(kit_cell(name, netlist.resolve(), kit))
+                areas[name] = kit["cells"][name]["area"]
+            else:
+                cells.append(domino_cell(name, netlist.resolve()))
+                areas[name] = lef_area(name)
+        work = Path(args.work)
+        for cell in cells:
+            for corner in corners:
+                folder = work / cell.name / corner
+                if folder.exists():
+                    shutil.rmtree(folder)
+        run = Run(work.resolve(), max(1, args.workers))
+        plans = characterise(cells, corners, kit, run, subset=not args.kit)
+        texts = {}
+        for corner in corners:
+            name = f"{args.name}_{LIBRARY_CORNERS[corner]}"
+            texts[corner] = liberty(name, corner, [plans[(cell.name, corner)] for cell in cells], areas)
+    except (CharacteriseError, SimulationError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        name = f"{args.name}_{LIBRARY_CORNERS[corner]}"
+        chosen = [plans[(cell.name, corner)] for cell in cells]
+        (out / f"{name}.lib").write_text(texts[corner])
+        report = {}
+        for plan in chosen:
+            tally = run.tally[(plan["cell"].name, corner)]
+            report[plan["cell"].name] = {**summary(plan), "sessions": tally.sessions, "points": tally.points,
+                                         "cpu_s": round(tally.seconds, 1)}
+        (out / f"{name}.json").write_text(json.dumps(report, indent=2) + "\n")
+        print(f"wrote {out / name}.lib")
+    total = Tally()
+    for (cell, corner), tally in sorted(run.tally.items()):
+        print(f"  {cell} {corner}: {tally.sessions} sessions, {tally.points} points, {tally.seconds:.1f} cpu s")
+        total.sessions += tally.sessions
+        total.points += tally.points
+        total.seconds += tally.seconds
+    print(f"  all: {total.sessions} sessions, {total.points} points, {total.seconds:.1f} cpu s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,601 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from . import ROOT
+from .circuit import RecordError, read_record
+
+CHECKS = ROOT / "benches" / "checks"
+LIBRARIES = {
+    "tt": ROOT / "build" / "lib" / "isobleed_typ_1p20V_25C.lib",
+    "ss": ROOT / "build" / "lib" / "isobleed_slow_1p08V_125C.lib",
+}
+ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+KIT = "ihp-sg13g2"
+SPICEINIT = Path(KIT) / "libs.tech" / "ngspice" / ".spiceinit"
+NGSPICE = "ngspice"
+
+LEGS = tuple(f"A{index}" for index in range(8))
+PORTS = (*LEGS, "CLK", "Z", "VDD", "VSS")
+INTERNAL = ("dyn", "foot", "stk")
+UNITS = {"leakage_power_unit": "1pW", "time_unit": "1ns", "voltage_unit": "1V"}
+
+# states of the leakage deck
+EVALUATED = "CLK&A0&" + "&".join(f"!{leg}" for leg in LEGS[1:])
+PRECHARGED = "!CLK&" + "&".join(f"!{leg}" for leg in LEGS)
+
+# an event's window ends 0.5 ns plus 30 kohm times the load after its edge, as the window of the
+# library's energies and rising pin charge does, and a falling pin is read for 0.3 ns after its edge
+SETTLE = 0.5e-9
+SETTLE_RESISTANCE = 30e3
+SETTLE_BACK = 0.3e-9
+
+# a state counts as reached when every node is within this share of VDD of its rail
+RAIL = 0.1
+
+PATH_POINTS = 9
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)((?:\s+[a-z]+=\s*{NUMBER})*)\s*")
+TROUBLE = re.compile(r"\berror\b|failed|singular|not found|no such|too small|aborted", re.IGNORECASE)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+            "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+class CheckError(Exception):
+    pass
+
+
+# environment
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temperature: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner_from(environment):
+    missing = [name for name in ENVIRONMENT if not environment.get(name)]
+    if missing:
+        raise CheckError(f"{', '.join(missing)} not set; signoff sets them for a bench command")
+    name = environment["SIGNOFF_CORNER"]
+    if name not in LIBRARIES:
+        raise CheckError(f"corner {name} has no library here (known: {', '.join(LIBRARIES)})")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+        temperature = float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        raise CheckError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+    header, netlist = Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])
+    for path in (header, netlist):
+        if not path.is_file():
+            raise CheckError(f"{path} is missing")
+    return Corner(name, vdd, temperature, Path(environment["SIGNOFF_DIR"]), header, netlist)
+
+
+# liberty
+
+def liberty_text(value):
+    return str(value).strip().strip('"').replace(" ", "")
+
+
+def liberty_number(value, where):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise CheckError(f"{where}: {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise CheckError(f"{where}: {value!r} is not a number")
+    return number
+
+
+def read_library(path, vdd, temperature):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing; run python3 -m isobleed.characterise first")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as err:
+        raise CheckError(f"{path} cannot be read as Liberty: {err}") from None
+    for key, unit in UNITS.items():
+        if liberty_text(library.get(key, "")) != unit:
+            raise CheckError(f"{path}: {key} is {library.get(key)}, not {unit}")
+    load_unit = library.get("capacitive_load_unit")
+    if not load_unit or [str(part).lower() for part in load_unit] not in (["1", "pf"], ["1.0", "pf"]):
+        raise CheckError(f"{path}: capacitive_load_unit is {load_unit}, not (1,pf)")
+    voltage = liberty_number(library.get("nom_voltage"), f"{path} nom_voltage")
+    nominal = liberty_number(library.get("nom_temperature"), f"{path} nom_temperature")
+    if abs(voltage - vdd) > 1e-6 or abs(nominal - temperature) > 1e-6:
+        raise CheckError(f"{path} is for {voltage:g} V and {nominal:g} C, "
+                         f"the corner for {vdd:g} V and {temperature:g} C")
+    return library
+
+
+def named(groups, name, what):
+    found = [group for group in groups if group.args and liberty_text(group.args[0]) == name]
+    if len(found) != 1:
+        raise CheckError(f"{what} {name}: {len(found)} groups in the Liberty, not 1")
+    return found[0]
+
+
+def cell_group(library, name):
+    return named(library.get_groups("cell"), name, "cell")
+
+
+def pin_group(cell, name):
+    return named(cell.get_groups("pin"), name, f"{liberty_text(cell.args[0])} pin")
+
+
+def leakage_value(cell, when):
+    """The leakage_power value of one state, in W."""
+    values = [group for group in cell.get_groups("leakage_power") if liberty_text(group.get("when", "")) == when]
+    if len(values) != 1:
+        raise CheckError(f"{liberty_text(cell.args[0])}: {len(values)} leakage_power groups for {when}, not 1")
+    value = liberty_number(values[0].get("value"), f"leakage_power {when}")
+    return value * 1e-12
+
+
+def threshold_share(library, edge):
+    lower = liberty_number(library.get(f"slew_lower_threshold_pct_{edge}"), f"slew_lower_threshold_pct_{edge}")
+    upper = liberty_number(library.get(f"slew_upper_threshold_pct_{edge}"), f"slew_upper_threshold_pct_{edge}")
+    if not 0 <= lower < upper <= 100:
+        raise CheckError(f"slew thresholds of {edge} edges are {lower} and {upper}%")
+    return (upper - lower) / 100
+
+
+@dataclass
+class TablePoint:
+    slew: float
+    load: float
+    value: float
+
+
+def energy_table(cell, related, kind):
+    """The output's internal_power table for a related pin: slews in s, loads in F, energies in J."""
+    output = pin_group(cell, "Z")
+    groups = [group for group in output.get_groups("internal_power")
+              if liberty_text(group.get("related_pin", "")) == related]
+    where = f"{liberty_text(cell.args[0])} Z {kind} related to {related}"
+    tables = [table for group in groups for table in group.get_groups(kind)]
+    if len(tables) != 1:
+        raise CheckError(f"{where}: {len(tables)} tables, not 1")
+    table = tables[0]
+    try:
+        slews = [float(value) * 1e-9 for value in table.get_array("index_1").flatten()]
+        loads = [float(value) * 1e-12 for value in table.get_array("index_2").flatten()]
+        values = table.get_array("values")
+    except Exception as err:
+        raise CheckError(f"{where}: cannot read the table ({err})") from None
+    if values.shape != (len(slews), len(loads)):
+        raise CheckError(f"{where}: {values.shape[0]}x{values.shape[1]} values on a {len(slews)}x{len(loads)} index")
+    energies = [[liberty_number(value, where) * 1e-12 for value in line] for line in values]
+    return slews, loads, energies
+
+
+def energy_point(cell, related, kind, row, column):
+    slews, loads, energies = energy_table(cell, related, kind)
+    if not (0 <= row < len(slews) and 0 <= column < len(loads)):
+        raise CheckError(f"Z {kind} related to {related}: no point ({row}, {column})")
+    return TablePoint(slews[row], loads[column], energies[row][column])
+
+
+def middle_point(cell, related, kind):
+    slews, loads, _ = energy_table(cell, related, kind)
+    return energy_point(cell, related, kind, len(slews) // 2, len(loads) // 2)
+
+
+def pin_capacitance(cell, pin):
+    """Rise and fall capacitance of an input, in F."""
+    group = pin_group(cell, pin)
+    return tuple(liberty_number(group.get(f"{edge}_capacitance"), f"{pin} {edge}_capacitance") * 1e-12
+                 for edge in ("rise", "fall"))
+
+
+# netlist
+
+def spice_number(text):
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise CheckError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list
+    devices: list
+    capacitors: list
+    internal: list
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise CheckError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_netlist(path, name):
+    """The cell's subcircuit: ports, device lines, capacitors as (net, net, F) and internal nets."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    inside, found, ports, devices, capacitors = False, False, [], [], []
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) > 1 and words[1] == name:
+                if found:
+                    raise CheckError(f"{path} defines {name} twice")
+                inside, found, ports = True, True, words[2:]
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if keyword.startswith("x") and len(words) >= 6:
+            devices.append(line)
+        elif keyword.startswith("c") and len(words) == 4:
+            capacitors.append((words[1].lower(), words[2].lower(), spice_number(words[3])))
+        else:
+            raise CheckError(f"{path}: cannot read {line!r} in {name}")
+    if not found:
+        raise CheckError(f"{path} has no subcircuit {name}")
+    if inside:
+        raise CheckError(f"{path}: {name} has no .ends")
+    if tuple(port.upper() for port in ports) != PORTS:
+        raise CheckError(f"{path}: {name} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    if not devices:
+        raise CheckError(f"{path}: {name} has no devices")
+    nets = []
+    for line in devices:
+        for net in line.split()[1:5]:
+            if net.upper() not in PORTS and net.lower() not in nets:
+                nets.append(net.lower())
+    for a, b, _ in capacitors:
+        for net in (a, b):
+            if net.upper() not in PORTS and net not in nets:
+                raise CheckError(f"{path}: capacitor on {net}, which no device touches")
+    strange = [net for net in nets if net not in INTERNAL]
+    if strange or "dyn" not in nets:
+        raise CheckError(f"{path}: internal nets {' '.join(nets)}; these checks know {' '.join(INTERNAL)} and need dyn")
+    return Netlist(name, ports, devices, capacitors, [net for net in INTERNAL if net in nets])
+
+
+def wrapper(netlist):
+    ports = " ".join(PORTS)
+    return f".subckt dut {ports}\nxcell {ports} {netlist.name}\n.ends dut\n"
+
+
+def devices_only(netlist):
+    lines = [f".subckt {netlist.name} {' '.join(netlist.ports)}", *netlist.devices, f".ends {netlist.name}"]
+    return "\n".join(lines) + "\n" + wrapper(netlist)
+
+
+def wire_charge(capacitors, swings, fed):
+    """Charge that the fed nets draw through the capacitors, each net moving by its swing."""
+    total = 0.0
+    for a, b, value in capacitors:
+        if (a in fed) == (b in fed):
+            continue
+        near, far = (a, b) if a in fed else (b, a)
+        for net in (near, far):
+            if net not in swings:
+                raise CheckError(f"no swing for net {net}")
+        total += value * (swings[near] - swings[far])
+    return total
+
+
+def simpson(values):
+    count = len(values)
+    if count < 3 or count % 2 == 0:
+        raise CheckError(f"Simpson's rule needs an odd number of points, not {count}")
+    step = 1 / (count - 1)
+    inner = sum((4 if index % 2 else 2) * value for index, value in enumerate(values[1:-1], 1))
+    return step / 3 * (values[0] + values[-1] + inner)
+
+
+def ratio(second, liberty, name):
+    if not (math.isfinite(second) and math.isfinite(liberty)):
+        raise CheckError(f"{name}: cannot compare {second} with {liberty}")
+    if liberty <= 0:
+        raise CheckError(f"{name}: the Liberty value {liberty:g} is not positive")
+    return second / liberty
+
+
+# ngspice
+
+def figures(output):
+    """Every 'name = number' line, each name with its values in order."""
+    found = {}
+    for line in output.splitlines():
+        match = FIGURE.fullmatch(line)
+        if not match:
+            continue
+        name, value = match.group(1), match.group(2)
+        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
+            raise CheckError(f"figure {name} is not a number: {line.strip()!r}")
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def check_output(output, returncode):
+    if returncode != 0:
+        raise CheckError(f"ngspice exited with {returncode}")
+    for line in output.splitlines():
+        if TROUBLE.search(line):
+            raise CheckError(f"ngspice reported {line.strip()!r}")
+    found = figures(output)
+    if not found:
+        raise CheckError("no figures in the ngspice output")
+    return found
+
+
+def single(found, name):
+    values = found.get(name, [])
+    if len(values) != 1:
+        raise CheckError(f"figure {name} printed {len(values)} times, not once")
+    return values[0]
+
+
+def simulate(deck, folder, files):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CheckError("PDK_ROOT is not set")
+    spiceinit = Path(pdk_root) / SPICEINIT
+    if not spiceinit.is_file():
+        raise CheckError(f"{spiceinit} is missing")
+    source = CHECKS / deck
+    if not source.is_file():
+        raise CheckError(f"deck {source} is missing")
+    executable = shutil.which(NGSPICE)
+    if executable is None:
+        raise CheckError(f"{NGSPICE} is not on the PATH")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    # ngspice starts two threads unless told otherwise
+    (folder / ".spiceinit").write_text(spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    shutil.copyfile(source, folder / deck)
+    result = subprocess.run([executable, "-b", deck], cwd=folder, env=dict(os.environ, PDK=KIT),
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log = folder / "ngspice.log"
+    log.write_text(output)
+    try:
+        return check_output(output, result.returncode)
+    except CheckError as err:
+        raise CheckError(f"{deck}: {err}, see {log}") from None
+
+
+# shared set-up
+
+@dataclass
+class Setup:
+    corner: Corner
+    netlist: Netlist
+    cell: object
+    library: object
+    style: str
+
+
+def prepare(cell_name, environment, liberty=None):
+    corner = corner_from(environment)
+    library = read_library(liberty or LIBRARIES[corner.name], corner.vdd, corner.temperature)
+    cell = cell_group(library, cell_name)
+    try:
+        record = read_record(ROOT / "cells" / f"{cell_name}.toml")
+    except RecordError as err:
+        raise CheckError(str(err)) from None
+    if record.get("function") != "or" or record.get("style") not in ("fl", "ss"):
+        raise CheckError(f"{cell_name}: these checks take the domino OR cells (style fl or ss)")
+    netlist = read_netlist(corner.netlist, cell_name)
+    return Setup(corner, netlist, cell, library, record["style"])
+
+
+def cell_files(setup):
+    return {
+        "corner.spice": f'.include "{setup.corner.header.resolve()}"\n',
+        "cell.spice": f'.include "{setup.corner.netlist.resolve()}"\n' + wrapper(setup.netlist),
+    }
+
+
+def reached(levels, expected, vdd, where):
+    for net, high in expected.items():
+        level = levels[net]
+        if (high and level < (1 - RAIL) * vdd) or (not high and level > RAIL * vdd):
+            raise CheckError(f"{where}: {net} is at {level:.3g} V, not {'high' if high else 'low'}")
+
+
+# leakage
+
+def leakage(setup):
+    vdd = setup.corner.vdd
+    found = simulate("leakage_hold.sp", setup.corner.folder / "leakage_hold", cell_files(setup))
+    out = {}
+    for label, when, dyn_high in (("evaluated", EVALUATED, False), ("precharged", PRECHARGED, True)):
+        levels = {net: single(found, f"{label}_{net}") for net in ("dyn", "z")}
+        reached(levels, {"dyn": dyn_high, "z": not dyn_high}, vdd, f"{label} state")
+        power = single(found, f"{label}_power")
+        earlier = single(found, f"{label}_earlier")
+        liberty = leakage_value(setup.cell, when)
+        out[f"{label}_pw"] = power * 1e12
+        out[f"{label}_drift_pct"] = (earlier - power) / power * 100
+        out[f"{label}_liberty_pw"] = liberty * 1e12
+        out[f"{label}_ratio"] = ratio(power, liberty, f"{label} leakage")
+    return out
+
+
+# levels around the precharge and the a0 edges
+
+def settle(load):
+    return SETTLE + SETTLE_RESISTANCE * load
+
+
+def events(setup, clock_edge, data_edge, load, label):
+    """Node levels of the events deck by window, and the charge into A0 over each of its edges."""
+    vdd = setup.corner.vdd
+    legs_high = 1 if setup.style == "ss" else 0
+    point = [
+        f".param edge_pre={clock_edge:.6g} edge_data={data_edge:.6g} load={load:.6g}",
+        f".param settle_pre={settle(load):.6g} settle_data={settle(load):.6g}",
+        f".param settle_back={SETTLE_BACK:.6g} legs_high={legs_high}",
+        ".control",
+        f"set internal = ( {' '.join(setup.netlist.internal)} )",
+        ".endc",
+    ]
+    files = {**cell_files(setup), "point.spice": "\n".join(point) + "\n"}
+    found = simulate("events.sp", setup.corner.folder / f"events-{label}", files)
+    nets = ["z", *setup.netlist.internal]
+    levels = {window: {net: single(found, f"{window}_{net}") for net in nets}
+              for window in ("pre_start", "pre_end", "rise_start", "rise_end", "fall_end")}
+    reached(levels["pre_start"], {"z": True, "dyn": False}, vdd, "before the precharge")
+    reached(levels["pre_end"], {"z": False, "dyn": True}, vdd, "after the precharge")
+    reached(levels["rise_start"], {"z": False, "dyn": True}, vdd, "before A0 rises")
+    reached(levels["rise_end"], {"z": True, "dyn": False}, vdd, "after A0 rises")
+    charges = {"rise": -single(found, "rise_charge"), "fall": single(found, "fall_charge")}
+    return levels, charges, legs_high * vdd
+
+
+def full_levels(setup, nodes, clk, a0, rest):
+    levels = {"vdd": setup.corner.vdd, "vss": 0.0, "clk": clk, "a0": a0, **{leg.lower(): rest for leg in LEGS[1:]}}
+    levels.update(nodes)
+    for net in INTERNAL:
+        levels.setdefault(net, 0.0)
+    return levels
+
+
+def swings(start, end):
+    return {net: end[net] - start[net] for net in start}
+
+
+def path_charge(setup, start, end, fed, label):
+    """Device charge drawn through the fed nets from the start to the end levels."""
+    nets = ("clk", "a0", "z", *INTERNAL)
+    lines = [".param " + " ".join(f"start_{net}={start[net]:.6g} end_{net}={end[net]:.6g}" for net in nets),
+             f".param start_rest={start['a1']:.6g} end_rest={end['a1']:.6g}"]
+    files = {
+        "corner.spice": cell_files(setup)["corner.spice"],
+        "devices.spice": devices_only(setup.netlist),
+        "point.spice": "\n".join(lines) + "\n",
+    }
+    found = simulate("charge_path.sp", setup.corner.folder / f"charge_path-{label}", files)
+    total = 0.0
+    for net in fed:
+        values = found.get(f"path_{net}", [])
+        if len(values) != PATH_POINTS:
+            raise CheckError(f"charge_path.sp printed path_{net} {len(values)} times, not {PATH_POINTS}")
+        total += simpson(values)
+    return total
+
+
+# energy
+
+def energy(setup):
+    vdd = setup.corner.vdd
+    clock = energy_point(setup.cell, "CLK", "fall_power", 0, 0)
+    data = energy_point(setup.cell, "A0", "rise_power", 0, 0)
+    if clock.load != data.load:
+        raise CheckError("the first points of the CLK fall and A0 rise tables have different loads")
+    levels, _, held = events(setup, clock.slew / threshold_share(setup.library, "fall"),
+                             data.slew / threshold_share(setup.library, "rise"), data.load, "energy")
+
+    cases = {
+        "precharge": (clock, full_levels(setup, levels["pre_start"], vdd, held, held),
+                      full_levels(setup, levels["pre_end"], 0.0, held, held), ["vdd", *setup.netlist.internal]),
+        "rise": (data, full_levels(setup, levels["rise_start"], vdd, 0.0, 0.0),
+                 full_levels(setup, levels["rise_end"], vdd, vdd, 0.0), ["vdd", "z"]),
+    }
+    out = {}
+    for label, (point, start, end, fed) in cases.items():
+        wires = wire_charge(setup.netlist.capacitors, swings(start, end), set(fed))
+        devices = path_charge(setup, start, end, fed, label)
+        hand = vdd * (wires + devices)
+        out[f"{label}_slew_ps"] = point.slew * 1e12
+        out[f"{label}_load_ff"] = point.load * 1e15
+        out[f"{label}_wire_fc"] = wires * 1e15
+        out[f"{label}_device_fc"] = devices * 1e15
+        out[f"{label}_hand_fj"] = hand * 1e15
+        out[f"{label}_liberty_fj"] = point.value * 1e15
+        out[f"{label}_ratio"] = ratio(hand, point.value, f"{label} energy")
+    return out
+
+
+# pin capacitance
+
+def capacitance(setup):
+    vdd = setup.corner.vdd
+    clock = energy_point(setup.cell, "CLK", "fall_power", 0, 0)
+    middle = middle_point(setup.cell, "A0", "rise_power")
+    levels, charges, _ = events(setup, clock.slew / threshold_share(setup.library, "fall"),
+                                middle.slew / threshold_share(setup.library, "rise"), middle.load, "capacitance")
+    liberty = dict(zip(("rise", "fall"), pin_capacitance(setup.cell, "A0")))
+
+    low = full_levels(setup, levels["rise_start"], vdd, 0.0, 0.0)
+    high = full_levels(setup, levels["rise_end"], vdd, vdd, 0.0)
+    after = full_levels(setup, levels["fall_end"], vdd, 0.0, 0.0)
+    out = {"slew_ps": middle.slew * 1e12, "load_ff": middle.load * 1e15}
+    # the falling edge's charge leaves the pin, so it is counted positive out of it
+    for edge, start, end, sign in (("rise", low, high, 1), ("fall", high, after, -1)):
+        transient = charges[edge] / vdd
+        wires = wire_charge(setup.netlist.capacitors, swings(start, end), {"a0"})
+        path = sign * (wires + path_charge(setup, start, end, ["a0"], f"a0_{edge}")) / vdd
+        out[f"{edge}_ff"] = transient * 1e15
+        out[f"{edge}_liberty_ff"] = liberty[edge] * 1e15
+        out[f"{edge}_ratio"] = ratio(transient, liberty[edge], f"A0 {edge} capacitance")
+        out[f"{edge}_path_ff"] = path * 1e15
+        out[f"{edge}_path_ratio"] = ratio(path, liberty[edge], f"A0 {edge} capacitance by path")
+    return out
+
+
+# command line
+
+KINDS = {"leakage": leakage, "energy": energy, "capacitance": capacitance}
+
+
+def main(argv=None, environment=None):
+    parser = argparse.ArgumentParser(prog="python3 -m isobleed.crosscheck",
+                                     description="second simulations of the leakage, energy and pin capacitance "
+                                                 "of the Liberty files")
+    parser.add_argument("kind", choices=sorted(KINDS))
+    parser.add_argument("cell")
+    parser.add_argument("--liberty", type=Path, help="in place of the corner's library in build/lib")
+    args = parser.parse_args(argv)
+    environment = os.environ if environment is None else environment
+    try:
+        setup = prepare(args.cell, environment, args.liberty)
+        out = KINDS[args.kind](setup)
+    except CheckError as err:
+        print(f"error: {args.kind} {args.cell}: {err}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,184 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import ROOT
+from .characterise import LIBRARY_CORNERS
+from .ngspice import CORNERS, SimulationError, corner_text
+from .session import Session
+from .verilog import VerilogError, interpolate, read_library
+
+SLEW = 50e-12
+LOAD = 5e-15
+RAMP = SLEW / 0.6
+EXTRACTED = ROOT / "build" / "extracted"
+OR8 = ("isb_dor8_fl_1", "isb_dor8_ss_1")
+STATIC = ("sg13g2_nor4_1", "sg13g2_nand2_1")
+
+# the kit's static OR8: two NOR4 into a NAND2
+STATIC_TOP = """xfirst a0 a1 a2 a3 low vdd vss sg13g2_nor4_1_ordered
+xsecond a4 a5 a6 a7 high vdd vss sg13g2_nor4_1_ordered
+xlast low high z vdd vss sg13g2_nand2_1_ordered
+.subckt sg13g2_nor4_1_ordered a b c d y vdd vss
+x1 y a b c d vdd vss sg13g2_nor4_1
+.ends
+.subckt sg13g2_nand2_1_ordered a b y vdd vss
+x1 y a b vdd vss sg13g2_nand2_1
+.ends
+"""
+
+DOMINO_TOP = "xdut a0 a1 a2 a3 a4 a5 a6 a7 clk z vdd vss {cell}\n"
+
+
+class DelayError(Exception):
+    pass
+
+
+def pwl(*pairs):
+    return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in pairs) + ")"
+
+
+def deck(corner, includes, top, sources):
+    vdd = CORNERS[corner].supply
+    lines = [f"* OR8 delays at {corner}, 50 ps and 5 fF", corner_text(corner).rstrip()]
+    lines += [f'.include "{path}"' for path in includes]
+    lines.append(top)
+    lines += [f"vvdd vdd 0 {vdd}", "vvss vss 0 0", "cload z 0 5f"]
+    lines += [f"v{net} {net} 0 {text}" for net, text in sources.items()]
+    lines += [".option method=gear reltol=1e-4 trtol=0.1", ".end", ""]
+    return "\n".join(lines)
+
+
+def netlist(name):
+    path = EXTRACTED / f"{name}.spice"
+    if not path.is_file():
+        raise DelayError(f"{path} is missing; run make extract and make kitref first")
+    return path.resolve()
+
+
+def crossings(session, vdd, stop, pairs):
+    """Delays between 50% crossings: (name, input, its edge, output edge, after)."""
+    measures = []
+    for name, node, edge, out_edge, after in pairs:
+        measures += [
+            f"meas tran in_{name} when v({node})={vdd / 2:.6g} td={after:.6g} {edge}=1",
+            f"meas tran out_{name} when v(z)={vdd / 2:.6g} td={after:.6g} {out_edge}=1",
+        ]
+    figures = session.point({}, f"tran 1p {stop:.6g} 0 5p", measures)
+    return {name: figures[f"out_{name}"] - figures[f"in_{name}"] for name, *_ in pairs}
+
+
+def static_or8(corner, folder):
+    """Rise and fall of the static OR8 from each input of the first NOR4."""
+    vdd = CORNERS[corner].supply
+    results = {}
+    includes = [netlist(name) for name in STATIC]
+    for pin in ("a0", "a1", "a2", "a3"):
+        sources = {f"a{i}": "0" for i in range(8)}
+        sources[pin] = pwl((0.2e-9, 0), (0.2e-9 + RAMP, vdd), (2.2e-9, vdd), (2.2e-9 + RAMP, 0))
+        with Session(Path(folder) / f"static-{corner}-{pin}", deck(corner, includes, STATIC_TOP, sources)) as session:
+            found = crossings(session, vdd, 4.5e-9, [("rise", pin, "rise", "rise", 0.0),
+                                                     ("fall", pin, "fall", "fall", 2.0e-9)])
+        results[pin] = found
+    return results
+
+
+def domino(cell, corner, folder, leg, precharge):
+    """A0 to Z rise with CLK high, CLK to Z fall from the Liberty's precharge state, and
+    CLK to Z rise with the slowest leg held on."""
+    vdd = CORNERS[corner].supply
+    includes = [netlist(cell)]
+    top = DOMINO_TOP.format(cell=cell)
+
+    def run(label, sources, stop, pairs):
+        with Session(Path(folder) / f"{cell}-{corner}-{label}", deck(corner, includes, top, sources)) as session:
+            return crossings(session, vdd, stop, pairs)
+
+    low = {f"a{i}": "0" for i in range(8)}
+    sources = dict(low, clk=pwl((0.1e-9, 0), (0.1e-9 + RAMP, vdd)))
+    sources["a0"] = pwl((0.6e-9, 0), (0.6e-9 + RAMP, vdd))
+    found = run("data", sources, 2.0e-9, [("data_rise", "a0", "rise", "rise", 0.5e-9)])
+
+    # the footless cell's legs must be low again before CLK falls
+    sources = dict(low, clk=pwl((0.1e-9, 0), (0.1e-9 + RAMP, vdd), (2.0e-9, vdd), (2.0e-9 + RAMP, 0)))
+    if cell.endswith("_fl_1"):
+        sources["a0"] = pwl((0.3e-9, 0), (0.3e-9 + RAMP, vdd), (1.5e-9, vdd), (1.5e-9 + RAMP, 0))
+    else:
+        sources.update({name.lower(): str(vdd) for name in precharge})
+    found.update(run("precharge", sources, 3.5e-9, [("clock_fall", "clk", "fall", "fall", 1.9e-9)]))
+
+    if cell.endswith("_ss_1"):
+        sources = dict(low, clk=pwl((0.4e-9, 0), (0.4e-9 + RAMP, vdd)))
+        sources[leg.lower()] = str(vdd)
+        found.update(run("evaluate", sources, 2.0e-9, [("clock_rise", "clk", "rise", "rise", 0.3e-9)]))
+    return found
+
+
+def liberty_delays(cell, corner):
+    path = ROOT / "build" / "lib" / f"isobleed_{LIBRARY_CORNERS[corner]}.lib"
+    library = read_library(path)
+    found = {}
+    cells = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
+    if cell not in cells:
+        raise DelayError(f"{cell} is not in {path}")
+    for pin in cells[cell].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            kind = str(timing["timing_type"]).strip('"')
+            name = {("A0", "combinational"): ("data_rise", "cell_rise"),
+                    ("CLK", "clear"): ("clock_fall", "cell_fall"),
+                    ("CLK", "rising_edge"): ("clock_rise", "cell_rise")}.get((related, kind))
+            if not name:
+                continue
+            table = timing.get_groups(name[1])[0]
+            index_1 = [float(x) for x in table.get_array("index_1").flatten()]
+            index_2 = [float(x) for x in table.get_array("index_2").flatten()]
+            values = table.get_array("values").tolist()
+            found[name[0]] = interpolate(index_1, index_2, values, SLEW * 1e9, LOAD * 1e12) * 1e-9
+    return found
+
+
+def states(cell, corner):
+    """The slowest leg and the legs held high in precharge, as the characteriser chose them."""
+    path = ROOT / "build" / "lib" / f"isobleed_{LIBRARY_CORNERS[corner]}.json"
+    try:
+        entry = json.loads(path.read_text())[cell]
+        leg, precharge = entry["slowest_leg"], entry["precharge_state"]
+    except (OSError, ValueError, KeyError, TypeError) as err:
+        raise DelayError(f"{path}: no states of {cell} ({err})") from None
+    if not isinstance(leg, str) or not isinstance(precharge, list):
+        raise DelayError(f"{path}: garbled states of {cell}")
+    return leg, precharge
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m isobleed.delays")
+    parser.add_argument("--corner", action="append", choices=sorted(LIBRARY_CORNERS))
+    parser.add_argument("--work", default="build/delays")
+    args = parser.parse_args(argv)
+    corners = args.corner or ["tt", "ss"]
+    try:
+        for corner in corners:
+            static = static_or8(corner, args.work)
+            print(f"{corner}: static OR8, 50 ps input slew, 5 fF")
+            for pin, found in static.items():
+                print(f"  {pin.upper()}: rise {found['rise'] * 1e12:.1f} ps, fall {found['fall'] * 1e12:.1f} ps")
+            for cell in OR8:
+                listed = liberty_delays(cell, corner)
+                leg, precharge = states(cell, corner)
+                simulated = domino(cell, corner, args.work, leg, precharge)
+                print(f"{corner}: {cell}")
+                for name, value in simulated.items():
+                    table = listed.get(name)
+                    if table is None:
+                        raise DelayError(f"{cell} has no {name} arc in the Liberty file")
+                    print(f"  {name}: bench {value * 1e12:.1f} ps, Liberty {table * 1e12:.1f} ps")
+    except (DelayError, SimulationError, VerilogError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
