@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import ROOT
-from .characterise import LIBRARY_CORNERS
+from .characterise import LIBRARY_CORNERS, CharacteriseError
 from .ngspice import CORNERS, SimulationError, corner_text
 from .session import Session
 from .verilog import VerilogError, interpolate, read_library
@@ -115,6 +115,23 @@ def domino(cell, corner, folder, leg, precharge):
     return found
 
 
+def low_pulse(cell, corner, folder, leg, setup):
+    """The least CLK low pulse at 50 ps and 5 fF, by the characteriser's definition."""
+    from . import characterise as ch
+
+    vdd = CORNERS[corner].supply
+    record = ch.domino_cell(cell, netlist(cell))
+    make = lambda width: ch.pulse_point(record, corner, leg, width, SLEW, LOAD, setup)
+    with Session(Path(folder) / f"{cell}-{corner}-pulse", ch.deck(record, corner, make(1e-9))) as session:
+
+        def holds(width):
+            point = make(width)
+            figures = session.point(ch.parameters(point), ch.analysis(point), point.measures)
+            return figures["dyn_end"] >= ch.DYN_HELD * vdd and figures["z_end"] <= ch.LEVEL_LOW * vdd
+
+        return ch.bisect(holds, 1e-9, 1e-12)
+
+
 def liberty_delays(cell, corner):
     path = ROOT / "build" / "lib" / f"isobleed_{LIBRARY_CORNERS[corner]}.lib"
     library = read_library(path)
@@ -152,6 +169,12 @@ def states(cell, corner):
     return leg, precharge
 
 
+def setup_of(cell, corner):
+    path = ROOT / "build" / "lib" / f"isobleed_{LIBRARY_CORNERS[corner]}.json"
+    entry = json.loads(path.read_text())[cell]
+    return entry["setup"]["value"] if "setup" in entry else 0.0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m isobleed.delays")
     parser.add_argument("--corner", action="append", choices=sorted(LIBRARY_CORNERS))
@@ -174,7 +197,9 @@ def main(argv=None):
                     if table is None:
                         raise DelayError(f"{cell} has no {name} arc in the Liberty file")
                     print(f"  {name}: bench {value * 1e12:.1f} ps, Liberty {table * 1e12:.1f} ps")
-    except (DelayError, SimulationError, VerilogError) as err:
+                pulse = low_pulse(cell, corner, args.work, leg, setup_of(cell, corner))
+                print(f"  least CLK low pulse: {pulse * 1e12:.1f} ps")
+    except (DelayError, SimulationError, VerilogError, CharacteriseError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     return 0
