@@ -271,6 +271,16 @@ rules are built with their counted runs printed, measured on two cores, and
 the CI budget table is rebalanced from that measurement before
 ``isobleed.characterise`` is accepted.
 
+The characteriser now runs the rules on the two OR8 cells. On two cores it
+took 498 CPU-s and 4 min 18 s for both cells at tt and ss, tables and
+constraints together (the page Characterisation, section Cost). The setup
+search of isb_dor8_ss_1 took 106 runs at tt and 119 at ss, and each low-pulse
+search 25. Scaled by cell, ten cells would take about 2,500 CPU-s, near the
+2,400 CPU-s of the rebalanced CI line, before the compare cells' window rules,
+which are not built yet. That estimate stays in ``signoff/pending`` as
+``plan:rule:char_budget`` until every cell is characterised and the whole is
+measured.
+
 Upset
 -----
 

@@ -7,7 +7,7 @@ Wide fan-in domino cells for IHP SG13G2. Each cell is described by a record (`ce
     make all      # install the package, build every cell from source and run signoff
     make test     # install the package and run the unit tests
 
-`make all` installs the Python package with pip (`pip install -e .[test]`), then writes `build/cdl`, `build/gds` and `build/lef` and runs `signoff run signoff/isobleed.toml`. `make extract` writes the extracted netlists to `build/extracted`, and `make views` copies the rebuilt CDL and LEF over the committed ones. `make boxpoints` draws the box points of every cell into `build/box` and runs `signoff run signoff/box.toml --only drc,lvs` on them; `make box-config` writes that configuration from the records. `python3 -m isobleed.ngspice DECK CELL CORNER` runs a bench on a record's schematic, and `python3 -m isobleed.ngspice --cases` runs the case decks in `benches/cases`.
+`make all` installs the Python package with pip (`pip install -e .[test]`), then writes `build/cdl`, `build/gds` and `build/lef`, characterises the timed cells and runs `signoff run signoff/isobleed.toml`. `make lib` writes the Liberty files `build/lib/isobleed_typ_1p20V_25C.lib` and `build/lib/isobleed_slow_1p08V_125C.lib` from ngspice runs on the extracted netlists (`python3 -m isobleed.characterise`), and `make verilog` the Verilog models in `build/verilog`. `make kitref` characterises the kit's sg13g2_or4_1 the same way for `signoff run signoff/kitref.toml`, which holds it against the kit's own tables. `make extract` writes the extracted netlists to `build/extracted`, and `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed ones. `make boxpoints` draws the box points of every cell into `build/box` and runs `signoff run signoff/box.toml --only drc,lvs` on them; `make box-config` writes that configuration from the records. `python3 -m isobleed.ngspice DECK CELL CORNER` runs a bench on a record's schematic, and `python3 -m isobleed.ngspice --cases` runs the case decks in `benches/cases`.
 
 ## Tools
 
@@ -16,7 +16,8 @@ Wide fan-in domino cells for IHP SG13G2. Each cell is described by a record (`ce
 | `signoff` | the project's sign-off: DRC and LVS with the kit's decks, extraction, LEF, abutment and model checks. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. |
 | IHP SG13G2 kit in `$PDK_ROOT` | rule table, models, reference cells |
 | Python 3.11 with klayout | layout, LEF |
-| ngspice | schematic benches, through `isobleed.ngspice` |
+| liberty-parser (PyPI) | reading the kit's Liberty and the library's own |
+| ngspice | characterisation and benches, one thread a run |
 | pytest | unit tests |
 
 ## Cells
@@ -27,18 +28,19 @@ Wide fan-in domino cells for IHP SG13G2. Each cell is described by a record (`ce
 | isb_dor8_ss_1 | Z = CLK & (A0 \| ... \| A7) | stack-scheme clocked bleeder | 19 sites | 34.47 um2 |
 | isb_dcmp4_ss_1 | Z = CLK & ((A0 ^ B0) \| ... \| (A3 ^ B3)) | stack-scheme, eight XOR legs, complements inside | 55 sites | 99.79 um2 |
 
-The kit's static OR8 (two sg13g2_nor4_1 and one sg13g2_nand2_1) takes 16 sites and 29.0 um2. Four sg13g2_xor2_1 and one sg13g2_or4_1 take 40 sites and 72.6 um2, 18.1 um2 a compared bit against 24.9 um2 for isb_dcmp4_ss_1. The inputs of the footless cell must be low while CLK is low. Device sizes are still the schematic estimates of the records, before the sizing loop. The areas are those of `signoff run signoff/isobleed.toml` at this landing.
+The OR8 cells have Liberty at tt and ss and Verilog models (the page Characterisation). The compare cell's views are not written yet. The kit's static OR8 (two sg13g2_nor4_1 and one sg13g2_nand2_1) takes 16 sites and 29.0 um2. Four sg13g2_xor2_1 and one sg13g2_or4_1 take 40 sites and 72.6 um2, 18.1 um2 a compared bit against 24.9 um2 for isb_dcmp4_ss_1. The inputs of the footless cell must be low while CLK is low. Device sizes are still the schematic estimates of the records, before the sizing loop. The areas are those of `signoff run signoff/isobleed.toml` at this landing.
 
 ## Repository
 
 | path | holds |
 |---|---|
-| isobleed/ | the Python package: rule and layer tables, row template, layout generator, circuit and LEF writers, box points, ngspice runner |
+| isobleed/ | the Python package: rule and layer tables, row template, layout generator, circuit and LEF writers, box points, ngspice runner, characteriser, Verilog writer, the setup, pulse and cross-check benches |
 | tech/template.toml | the project's row choices, each with the kit rules it rests on |
 | cells/ | records and generated schematics |
 | layout/ | one layout script a cell, naming its record for the generator |
 | lef/ | committed LEF abstracts, held equal to the rebuilt ones by signoff |
+| lib/, verilog/ | committed Liberty files and Verilog models, written by `isobleed.characterise` and `isobleed.verilog` and held equal to the rebuilt ones |
 | benches/ | ngspice decks |
-| signoff/ | signoff configurations (the library, and the box points written by `isobleed.boxpoints`), the locked limits and the pending list |
+| signoff/ | signoff configurations (the library, the kit reference, and the box points written by `isobleed.boxpoints`), the locked limits and the pending list |
 | doc/ | reference manual and the design review table |
 | tests/ | pytest; `tests/cases` for inputs written here, `tests/faults` for planted faults |
