@@ -5,6 +5,8 @@ export PDK_ROOT ?= /opt/pdk
 # cells with Liberty and Verilog so far; the kit reference cells are characterised alike
 TIMED := isb_dor8_fl_1 isb_dor8_ss_1
 KITREF := sg13g2_or4_1
+# the kit's static OR8, which python3 -m isobleed.delays runs beside the domino cells
+STATIC := sg13g2_nor4_1 sg13g2_nand2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 CDL := $(CELLS:%=build/cdl/%.cdl)
@@ -53,7 +55,7 @@ verilog: lib
 
 # the kit's own cells on their extracted layouts, for signoff/kitref.toml
 kitref: $(STAMP)
-	signoff extract signoff/kitref.toml $(KITREF)
+	signoff extract signoff/kitref.toml $(KITREF) $(STATIC)
 	$(PYTHON) -m isobleed.characterise --kit --name kitref --out build/kitref $(KITREF)
 
 # committed views, written from the build

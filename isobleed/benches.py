@@ -396,7 +396,7 @@ def setup_stimulus(setup, stated, data_slew, clock_slew, load):
     return {"tclk": clock, "setup": setup, "dataslew": data_slew, "clockslew": clock_slew, "load": load}
 
 
-def pulse_stimulus(style, leg, width, clock_slew, load, setup=None):
+def pulse_stimulus(style, legs, width, clock_slew, load, setup=None):
     fast_ramp, clock_ramp = FAST_SLEW / SWING, clock_slew / SWING
     clock = LEAD
     leg_on = clock + LEAD
@@ -407,7 +407,7 @@ def pulse_stimulus(style, leg, width, clock_slew, load, setup=None):
         leg_off = start - LEAD
     else:
         leg_off = fall + width - max(setup, 0.0)
-    values = {f"on{index}": float(name == leg) for index, name in enumerate(LEGS)}
+    values = {f"on{index}": float(name in legs) for index, name in enumerate(LEGS)}
     values.update(tclk=clock, tlegon=leg_on, tlegoff=leg_off, tfall=fall, width=width,
                   clockslew=clock_slew, fastslew=FAST_SLEW, load=load)
     return values
@@ -465,16 +465,18 @@ def pulse_bench(cell, corner):
     check_agrees(width, sidecar_number(section, "value", where), f"{cell} CLK min_pulse_width_low")
     check_agrees(clock_slew, sidecar_number(section, "clock_slew", where), f"{cell} CLK max_transition")
     load = sidecar_positive(section, "load", where)
-    leg = section.get("leg")
-    if leg not in LEGS:
-        raise BenchError(f"{where}: leg is {leg!r}, not one of {' '.join(LEGS)}")
+    legs = section.get("legs")
+    if not isinstance(legs, list) or not legs or any(leg not in LEGS for leg in legs) or len(set(legs)) != len(legs):
+        raise BenchError(f"{where}: legs are {legs!r}, not a list of some of {' '.join(LEGS)}")
+    if style == "fl" and len(legs) != 1:
+        raise BenchError(f"{where}: a footless pulse is searched with one leg, not {legs!r}")
     check_netlist(corner.netlist, cell)
 
     short = short_of(width)
     high, low = DYN_HELD * corner.vdd, Z_LOW * corner.vdd
     runs = {}
     for label, value in (("value", width), ("short", short)):
-        values = pulse_stimulus(style, leg, value, clock_slew, load, setup)
+        values = pulse_stimulus(style, legs, value, clock_slew, load, setup)
         runs[label] = simulate(DECKS["pulse"], values, corner, cell, f"pulse_{label}",
                                ["dyn_before", "z_before", "dyn_probe", "z_probe"])
 

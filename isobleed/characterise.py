@@ -5,7 +5,7 @@ import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
-from itertools import product
+from itertools import combinations, product
 from pathlib import Path
 
 from . import ROOT
@@ -24,11 +24,11 @@ SWING = HIGH - LOW
 # five of the kit's seven index points on each axis
 SUBSET = (0, 1, 3, 5, 6)
 
-# a point is added midway in the intervals beside an index point whose value lies
-# further than this share, and than FLOOR, from the straight line through its neighbours
-BEND = 0.15
-FLOOR = 2e-12
-REFINE_PASSES = 1
+# a midpoint is simulated in every interval along three lines of each axis, and joins
+# the index where the table interpolates it worse than this share and FLOOR (signoff
+# allows 5% or 2 ps)
+TOLERANCE = 0.03
+FLOOR = 1e-12
 
 # setups and pulses are bisected to this, in s, and then again to FINE with ACCURATE
 # settings at the slew pair that bound them, inside REFINE of the first result
@@ -36,6 +36,16 @@ RESOLUTION = 1e-12
 SEARCH_STEPS = 16
 FINE = 0.25e-12
 REFINE = 5e-12
+
+# a hold keeps the Z rise within this push-out of the leg held high
+PUSH_OUT = 0.01
+
+# data slews tried about the one whose edge ends at the CLK 50% point, and how often
+# (not 1.0 itself, where the data edge's end and the CLK breakpoint coincide and ngspice
+# stops with a time step too small)
+ALIGNED = (0.9, 0.96, 1.02, 1.08, 1.14)
+VERIFIED = (0.96, 1.02, 1.08)
+ALIGN_ROUNDS = 8
 
 # the stated value keeps this share (at least GUARD_FLOOR) on the safe side of the
 # bisected one, because at the bisected value the margin is a fraction of a millivolt
@@ -58,6 +68,9 @@ FAST = 18.6e-12
 # the bottom of a CLK low pulse shorter than its ramps
 FLAT = 1e-12
 
+# the kit's greatest index slew, beyond which no table reaches
+MAX_TRANSITION = 2.5074e-9
+
 
 class CharacteriseError(Exception):
     pass
@@ -73,9 +86,11 @@ def full(slew):
     return slew / SWING
 
 
-def settle(load):
-    # generous: the weakest output stage here takes under 10 kohm at ss
-    return 0.5e-9 + 30e3 * load
+def settle(load, cell=None):
+    # generous: the library's weakest output takes under 10 kohm at ss, the kit's
+    # four-PMOS pull-up of sg13g2_nor4_1 about 20 kohm
+    ohms = 60e3 if cell is not None and cell.style == "static" else 30e3
+    return 0.5e-9 + ohms * load
 
 
 @dataclass
@@ -162,8 +177,28 @@ def refine(cell, corner, folder, make, holds, value, safe_side):
             point = make(candidate)
             return holds(session.point(parameters(point), analysis(point, accurate=True), point.measures))
 
-        found = bisect(accurate, value + safe_side * REFINE, value - safe_side * REFINE, resolution=FINE)
+        safe, unsafe = widened(accurate, value, safe_side)
+        found = bisect(accurate, safe, unsafe, resolution=FINE)
     return guarded(found, safe_side), runs
+
+
+def widened(holds, value, safe_side, tries=4):
+    """A bracket about value, REFINE each way, doubled until it brackets or the tries run out."""
+    width = REFINE
+    safe = value + safe_side * width
+    for _ in range(tries):
+        if holds(safe):
+            break
+        width *= 2
+        safe = value + safe_side * width
+    width = REFINE
+    unsafe = value - safe_side * width
+    for _ in range(tries):
+        if not holds(unsafe):
+            break
+        width *= 2
+        unsafe = value - safe_side * width
+    return safe, unsafe
 
 
 def guarded(value, safe_side):
@@ -230,30 +265,28 @@ def bisect(holds, safe, unsafe, resolution=RESOLUTION, steps=SEARCH_STEPS):
     return safe
 
 
-def bends(axis, values, threshold=BEND, floor=FLOOR):
-    """Midpoints to add along one axis of a row of values."""
-    if len(values) != len(axis):
-        raise CharacteriseError(f"{len(values)} values on an axis of {len(axis)} points")
-    added = set()
-    for index in range(1, len(axis) - 1):
-        before, here, after = axis[index - 1], axis[index], axis[index + 1]
-        line = values[index - 1] + (values[index + 1] - values[index - 1]) * (here - before) / (after - before)
-        if abs(values[index] - line) > max(threshold * abs(values[index]), floor):
-            added.add((before + here) / 2)
-            added.add((here + after) / 2)
-    return added
+def interpolated(slews, loads, grid, slew, load):
+    """Bilinear value of grid[i][j] (slew i, load j) at a point inside the index."""
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise CharacteriseError(f"({slew:.4g}, {load:.4g}) lies outside the index")
+
+    def segment(axis, value):
+        index = max(i for i in range(len(axis) - 1) if axis[i] <= value) if value < axis[-1] else len(axis) - 2
+        return index, (value - axis[index]) / (axis[index + 1] - axis[index])
+
+    i, u = segment(slews, slew)
+    j, v = segment(loads, load)
+    low = grid[i][j] * (1 - v) + grid[i][j + 1] * v
+    high = grid[i + 1][j] * (1 - v) + grid[i + 1][j + 1] * v
+    return low * (1 - u) + high * u
 
 
-def refined(axis, table, along_rows, threshold=BEND, floor=FLOOR):
-    # table[i][j] is at slew i, load j
-    added = set()
-    if along_rows:
-        for row in table:
-            added |= bends(axis, row, threshold, floor)
-    else:
-        for column in zip(*table):
-            added |= bends(axis, list(column), threshold, floor)
-    return sorted(added - set(axis))
+def missed(slews, loads, grid, probes, actual, tolerance=TOLERANCE, floor=FLOOR):
+    """The probes whose simulated value the table interpolates worse than the tolerance."""
+    if len(probes) != len(actual):
+        raise CharacteriseError(f"{len(actual)} values for {len(probes)} probes")
+    return [probe for probe, value in zip(probes, actual)
+            if abs(interpolated(slews, loads, grid, *probe) - value) > max(tolerance * abs(value), floor)]
 
 
 # cells
@@ -416,7 +449,7 @@ def data_rise(cell, corner, pin, slew, load):
     fast = full(FAST)
     start = START + fast + 0.3e-9
     rise = full(slew)
-    fall = start + rise + settle(load)
+    fall = start + rise + settle(load, cell)
     stop = fall + rise + 0.3e-9
     sources = {"CLK": ramp(START, FAST, 0, vdd)}
     times = (start, start + rise, fall, fall + rise)
@@ -446,19 +479,19 @@ def clock_fall(cell, corner, state, slew, load):
         # a footless leg must be off before CLK falls
         (leg,) = [name for name, level in state.items() if level]
         on = START + fast + 0.1e-9
-        off = on + fast + settle(load)
+        off = on + fast + settle(load, cell)
         falls = off + fast + 0.2e-9
         times = (on, on + fast, off, off + fast)
         for name in cell.legs:
             levels = (0, vdd, vdd, 0) if name == leg else (0, 0, 0, 0)
             sources[name] = list(zip(times, levels))
     else:
-        falls = START + fast + 0.3e-9 + settle(load)
+        falls = START + fast + 0.3e-9 + settle(load, cell)
         for name in cell.legs:
             sources[name] = constant(vdd if state.get(name) else 0)
     down = full(slew)
     sources["CLK"] = [(START, 0), (START + fast, vdd), (falls, vdd), (falls + down, 0)]
-    stop = falls + down + settle(load)
+    stop = falls + down + settle(load, cell)
     z = cell.output.lower()
     measures = [
         f"meas tran t_in when v(clk)={MIDDLE * vdd:.6g} fall=1",
@@ -476,7 +509,7 @@ def clock_rise(cell, corner, state, slew, load):
     vdd = CORNERS[corner].supply
     up = full(slew)
     rises = START + 0.3e-9
-    stop = rises + up + settle(load)
+    stop = rises + up + settle(load, cell)
     sources = {"CLK": [(rises, 0), (rises + up, vdd)]}
     for name in cell.legs:
         sources[name] = constant(vdd if state.get(name) else 0)
@@ -496,8 +529,8 @@ def through(cell, corner, pin, side, slew, load):
     vdd = CORNERS[corner].supply
     edge = full(slew)
     start = START + 0.2e-9
-    back = start + edge + settle(load)
-    stop = back + edge + settle(load)
+    back = start + edge + settle(load, cell)
+    stop = back + edge + settle(load, cell)
     sources = {name: constant(vdd if side.get(name) else 0) for name in cell.inputs}
     sources[pin] = [(start, 0), (start + edge, vdd), (back, vdd), (back + edge, 0)]
     out, node = cell.output.lower(), f"v{pin.lower()}"
@@ -519,13 +552,16 @@ def through(cell, corner, pin, side, slew, load):
 
 
 
-def setup_point(cell, corner, falling, setup, data_slew, clock_slew, load):
+def setup_point(cell, corner, falling, setup, data_slew, clock_slew, load, marked=True):
     """Inputs falling together `setup` before the CLK rise, both at their 50% points."""
     vdd = CORNERS[corner].supply
     data, clock = full(data_slew), full(clock_slew)
     middle = START + 0.2e-9 + data + clock
-    # a breakpoint at the CLK 50% point puts a time step exactly where the window opens
+    # a breakpoint at the CLK 50% point puts a coarse time step where the window opens; the
+    # fine settings need none, and with one ngspice stops when a data edge ends next to it
     sources = {"CLK": [(middle - clock / 2, 0), (middle, vdd / 2), (middle + clock / 2, vdd)]}
+    if not marked:
+        sources["CLK"] = [sources["CLK"][0], sources["CLK"][2]]
     edge = middle - setup
     for name in cell.legs:
         if name in falling:
@@ -537,6 +573,14 @@ def setup_point(cell, corner, falling, setup, data_slew, clock_slew, load):
     measures = [f"meas tran dyn_least min v(xdut.dyn) from={middle:.6g} to={stop:.6g}",
                 f"meas tran dyn_open find v(xdut.dyn) at={middle:.6g}"]
     return Point(sources, load, stop, measures, step=min(data, clock, 20e-12) / 10)
+
+
+def aligned(setup, slews, factors=None):
+    """Slew pairs whose data edge ends near the CLK 50% point at this setup."""
+    if setup <= 0:
+        return []
+    data = sorted({min(max(factor * 2 * SWING * setup, slews[0]), slews[-1]) for factor in factors or ALIGNED})
+    return [(slew, clock) for slew in data for clock in slews]
 
 
 def setup_ends(data_slew, clock_slew):
@@ -576,12 +620,120 @@ def setup_search(task):
             value = bisect(holds, safe, value)
             binding = pair
 
-    value, extra = refine(cell, corner, Path(folder).with_name(Path(folder).name + "-fine"),
-                          lambda setup: setup_point(cell, corner, falling, setup, *binding, load),
-                          lambda figures: min(figures["dyn_least"], figures["dyn_open"]) >= DYN_HELD * vdd,
-                          value, +1)
+        # the dip that the falling inputs couple onto DYN is deepest in the window when their
+        # edge ends at the CLK 50% point, a data slew of 2 SWING times the setup, which lies
+        # between index points; such slews are run until the setup stops moving
+        for _ in range(ALIGN_ROUNDS):
+            failing = [pair for pair in aligned(value, slews) if not holds_at(pair)(value)]
+            if not failing:
+                break
+            for pair in failing:
+                holds = holds_at(pair)
+                if not holds(value):
+                    safe, _ = setup_ends(*pair)
+                    value = bisect(holds, safe, value)
+                    binding = pair
+        else:
+            raise CharacteriseError(f"{cell.name} at {corner}: the setup still moves after {ALIGN_ROUNDS} rounds")
+
+    # the value again with the settings of the project's benches, at the binding pair and then
+    # at the slews aligned with it, where the coarse settings misplace DYN by a millivolt
+    fine = Path(folder).with_name(Path(folder).name + "-fine")
+    unmarked = setup_point(cell, corner, falling, 0.0, *pairs[0], load, marked=False)
+    with Session(fine, deck(cell, corner, unmarked, options=ACCURATE)) as session:
+
+        def accurate_at(pair):
+            def holds(setup):
+                nonlocal runs
+                runs += 1
+                point = setup_point(cell, corner, falling, setup, *pair, load, marked=False)
+                figures = session.point(parameters(point), analysis(point, accurate=True), point.measures)
+                return min(figures["dyn_least"], figures["dyn_open"]) >= DYN_HELD * vdd
+            return holds
+
+        holds = accurate_at(binding)
+        value = guarded(bisect(holds, *widened(holds, value, +1), resolution=FINE), +1)
+        for _ in range(ALIGN_ROUNDS):
+            failing = [pair for pair in aligned(value, slews, VERIFIED) if not accurate_at(pair)(value)]
+            if not failing:
+                break
+            for pair in failing:
+                holds = accurate_at(pair)
+                if not holds(value):
+                    safe, _ = widened(holds, value, +1)
+                    value = guarded(bisect(holds, safe, value, resolution=FINE), +1)
+                    binding = pair
+        else:
+            raise CharacteriseError(f"{cell.name} at {corner}: the fine setup still moves after {ALIGN_ROUNDS} rounds")
     return {"value": value, "data_slew": binding[0], "clock_slew": binding[1], "inputs": falling,
-            "load": load, "runs": runs + extra}, child_seconds() - before
+            "load": load, "runs": runs}, child_seconds() - before
+
+
+def hold_point(cell, corner, leg, hold, data_slew, clock_slew, load):
+    """The leg high from the precharge, falling `hold` after the CLK rise, 50% to 50%."""
+    vdd = CORNERS[corner].supply
+    data, clock = full(data_slew), full(clock_slew)
+    middle = START + 0.3e-9 + clock / 2
+    edge = middle + hold
+    sources = {"CLK": [(middle - clock / 2, 0), (middle + clock / 2, vdd)]}
+    for name in cell.legs:
+        sources[name] = constant(0)
+    sources[leg] = [(START, vdd), (edge - data / 2, vdd), (edge + data / 2, 0)]
+    stop = max(middle + clock / 2, edge + data / 2) + settle(load, cell)
+    z = cell.output.lower()
+    measures = [f"meas tran t_in when v(clk)={MIDDLE * vdd:.6g} rise=1",
+                f"meas tran t_mid when v({z})={MIDDLE * vdd:.6g} rise=1",
+                f"meas tran level_end find v({z}) at={stop - 10e-12:.6g}"]
+    return Point(sources, load, stop, measures, step=min(data, clock, 20e-12) / 10)
+
+
+def hold_search(task):
+    """Worker: the least time the slowest leg must stay high after the CLK rise, at every pair.
+
+    The cell holds when Z still rises to the rail and its 50% point is pushed out by at most
+    PUSH_OUT against the leg held through the evaluation, signoff's own definition.
+    """
+    cell, corner, folder, leg, slews, load = task
+    vdd = CORNERS[corner].supply
+    pairs = [(data, clock) for data in slews for clock in slews]
+    before = child_seconds()
+    runs = 0
+    first = hold_point(cell, corner, leg, 0.0, *pairs[0], load)
+    with Session(folder, deck(cell, corner, first)) as session:
+
+        def run(hold, pair):
+            nonlocal runs
+            runs += 1
+            point = hold_point(cell, corner, leg, hold, *pair, load)
+            return session.point(parameters(point), analysis(point), point.measures, may_fail=("t_mid",))
+
+        def holds_at(pair):
+            reference = run(held(pair), pair)
+            if "t_mid" not in reference or reference["level_end"] < (1 - LEVEL_LOW) * vdd:
+                raise CharacteriseError(f"{cell.name} at {corner}: Z does not rise with {leg} held")
+            delay = reference["t_mid"] - reference["t_in"]
+
+            def holds(hold):
+                figures = run(hold, pair)
+                return ("t_mid" in figures and figures["level_end"] >= (1 - LEVEL_LOW) * vdd
+                        and figures["t_mid"] - figures["t_in"] <= (1 + PUSH_OUT) * delay)
+            return holds
+
+        def held(pair):
+            # the leg falls after Z has settled
+            data, clock = pair
+            return full(clock) + full(data) + settle(load, cell)
+
+        holds = holds_at(pairs[0])
+        value = bisect(holds, held(pairs[0]), -full(pairs[0][1]) / 2)
+        binding = pairs[0]
+        for pair in pairs[1:]:
+            holds = holds_at(pair)
+            if not holds(value):
+                value = bisect(holds, held(pair), value)
+                binding = pair
+    return {"value": guarded(value, +1), "data_slew": binding[0], "clock_slew": binding[1], "leg": leg,
+            "load": load, "runs": runs}, child_seconds() - before
 
 
 def pulse_clock(start, slew, width, vdd):
@@ -595,20 +747,23 @@ def pulse_clock(start, slew, width, vdd):
     return [(start, vdd), (start + turn, bottom), (start + turn + FLAT, bottom), (start + 2 * turn + FLAT, vdd)]
 
 
-def pulse_point(cell, corner, leg, width, slew, load, setup):
+def pulse_point(cell, corner, legs, width, slew, load, setup):
     vdd = CORNERS[corner].supply
     fast = full(FAST)
-    sources = {name: constant(0) for name in cell.legs}
     # Z needs only to be high before CLK falls, which z_high checks, not to settle for an energy
     falls = START + fast + 0.8e-9 + 20e3 * load
     back = falls + full(slew) / 2 + width
     if cell.style == "fl":
+        (leg,) = legs
         on = START + fast + 0.1e-9
-        sources[leg] = [(on, 0), (on + fast, vdd), (falls - 0.2e-9 - fast, vdd), (falls - 0.2e-9, 0)]
+        times = (on, on + fast, falls - 0.2e-9 - fast, falls - 0.2e-9)
+        levels = {True: (0, vdd, vdd, 0), False: (0, 0, 0, 0)}
     else:
-        # the leg is held on through the low pulse and falls at the CLK rise, or at the setup before it
+        # the legs are held on through the low pulse and fall at the CLK rise, or at the setup before it
         release = back - max(setup, 0.0)
-        sources[leg] = [(START, vdd), (release - fast / 2, vdd), (release + fast / 2, 0)]
+        times = (START, release - fast / 2, release + fast / 2)
+        levels = {True: (vdd, vdd, 0), False: (0, 0, 0)}
+    sources = {name: list(zip(times, levels[name in legs])) for name in cell.legs}
     sources["CLK"] = [(START, 0), (START + fast, vdd), *pulse_clock(falls, slew, width, vdd)]
     stop = back + 0.02e-9
     measures = [
@@ -619,41 +774,40 @@ def pulse_point(cell, corner, leg, width, slew, load, setup):
     return Point(sources, load, stop, measures, step=min(full(slew), 20e-12) / 10)
 
 
+def precharged(cell, vdd, figures):
+    """True when DYN and Z are back at their precharge levels as CLK rises."""
+    if figures["z_high"] < (1 - LEVEL_LOW) * vdd:
+        raise CharacteriseError(f"{cell.name}: Z is not high before the pulse")
+    return figures["dyn_end"] >= DYN_HELD * vdd and figures["z_end"] <= LEVEL_LOW * vdd
+
+
 def pulse_search(task):
     """Worker: the least CLK low pulse after an evaluation, at the largest load and CLK slew."""
-    cell, corner, folder, leg, slews, load, setup = task
+    cell, corner, folder, legs, slews, load, setup = task
     vdd = CORNERS[corner].supply
     slew = max(slews)
     before = child_seconds()
     runs = 0
-    first = pulse_point(cell, corner, leg, 2 * full(slew), slew, load, setup)
+    first = pulse_point(cell, corner, legs, 2 * full(slew), slew, load, setup)
     with Session(folder, deck(cell, corner, first)) as session:
 
-        def holds_at(clock_slew):
-            def holds(width):
-                nonlocal runs
-                runs += 1
-                point = pulse_point(cell, corner, leg, width, clock_slew, load, setup)
-                figures = session.point(parameters(point), analysis(point), point.measures)
-                if figures["z_high"] < (1 - LEVEL_LOW) * vdd:
-                    raise CharacteriseError(f"{cell.name}: Z is not high before the pulse")
-                return figures["dyn_end"] >= DYN_HELD * vdd and figures["z_end"] <= LEVEL_LOW * vdd
-            return holds
+        def holds(width):
+            nonlocal runs
+            runs += 1
+            point = pulse_point(cell, corner, legs, width, slew, load, setup)
+            return precharged(cell, vdd, session.point(parameters(point), analysis(point), point.measures))
 
-        value = bisect(holds_at(slew), full(slew) + 5e-9, 1e-12)
-
-    def held(figures):
-        if figures["z_high"] < (1 - LEVEL_LOW) * vdd:
-            raise CharacteriseError(f"{cell.name}: Z is not high before the pulse")
-        return figures["dyn_end"] >= DYN_HELD * vdd and figures["z_end"] <= LEVEL_LOW * vdd
+        value = bisect(holds, full(slew) + 5e-9, 1e-12)
 
     value, extra = refine(cell, corner, Path(folder).with_name(Path(folder).name + "-fine"),
-                          lambda width: pulse_point(cell, corner, leg, width, slew, load, setup), held, value, +1)
+                          lambda width: pulse_point(cell, corner, legs, width, slew, load, setup),
+                          lambda figures: precharged(cell, vdd, figures), value, +1)
     with Session(Path(folder).with_name(Path(folder).name + "-fastest"), deck(cell, corner, first)) as session:
-        point = pulse_point(cell, corner, leg, value, min(slews), load, setup)
-        if not held(session.point(parameters(point), analysis(point), point.measures)):
+        point = pulse_point(cell, corner, legs, value, min(slews), load, setup)
+        if not precharged(cell, vdd, session.point(parameters(point), analysis(point), point.measures)):
             raise CharacteriseError(f"{cell.name}: the fastest CLK slew fails at the pulse {value:.4g}")
-    return {"value": value, "clock_slew": slew, "load": load, "leg": leg, "runs": runs + extra + 1}, child_seconds() - before
+    return {"value": value, "clock_slew": slew, "load": load, "legs": list(legs), "runs": runs + extra + 1}, \
+        child_seconds() - before
 
 
 def leakage_states(cell):
@@ -672,6 +826,8 @@ def leakage_states(cell):
     states.append((condition({"CLK": 1, **none}, held={cell.output: 0}), {"CLK": 1, **none}, precharged))
     first = {**none, cell.legs[0]: 1}
     states.append((condition({"CLK": 1, **first}), {"CLK": 1, **first}, {"dyn": 0, cell.output: 1}))
+    # after an evaluation whose inputs have fallen, DYN floats; at DC it settles where MIN and MIP both conduct
+    states.append((condition({"CLK": 1, **none}, held={cell.output: 1}), {"CLK": 1, **none}, {"dyn": 0, cell.output: 1}))
     if cell.style != "fl":
         every = {name: 1 for name in cell.legs}
         states.append((condition({"CLK": 0, **every}), {"CLK": 0, **every}, precharged))
@@ -777,19 +933,30 @@ class Table:
         for pair, point in zip(self.missing(), figures):
             self.read(pair, point)
 
-    def grow(self):
-        """Adds index points where the delay or slew bends; true if any were added."""
-        added_slews, added_loads = set(), set()
+    def probes(self):
+        """Midpoints of every interval, along the first, middle and last line of the other axis."""
+        found = []
+        lines = sorted({self.loads[0], self.loads[len(self.loads) // 2], self.loads[-1]})
+        found += [((low + high) / 2, load) for low, high in zip(self.slews, self.slews[1:]) for load in lines]
+        lines = sorted({self.slews[0], self.slews[len(self.slews) // 2], self.slews[-1]})
+        found += [(slew, (low + high) / 2) for low, high in zip(self.loads, self.loads[1:]) for slew in lines]
+        return found
+
+    def grow(self, probes, figures):
+        """Adds the probes that the table misses to its index; true if any were added."""
+        results = [edges(self, probe, point) for probe, point in zip(probes, figures)]
+        added = set()
         for edge in ("rise", "fall"):
-            if edge not in next(iter(self.values.values())):
+            if edge not in results[0]:
                 continue
             for figure in ("delay", "slew"):
-                grid = self.grid(edge, figure)
-                added_slews |= set(refined(self.slews, grid, along_rows=False))
-                added_loads |= set(refined(self.loads, grid, along_rows=True))
-        self.slews = sorted(set(self.slews) | added_slews)
-        self.loads = sorted(set(self.loads) | added_loads)
-        return bool(added_slews or added_loads)
+                actual = [result[edge][figure] for result in results]
+                added |= set(missed(self.slews, self.loads, self.grid(edge, figure), probes, actual))
+        for probe, result in zip(probes, results):
+            self.values[probe] = result
+        self.slews = sorted(set(self.slews) | {slew for slew, _ in added if slew not in self.slews})
+        self.loads = sorted(set(self.loads) | {load for _, load in added if load not in self.loads})
+        return bool(added)
 
     def grid(self, edge, figure):
         return [[self.values[(slew, load)][edge][figure] for load in self.loads] for slew in self.slews]
@@ -845,7 +1012,7 @@ def edges(table, pair, figures):
 
 def settle_window(table, pair):
     slew, load = pair
-    return full(slew) + settle(load)
+    return full(slew) + settle(load, table.cell)
 
 
 # the run
@@ -888,7 +1055,7 @@ class Run:
         if not jobs:
             return
         # the searches take longest, so they start first
-        jobs = sorted(jobs, key=lambda job: job[0] not in (setup_search, pulse_search))
+        jobs = sorted(jobs, key=lambda job: job[0] not in SEARCHES)
         if self.workers == 1:
             results = [worker(task) for worker, task, _ in jobs]
         else:
@@ -902,7 +1069,7 @@ class Run:
 
 
 def runs_of(worker, result):
-    if worker in (setup_search, pulse_search):
+    if worker in SEARCHES:
         return result["runs"]
     return len(result)
 
@@ -952,24 +1119,40 @@ def characterise(cells, corners, kit, run, subset=True):
             continue
         jobs.append(run.session(cell, corner, "clock-pin", [clock_pins(cell, corner)],
                                 lambda figures, plan=plan: plan.__setitem__("clock_pin", figures[0])))
-        leg = [name for name, level in plan["leg"].items() if level][0]
+        # a footless leg must be off in precharge; the others may be held, so the slowest precharge state is
+        if cell.style == "fl":
+            legs = [name for name, level in plan["leg"].items() if level]
+        else:
+            legs = [name for name, level in plan["precharge"].items() if level]
         setup = plan["setup"]["value"] if "setup" in plan else 0.0
-        task = (cell, corner, run.place(cell, corner, "pulse"), leg, plan["slews"], max(plan["loads"]), setup)
+        task = (cell, corner, run.place(cell, corner, "pulse"), legs, plan["slews"], max(plan["loads"]), setup)
         jobs.append((pulse_search, task, searched(plan, "pulse")))
+        if cell.style == "ss":
+            # a leg on at the CLK rise must stay on until Z has risen; the slowest leg alone is the worst
+            leg = [name for name, level in plan["leg"].items() if level][0]
+            task = (cell, corner, run.place(cell, corner, "hold"), leg, plan["slews"], max(plan["loads"]))
+            jobs.append((hold_search, task, searched(plan, "hold")))
     run.batch(jobs)
 
-    # points where a table bends
-    for _ in range(REFINE_PASSES):
-        jobs = []
-        for plan in plans.values():
-            for table in plan["tables"]:
-                if table.grow():
-                    jobs.append(run.session(table.cell, table.corner, f"{table.name}-bends",
-                                            [table.point(*pair) for pair in table.missing()],
-                                            lambda figures, table=table: table.read_all(figures)))
-        if not jobs:
-            break
-        run.batch(jobs)
+    # midpoints where a table bends
+    grown = []
+
+    def probed(table, probes):
+        def done(figures):
+            if table.grow(probes, figures):
+                grown.append(table)
+        return done
+
+    jobs = []
+    for plan in plans.values():
+        for table in plan["tables"]:
+            probes = table.probes()
+            jobs.append(run.session(table.cell, table.corner, f"{table.name}-probes",
+                                    [table.point(*probe) for probe in probes], probed(table, probes)))
+    run.batch(jobs)
+    run.batch([run.session(table.cell, table.corner, f"{table.name}-bends",
+                           [table.point(*pair) for pair in table.missing()],
+                           lambda figures, table=table: table.read_all(figures)) for table in grown])
     return plans
 
 
@@ -1012,6 +1195,9 @@ def scans(plan, run):
     else:
         points = [clock_rise(cell, corner, state, slew, load) for state in one_hot]
         jobs.append(run.session(cell, corner, "scan-evaluate", points, pick("leg", one_hot, delay)))
+        pairs = [{name: int(name in pair) for name in cell.legs} for pair in combinations(cell.legs, 2)]
+        points = [clock_rise(cell, corner, state, slew, load) for state in pairs]
+        jobs.append(run.session(cell, corner, "scan-evaluate-pairs", points, pick("pair", pairs, delay)))
         states = [*one_hot, {name: 1 for name in cell.legs}]
         points = [clock_fall(cell, corner, state, slew, load) for state in states]
         jobs.append(run.session(cell, corner, "scan-precharge", points, pick("precharge", states, delay)))
@@ -1039,8 +1225,12 @@ def tables_of(plan):
         tables.append(make("CLK-fall", "clock_fall", "CLK", {name: int(name == leg) for name in cell.legs}))
     else:
         tables.append(make("CLK-rise", "clock_rise", "CLK", plan["leg"]))
+        tables.append(make("CLK-rise-legs", "clock_rise", "CLK", plan["pair"]))
         tables.append(make("CLK-fall", "clock_fall", "CLK", plan["precharge"]))
     return tables
+
+
+SEARCHES = (setup_search, pulse_search, hold_search)
 
 
 # the kit's Liberty
@@ -1132,6 +1322,7 @@ def header(name, corner):
         "  slew_upper_threshold_pct_fall : 80;",
         "  slew_upper_threshold_pct_rise : 80;",
         "  slew_derate_from_library : 1;",
+        f"  default_max_transition : {number(MAX_TRANSITION * 1e9)};",
         "  nom_process : 1;",
         f"  nom_temperature : {number(settings.temperature)};",
         f"  nom_voltage : {number(settings.supply)};",
@@ -1167,7 +1358,13 @@ def cell_lines(plan, area):
         lines += ["    leakage_power () {", f"      value : {number(value * 1e12)};", f'      when : "{when}";', "    }"]
     tables = {table.pin: table for table in plan["tables"] if table.kind in ("data_rise", "through")}
     if cell.style != "static":
-        rows = ["L " + " ".join("-" for _ in cell.legs) + " : - : L"]
+        if cell.style == "fl":
+            # a footless leg on while CLK is low fights MPRE, and Z is unknown
+            rows = ["L " + " ".join("L" for _ in cell.legs) + " : - : L"]
+            rows += ["L " + " ".join("H" if name == leg else "-" for name in cell.legs) + " : - : X"
+                     for leg in cell.legs]
+        else:
+            rows = ["L " + " ".join("-" for _ in cell.legs) + " : - : L"]
         for leg in cell.legs:
             rows.append("H " + " ".join("H" if name == leg else "-" for name in cell.legs) + " : - : H")
         rows.append("H " + " ".join("L" for _ in cell.legs) + " : - : N")
@@ -1186,6 +1383,7 @@ def cell_lines(plan, area):
             energies = (-vdd * figures["q_supply_rise"] - leak, -vdd * figures["q_supply_fall"] - leak)
         else:
             table = tables[pin]
+            lines.append(f"      max_transition : {number(max(table.slews) * 1e9)};")
             rise = capacitance([v["charge_rise"] for v in table.values.values()], vdd)
             fall = capacitance([v["charge_fall"] for v in table.values.values()], vdd)
             energies = None
@@ -1198,6 +1396,11 @@ def cell_lines(plan, area):
             setup = plan["setup"]["value"]
             lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : setup_rising;",
                       f'        fall_constraint (scalar) {{ values ("{number(setup * 1e9)}"); }}', "      }"]
+            if "hold" not in plan:
+                raise CharacteriseError(f"{cell.name} at {corner}: no hold was found")
+            hold = plan["hold"]["value"]
+            lines += ["      timing () {", '        related_pin : "CLK";', "        timing_type : hold_rising;",
+                      f'        fall_constraint (scalar) {{ values ("{number(hold * 1e9)}"); }}', "      }"]
         if energies:
             lines += ["      internal_power () {",
                       f'        rise_power (scalar) {{ values ("{number(energies[0] * 1e12)}"); }}',
@@ -1222,11 +1425,14 @@ def cell_lines(plan, area):
         elif table.kind == "clock_rise":
             related, kind, sense = "CLK", "rising_edge", None
         else:
-            related, kind, sense = "CLK", "clear", "positive_unate"
+            # a clear arc is a preset/clear arc, which OpenSTA leaves untimed by default
+            related, kind, sense = "CLK", "falling_edge", None
         lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
         if table.kind == "clock_rise":
-            # written for single legs, the slowest of which the table holds; more legs are faster
+            # one arc for a single leg on and one for several, each at its slowest state
             single = " | ".join(f"({condition({name: int(name == leg) for name in cell.legs})})" for leg in cell.legs)
+            if sum(table.state.values()) > 1:
+                single = f"({' | '.join(cell.legs)}) & !({single})"
             lines += [f'        when : "{single}";', f'        sdf_cond : "{single}";']
         if sense:
             lines.append(f"        timing_sense : {sense};")
@@ -1266,7 +1472,7 @@ def lef_area(name):
 
 def summary(plan):
     out = {}
-    for key in ("setup", "pulse"):
+    for key in ("setup", "hold", "pulse"):
         if key in plan:
             out[key] = {name: value for name, value in plan[key].items()}
     out["slowest_leg"] = next((name for name, level in plan.get("leg", {}).items() if level), None)

@@ -115,13 +115,13 @@ def domino(cell, corner, folder, leg, precharge):
     return found
 
 
-def low_pulse(cell, corner, folder, leg, setup):
+def low_pulse(cell, corner, folder, legs, setup):
     """The least CLK low pulse at 50 ps and 5 fF, by the characteriser's definition."""
     from . import characterise as ch
 
     vdd = CORNERS[corner].supply
     record = ch.domino_cell(cell, netlist(cell))
-    make = lambda width: ch.pulse_point(record, corner, leg, width, SLEW, LOAD, setup)
+    make = lambda width: ch.pulse_point(record, corner, legs, width, SLEW, LOAD, setup)
     with Session(Path(folder) / f"{cell}-{corner}-pulse", ch.deck(record, corner, make(1e-9))) as session:
 
         def holds(width):
@@ -144,7 +144,7 @@ def liberty_delays(cell, corner):
             related = str(timing["related_pin"]).strip('"')
             kind = str(timing["timing_type"]).strip('"')
             name = {("A0", "combinational"): ("data_rise", "cell_rise"),
-                    ("CLK", "clear"): ("clock_fall", "cell_fall"),
+                    ("CLK", "falling_edge"): ("clock_fall", "cell_fall"),
                     ("CLK", "rising_edge"): ("clock_rise", "cell_rise")}.get((related, kind))
             if not name:
                 continue
@@ -152,7 +152,9 @@ def liberty_delays(cell, corner):
             index_1 = [float(x) for x in table.get_array("index_1").flatten()]
             index_2 = [float(x) for x in table.get_array("index_2").flatten()]
             values = table.get_array("values").tolist()
-            found[name[0]] = interpolate(index_1, index_2, values, SLEW * 1e9, LOAD * 1e12) * 1e-9
+            # of arcs split by when, the slowest
+            value = interpolate(index_1, index_2, values, SLEW * 1e9, LOAD * 1e12) * 1e-9
+            found[name[0]] = max(value, found.get(name[0], value))
     return found
 
 
@@ -197,7 +199,8 @@ def main(argv=None):
                     if table is None:
                         raise DelayError(f"{cell} has no {name} arc in the Liberty file")
                     print(f"  {name}: bench {value * 1e12:.1f} ps, Liberty {table * 1e12:.1f} ps")
-                pulse = low_pulse(cell, corner, args.work, leg, setup_of(cell, corner))
+                held = [leg] if cell.endswith("_fl_1") else precharge
+                pulse = low_pulse(cell, corner, args.work, held, setup_of(cell, corner))
                 print(f"  least CLK low pulse: {pulse * 1e12:.1f} ps")
     except (DelayError, SimulationError, VerilogError, CharacteriseError) as err:
         print(f"error: {err}", file=sys.stderr)

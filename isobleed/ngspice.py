@@ -29,7 +29,7 @@ USAGE = (
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(r"\s*([a-z_][a-z0-9_]*)\s*=(.*)")
 FIGURE_VALUE = re.compile(rf"\s*({NUMBER})(?:\s+[a-z]+=\s*{NUMBER})*\s*")
-TROUBLE = re.compile(r"\berror\b|failed|singular|not found|no such", re.IGNORECASE)
+TROUBLE = re.compile(r"\berror\b|failed|singular|not found|no such|too small|aborted", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+[\"']?([^\s\"']+)", re.IGNORECASE | re.MULTILINE)
 # case decks print the steps of their loops as m_* and only the results as figures
 STEP = "m_"

@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -58,7 +59,7 @@ class Session:
             self.close()
             raise
 
-    def block(self, commands, figures=True):
+    def block(self, commands, figures=True, may_fail=()):
         if self.process.poll() is not None:
             raise SimulationError(f"ngspice has ended, see {self.log.name}")
         text = "\n".join(commands) + f"\necho {DONE}\n"
@@ -74,7 +75,7 @@ class Session:
             check_quiet(output, self.log.name)
             return {}
         try:
-            return check(output, 0)
+            return check(excused(output, may_fail), 0)
         except SimulationError as err:
             self.log.flush()
             raise SimulationError(f"{err}, see {self.log.name}") from None
@@ -108,12 +109,16 @@ class Session:
             self.process.kill()
             self.process.wait()
 
-    def point(self, parameters, analysis, measures):
-        """Figures of one point: parameters changed, circuit rebuilt, analysis run."""
+    def point(self, parameters, analysis, measures, may_fail=()):
+        """Figures of one point: parameters changed, circuit rebuilt, analysis run.
+
+        A measure named in may_fail, such as a crossing that a failing candidate never
+        makes, may be missing from the figures; every other error still voids the point.
+        """
         commands = [f"alterparam {name}={value:.12g}" for name, value in parameters.items()]
         commands += ["reset", analysis, *measures, "destroy all"]
         self.points += 1
-        return self.block(commands)
+        return self.block(commands, may_fail=may_fail)
 
     def close(self):
         if self.process.poll() is None:
@@ -136,6 +141,15 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def excused(output, names):
+    """The output without the failure lines of the measures named."""
+    if not names:
+        return output
+    pattern = re.compile(r"(?:measure\s+|meas\s+\S+\s+)(" + "|".join(map(re.escape, names)) + r")\b.*(?:failed|out of interval)",
+                         re.IGNORECASE)
+    return "\n".join(line for line in output.splitlines() if not pattern.search(line)) + "\n"
 
 
 def check_quiet(output, log):

@@ -138,7 +138,7 @@ def test_setup_table_is_refused(tmp_path):
 def test_sidecar_sections():
     setup = benches.read_sidecar(SIDECAR, "isb_dor8_ss_1", "setup")
     assert benches.sidecar_positive(setup, "data_slew", "case") == pytest.approx(2.5074e-9)
-    assert benches.read_sidecar(SIDECAR, "isb_dor8_fl_1", "pulse")["leg"] == "A6"
+    assert benches.read_sidecar(SIDECAR, "isb_dor8_fl_1", "pulse")["legs"] == ["A6"]
 
 
 def test_sidecar_without_the_section_fails():
@@ -225,7 +225,7 @@ def test_decks_take_every_stimulus_parameter():
     setup = benches.setup_stimulus(190 * PS, 195 * PS, 2.5074e-9, 18.6e-12, 1e-15)
     benches.with_parameters(benches.DECKS["setup"].read_text(), setup)
     for style, skew in (("fl", None), ("ss", 195 * PS)):
-        pulse = benches.pulse_stimulus(style, "A3", 2.9e-9, 2.5074e-9, 3e-13, skew)
+        pulse = benches.pulse_stimulus(style, ["A3"], 2.9e-9, 2.5074e-9, 3e-13, skew)
         benches.with_parameters(benches.DECKS["pulse"].read_text(), pulse)
 
 
@@ -239,7 +239,7 @@ def test_setup_edges_start_after_time_zero(setup):
 
 
 def test_footless_leg_is_off_before_clk_falls():
-    values = benches.pulse_stimulus("fl", "A6", 2.6e-9, 2.5074e-9, 3e-13)
+    values = benches.pulse_stimulus("fl", ["A6"], 2.6e-9, 2.5074e-9, 3e-13)
     clock_start = values["tfall"] - values["clockslew"] / 0.6 / 2
     assert values["tlegoff"] + values["fastslew"] / 0.6 / 2 < clock_start
     assert [values[f"on{index}"] for index in range(8)] == [0, 0, 0, 0, 0, 0, 1, 0]
@@ -247,7 +247,7 @@ def test_footless_leg_is_off_before_clk_falls():
 
 @pytest.mark.parametrize("setup, lead", [(195 * PS, 195 * PS), (-50 * PS, 0.0)])
 def test_stack_scheme_leg_falls_at_the_clk_rise_less_a_positive_setup(setup, lead):
-    values = benches.pulse_stimulus("ss", "A0", 2.9e-9, 2.5074e-9, 3e-13, setup)
+    values = benches.pulse_stimulus("ss", ["A0"], 2.9e-9, 2.5074e-9, 3e-13, setup)
     assert values["tfall"] + values["width"] - values["tlegoff"] == pytest.approx(lead, abs=1e-18)
     assert values["on0"] == 1
 

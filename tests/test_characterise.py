@@ -9,17 +9,17 @@ from isobleed.characterise import (
     CharacteriseError,
     Cell,
     Table,
-    bends,
     bisect,
     cell_lines,
     crossing_delay,
     domino_cell,
     edges,
     function_value,
+    interpolated,
     leakage_states,
     liberty,
+    missed,
     pulse_clock,
-    refined,
     sensitising,
     slew_of,
     slowest,
@@ -140,61 +140,58 @@ SLEWS = [20e-12, 60e-12, 180e-12]
 LOADS = [1e-15, 10e-15, 40e-15]
 
 
-def test_straight_line_adds_nothing():
-    assert bends(LOADS, [30e-12 + 2e3 * load for load in LOADS]) == set()
-    assert bends([1.0, 2.0, 3.0, 5.0], [7.0, 5.0, 3.0, -1.0]) == set()
+def plane(slew, load):
+    return 20e-12 + 0.5 * slew + 3e3 * load
 
 
-# the line through the neighbours is at 85 ps, so a value of 100 ps is exactly BEND (15%) off it
-@pytest.mark.parametrize("middle, added", [(100e-12 * (1 + 1e-6), {0.5, 1.5}), (100e-12 * (1 - 1e-6), set())])
-def test_relative_bend_limit(middle, added):
-    assert bends([0.0, 1.0, 2.0], [85e-12, middle, 85e-12]) == added
+def plane_grid():
+    return [[plane(slew, load) for load in LOADS] for slew in SLEWS]
 
 
-# a kink of 2 ps on small values, where 15% of the value is below FLOOR
-@pytest.mark.parametrize("middle, added", [(2e-12 * (1 + 1e-6), {0.5, 1.5}), (2e-12 * (1 - 1e-6), set())])
-def test_absolute_bend_limit(middle, added):
-    assert bends([0.0, 1.0, 2.0], [0.0, middle, 0.0]) == added
+def test_interpolated_is_exact_on_a_plane_and_at_the_corners():
+    grid = plane_grid()
+    for slew, load in [(20e-12, 1e-15), (180e-12, 40e-15), (40e-12, 5.5e-15), (100e-12, 25e-15)]:
+        assert interpolated(SLEWS, LOADS, grid, slew, load) == pytest.approx(plane(slew, load), rel=1e-12)
 
 
-def test_bend_below_the_line_counts_too():
-    assert bends([0.0, 1.0, 2.0], [100e-12, 80e-12, 100e-12]) == {0.5, 1.5}
+@pytest.mark.parametrize("slew, load", [(19.9e-12, 5e-15), (181e-12, 5e-15), (40e-12, 0.9e-15), (40e-12, 41e-15)])
+def test_interpolated_refuses_a_point_outside_the_index(slew, load):
+    with pytest.raises(CharacteriseError, match="outside"):
+        interpolated(SLEWS, LOADS, plane_grid(), slew, load)
 
 
-def test_bend_on_uneven_axis_adds_the_midpoints_of_its_intervals():
-    assert bends([1.0, 2.0, 4.0, 8.0], [10.0, 10.0, 40.0, 40.0]) == {1.5, 3.0, 6.0}
+def test_a_plane_misses_no_probe():
+    probes = [(40e-12, 1e-15), (120e-12, 25e-15), (20e-12, 5.5e-15)]
+    assert missed(SLEWS, LOADS, plane_grid(), probes, [plane(*probe) for probe in probes]) == []
 
 
-@pytest.mark.parametrize("row", [[0.0, 1.0], [0.0, 1.0, 2.0, 50.0]])
-def test_bends_row_of_another_length_raises(row):
-    with pytest.raises(CharacteriseError, match="values on an axis"):
-        bends([0.0, 1.0, 2.0], row)
+# the table reads 100 ps at the probe; TOLERANCE is 3%
+@pytest.mark.parametrize("actual, caught", [(100e-12 / (1 - 0.03) * (1 + 1e-6), True), (100e-12 / (1 - 0.03) * (1 - 1e-6), False),
+                                            (100e-12 / (1 + 0.03) * (1 - 1e-6), True), (100e-12 / (1 + 0.03) * (1 + 1e-6), False)])
+def test_relative_tolerance_of_a_probe(actual, caught):
+    grid = [[100e-12, 100e-12], [100e-12, 100e-12]]
+    found = missed([0.0, 1.0], [0.0, 1.0], grid, [(0.5, 0.5)], [actual])
+    assert found == ([(0.5, 0.5)] if caught else [])
 
 
-def kinked_along_loads(slew, load):
-    # straight in slew at every load, kinked in load at the middle load
-    return 20e-12 + 0.5 * slew + (400e-12 if load == LOADS[1] else 0.0)
+# on small values, where 3% is below FLOOR (1 ps)
+@pytest.mark.parametrize("actual, caught", [(10e-12 + 1e-12 * (1 + 1e-6), True), (10e-12 + 1e-12 * (1 - 1e-6), False)])
+def test_absolute_floor_of_a_probe(actual, caught):
+    grid = [[10e-12, 10e-12], [10e-12, 10e-12]]
+    assert bool(missed([0.0, 1.0], [0.0, 1.0], grid, [(0.5, 0.5)], [actual])) == caught
 
 
-def kinked_along_slews(slew, load):
-    return 20e-12 + 3e3 * load + (400e-12 if slew == SLEWS[1] else 0.0)
+def test_missed_needs_a_value_for_every_probe():
+    with pytest.raises(CharacteriseError, match="probes"):
+        missed(SLEWS, LOADS, plane_grid(), [(40e-12, 1e-15)], [])
 
 
-def test_refined_kink_along_the_loads():
-    table = [[kinked_along_loads(slew, load) for load in LOADS] for slew in SLEWS]
-    assert refined(LOADS, table, along_rows=True) == [5.5e-15, 25e-15]
-    assert refined(SLEWS, table, along_rows=False) == []
-
-
-def test_refined_kink_along_the_slews():
-    table = [[kinked_along_slews(slew, load) for load in LOADS] for slew in SLEWS]
-    assert refined(SLEWS, table, along_rows=False) == [40e-12, 120e-12]
-    assert refined(LOADS, table, along_rows=True) == []
-
-
-def test_refined_adds_a_shared_midpoint_once():
-    table = [[0.0, 10.0, 10.0, 0.0]]
-    assert refined([0.0, 1.0, 2.0, 3.0], table, along_rows=True) == [0.5, 1.5, 2.5]
+def test_probes_lie_midway_on_three_lines_of_each_axis():
+    table = Table(None, "tt", "A0-Z", "data_rise", "A0", {}, list(SLEWS), list(LOADS))
+    probes = table.probes()
+    assert (40e-12, 1e-15) in probes and (120e-12, 10e-15) in probes and (120e-12, 40e-15) in probes
+    assert (20e-12, 5.5e-15) in probes and (60e-12, 25e-15) in probes and (180e-12, 25e-15) in probes
+    assert len(probes) == len(set(probes)) == 12
 
 
 # cell functions
@@ -547,14 +544,15 @@ def test_liberty_rising_edge_arc_has_a_when(library_cell):
     (arc,) = timings(output, "CLK", "rising_edge")
     assert text_of(arc["when"]) == "(A0&!A1) | (!A0&A1)"
     assert not arc.get_groups("cell_fall")
-    (clear,) = timings(output, "CLK", "clear")
+    (clear,) = timings(output, "CLK", "falling_edge")
     assert clear.get_groups("cell_fall") and not clear.get_groups("cell_rise")
+    assert "timing_sense" not in clear
 
 
 def test_liberty_leakage_in_pw(library_cell):
-    assert float(library_cell["cell_leakage_power"]) == pytest.approx(250)
+    assert float(library_cell["cell_leakage_power"]) == pytest.approx(300)
     values = [float(found["value"]) for found in library_cell.get_groups("leakage_power")]
-    assert values == pytest.approx([100, 200, 300, 400])
+    assert values == pytest.approx([100, 200, 300, 400, 500])
 
 
 def test_liberty_without_leakage_raises():
@@ -581,18 +579,20 @@ def test_leakage_states_of_the_footless_cell():
     states = leakage_states(cell)
     off = "&".join(f"!{leg}" for leg in legs)
     first = "A0&" + "&".join(f"!{leg}" for leg in legs[1:])
-    assert [when for when, _, _ in states] == [f"!CLK&{off}", f"CLK&{off}&!Z", f"CLK&{first}"]
+    assert [when for when, _, _ in states] == [f"!CLK&{off}", f"CLK&{off}&!Z", f"CLK&{first}", f"CLK&{off}&Z"]
     assert states[2][1] == {"CLK": 1, "A0": 1, **{leg: 0 for leg in legs[1:]}}
-    assert [guesses for _, _, guesses in states] == [{"dyn": 1, "Z": 0}, {"dyn": 1, "Z": 0}, {"dyn": 0, "Z": 1}]
+    assert states[3][1] == states[1][1]
+    assert [guesses for _, _, guesses in states] == [{"dyn": 1, "Z": 0}, {"dyn": 1, "Z": 0}, {"dyn": 0, "Z": 1},
+                                                     {"dyn": 0, "Z": 1}]
 
 
 def test_leakage_states_of_the_stack_scheme_cell():
     cell = domino_cell("isb_dor8_ss_1", NETLIST)
     legs = [f"A{index}" for index in range(8)]
     states = leakage_states(cell)
-    assert len(states) == 4
-    assert states[3] == ("!CLK&" + "&".join(legs), {"CLK": 0, **{leg: 1 for leg in legs}}, {"dyn": 1, "Z": 0})
-    assert [when for when, _, _ in states[:3]] == [when for when, _, _ in
+    assert len(states) == 5
+    assert states[4] == ("!CLK&" + "&".join(legs), {"CLK": 0, **{leg: 1 for leg in legs}}, {"dyn": 1, "Z": 0})
+    assert [when for when, _, _ in states[:4]] == [when for when, _, _ in
                                                    leakage_states(domino_cell("isb_dor8_fl_1", NETLIST))]
 
 

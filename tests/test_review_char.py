@@ -26,10 +26,24 @@ LEGS = [f"A{index}" for index in range(8)]
 
 # helpers
 
+def need(path, hint):
+    # a missing input is an error, never an expected failure
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path} is missing; {hint}")
+    return Path(path).resolve()
+
+
 def domino(name):
-    netlist = EXTRACTED / f"{name}.spice"
-    assert netlist.is_file(), f"{netlist} is missing; run make extract"
-    return ch.domino_cell(name, netlist.resolve())
+    return ch.domino_cell(name, need(EXTRACTED / f"{name}.spice", "run make extract"))
+
+
+def sidecar(corner):
+    return json.loads(need(SIDECARS[corner], "run make lib").read_text())
+
+
+def expected(reason):
+    # only an assertion counts as the expected failure
+    return pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason)
 
 
 def figures(folder, cell, corner, point, accurate=False):
@@ -65,22 +79,25 @@ def table(corner, name, related, timing_type, kind):
             return ([float(x) for x in group.get_array("index_1").flatten()],
                     [float(x) for x in group.get_array("index_2").flatten()],
                     [[float(x) for x in line] for line in group.get_array("values")])
-    raise AssertionError(f"{name} has no {kind} of {related} {timing_type}")
+    raise LookupError(f"{name} has no {kind} of {related} {timing_type}")
 
 
 def sta(script):
     executable = shutil.which("sta")
-    assert executable, "OpenSTA (sta) is not on the PATH"
+    if not executable:
+        raise RuntimeError("OpenSTA (sta) is not on the PATH")
     environment = dict(os.environ, LIB=str(LIBRARIES["tt"]), CASES=str(CASES))
     result = subprocess.run([executable, "-no_init", "-no_splash", "-exit", str(CASES / script)],
                             capture_output=True, text=True, env=environment, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
+    if result.returncode != 0:
+        raise RuntimeError(result.stdout + result.stderr)
     return result.stdout + result.stderr
 
 
 def iverilog(bench, model, folder):
     for tool in ("iverilog", "vvp"):
-        assert shutil.which(tool), f"{tool} is not on the PATH"
+        if not shutil.which(tool):
+            raise RuntimeError(f"{tool} is not on the PATH")
     binary = folder / "bench.vvp"
     subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(CASES / bench), str(ROOT / "verilog" / model)],
                    check=True, capture_output=True, text=True, timeout=60)
@@ -88,8 +105,8 @@ def iverilog(bench, model, folder):
     return dict(re.findall(r"^(\w+) Z=(\S+)$", result.stdout, re.MULTILINE))
 
 
-def precharged(figures, vdd):
-    return figures["dyn_end"] >= ch.DYN_HELD * vdd and figures["z_end"] <= ch.LEVEL_LOW * vdd
+def precharged(found, vdd):
+    return found["dyn_end"] >= ch.DYN_HELD * vdd and found["z_end"] <= ch.LEVEL_LOW * vdd
 
 
 def within(table_value, simulated):
@@ -98,14 +115,11 @@ def within(table_value, simulated):
 
 # low pulse
 
-@pytest.mark.xfail(strict=True, reason="the pulse is searched with one leg held through the low pulse, but every "
-                   "leg may be held in a stack-scheme cell; with all eight held the least pulse at ss is 6.02 ns "
-                   "against a stated 4.648 ns, and DYN ends at 0.930 V (0.861 VDD)")
 def test_low_pulse_holds_with_every_leg_held(tmp_path):
     corner, name = "ss", "isb_dor8_ss_1"
     cell, vdd = domino(name), CORNERS[corner].supply
     width, slew = stated_pulse(corner, name)
-    point = ch.pulse_point(cell, corner, "A0", width, slew, 0.3e-12, stated_setup(corner, name))
+    point = ch.pulse_point(cell, corner, ["A0"], width, slew, 0.3e-12, stated_setup(corner, name))
     for leg in LEGS:
         point.sources[leg] = list(point.sources["A0"])
     found = figures(tmp_path, cell, corner, point, accurate=True)
@@ -113,14 +127,14 @@ def test_low_pulse_holds_with_every_leg_held(tmp_path):
     assert precharged(found, vdd), f"DYN {found['dyn_end']:.4f} V, Z {found['z_end']:.4f} V at the CLK rise"
 
 
-@pytest.mark.xfail(strict=True, reason="the footless pulse is found with the leg off 0.2 ns before the CLK ramp "
-                   "starts; a leg that falls at the CLK fall's 50% point needs 2.683 ns at tt against 2.611 ns")
+@expected("the footless pulse is found with the leg off 0.2 ns before the CLK ramp "
+          "starts; a leg that falls at the CLK fall's 50% point needs 2.683 ns at tt against 2.611 ns")
 def test_footless_pulse_holds_with_the_leg_falling_at_the_clock_fall(tmp_path):
     corner, name = "tt", "isb_dor8_fl_1"
     cell, vdd = domino(name), CORNERS[corner].supply
     width, slew = stated_pulse(corner, name)
-    leg = json.loads(SIDECARS[corner].read_text())[name]["pulse"]["leg"]
-    point = ch.pulse_point(cell, corner, leg, width, slew, 0.3e-12, 0.0)
+    (leg,) = sidecar(corner)[name]["pulse"]["legs"]
+    point = ch.pulse_point(cell, corner, [leg], width, slew, 0.3e-12, 0.0)
     fast = ch.full(ch.FAST)
     middle = point.sources["CLK"][2][0] + ch.full(slew) / 2
     on = point.sources[leg]
@@ -131,9 +145,6 @@ def test_footless_pulse_holds_with_the_leg_falling_at_the_clock_fall(tmp_path):
 
 # timing analysis
 
-@pytest.mark.xfail(strict=True, reason="timing_type clear makes the precharge a Reg Set/Clr arc, which OpenSTA "
-                   "disables unless sta_preset_clear_arcs_enabled is set, so no path times CLK fall to Z fall "
-                   "and write_sdf gives it 0.000")
 def test_precharge_arc_is_timed_by_opensta():
     output = sta("review_char_precharge.tcl")
     edges = output.split("== shortest path")[0]
@@ -141,8 +152,8 @@ def test_precharge_arc_is_timed_by_opensta():
     assert "No paths found" not in output and "final_stage/Z" in output, output
 
 
-@pytest.mark.xfail(strict=True, reason="the CLK to Z rise arc exists only under a when of the eight single-leg "
-                   "states, so with two legs on OpenSTA disables it and Z loses every path from CLK")
+@expected("with A0 and A1 tied high by case analysis, OpenSTA keeps the arc for several legs "
+          "but reports the CLK to Z fall arc as disabled by constant, although CLK low still clears Z")
 def test_clock_rise_arc_stays_with_two_legs_on():
     output = sta("review_char_when.tcl")
     edges = output.split("== paths")[0]
@@ -151,8 +162,8 @@ def test_clock_rise_arc_stays_with_two_legs_on():
     assert "No paths found" not in output.split("== paths")[1], output
 
 
-@pytest.mark.xfail(strict=True, reason="only CLK carries max_transition and the library sets no "
-                   "default_max_transition, so a 5 ns edge on A0 passes the max slew check")
+@expected("only CLK carries max_transition and the library sets no "
+          "default_max_transition, so a 5 ns edge on A0 passes the max slew check")
 def test_data_pin_slew_past_the_tables_is_flagged():
     output = sta("review_char_slew.tcl")
     assert re.search(r"final_stage/A0\s.*VIOLATED", output), output
@@ -160,9 +171,6 @@ def test_data_pin_slew_past_the_tables_is_flagged():
 
 # leakage
 
-@pytest.mark.xfail(strict=True, reason="the state CLK high, every input low and Z high (after an evaluation, before "
-                   "the precharge) has no leakage_power; DYN floats to 0.32 V and the cell draws 68 nW at tt "
-                   "against 82 to 179 pW in the listed states")
 @pytest.mark.parametrize("name", ["isb_dor8_fl_1", "isb_dor8_ss_1"])
 def test_leakage_covers_the_evaluated_hold_state(tmp_path, name):
     corner, cell = "tt", domino(name)
@@ -177,16 +185,13 @@ def test_leakage_covers_the_evaluated_hold_state(tmp_path, name):
 
 # models
 
-@pytest.mark.xfail(strict=True, reason="the footless model clears Z while CLK is low with A0 high, where the "
-                   "transistors keep Z at 1.2 V (DYN 0.197 V, 102 uA), so a broken footless input rule "
-                   "simulates clean")
 def test_footless_model_flags_a_leg_on_while_clk_is_low(tmp_path):
     found = iverilog("review_char_fl_rule.v", "isb_dor8_fl_1.v", tmp_path)
     assert found["low_with_leg_on"] != "0", found
 
 
-@pytest.mark.xfail(strict=True, reason="iverilog ignores $setup ('Timing checks are not supported'), so eight "
-                   "inputs falling 20 ps before CLK rises, inside a 194.6 ps setup, give a clean Z of 0")
+@expected("iverilog ignores $setup ('Timing checks are not supported'), so eight "
+          "inputs falling 20 ps before CLK rises, inside a 194.6 ps setup, give a clean Z of 0")
 def test_model_flags_a_fall_inside_the_setup(tmp_path):
     found = iverilog("review_char_late_fall.v", "isb_dor8_ss_1.v", tmp_path)
     assert found["after_late_fall"] != "0", found
@@ -194,43 +199,44 @@ def test_model_flags_a_fall_inside_the_setup(tmp_path):
 
 # sessions
 
-@pytest.mark.xfail(strict=True, reason="the session's trouble pattern lacks 'too small' and 'aborted', so a "
-                   "transient that stops at 8.658 ns still yields dyn_least = 0 from its truncated waveform")
 def test_session_refuses_an_aborted_transient(tmp_path):
     corner, cell = "tt", domino("isb_dor8_ss_1")
     setup = stated_setup(corner, cell.name)
     point = ch.setup_point(cell, corner, cell.legs, setup, 2.5074e-9, 2.5074e-9, 1e-15)
     point.measures = point.measures[:1]
-    with pytest.raises(SimulationError):
-        figures(tmp_path, cell, corner, point, accurate=True)
+    try:
+        found = figures(tmp_path, cell, corner, point, accurate=True)
+    except SimulationError:
+        return
+    if "aborted" not in (tmp_path / "session.log").read_text():
+        raise RuntimeError("this ngspice did not abort the case, so it shows nothing")
+    raise AssertionError(f"the aborted run gave {found}")
 
 
-@pytest.mark.xfail(strict=True, reason="settle() allows 30 kohm times the load, but the four-PMOS pull-up of "
-                   "sg13g2_nor4_1 at ss is about 18 kohm effective with a 20-80 edge of 4.6 ns at 180 fF, so Y "
-                   "has not reached 80% when the window ends")
 def test_settle_window_covers_nor4_at_ss(tmp_path):
     corner, name = "ss", "sg13g2_nor4_1"
     kit = ch.kit_library([corner], [name])
-    netlist = EXTRACTED / f"{name}.spice"
-    assert netlist.is_file(), f"{netlist} is missing; run signoff extract signoff/kitref.toml {name}"
-    cell = ch.kit_cell(name, netlist.resolve(), kit)
+    netlist = need(EXTRACTED / f"{name}.spice", f"run signoff extract signoff/kitref.toml {name}")
+    cell = ch.kit_cell(name, netlist, kit)
     side = ch.sensitising(cell, "A")[0][0]
     point = ch.through(cell, corner, "A", side, 18.6e-12, 0.18e-12)
-    found = figures(tmp_path, cell, corner, point)
+    try:
+        found = figures(tmp_path, cell, corner, point)
+    except SimulationError as err:
+        raise AssertionError(f"the point does not finish inside its window: {err}") from None
     assert found["level_b"] > (1 - ch.LEVEL_LOW) * CORNERS[corner].supply
 
 
 # tables between index points
 
-@pytest.mark.xfail(strict=True, reason="on the kit's seven-point index the bend rule adds no point to "
-                   "sg13g2_nand2_1, yet midway in the first load interval A to Y rise reads 279.8 ps against "
-                   "321.5 ps in ngspice (13%), past the 5% that kind models must meet between points")
+@expected("on the kit's seven-point index the bend rule adds no point to "
+          "sg13g2_nand2_1, yet midway in the first load interval A to Y rise reads 279.8 ps against "
+          "321.5 ps in ngspice (13%), past the 5% that kind models must meet between points")
 def test_kit_index_holds_between_points_for_nand2(tmp_path):
     corner, name, pin = "tt", "sg13g2_nand2_1", "A"
     kit = ch.kit_library([corner], [name])
-    netlist = EXTRACTED / f"{name}.spice"
-    assert netlist.is_file(), f"{netlist} is missing; run signoff extract signoff/kitref.toml {name}"
-    cell = ch.kit_cell(name, netlist.resolve(), kit)
+    netlist = need(EXTRACTED / f"{name}.spice", f"run signoff extract signoff/kitref.toml {name}")
+    cell = ch.kit_cell(name, netlist, kit)
     side = ch.sensitising(cell, pin)[0][0]
     slews, loads = (1.263e-9, 2.5074e-9), (1e-15, 23.4e-15)
     corners = [(slew, load) for slew in slews for load in loads]
@@ -247,15 +253,12 @@ def test_kit_index_holds_between_points_for_nand2(tmp_path):
     assert within(between, delays[4]), f"table {between * 1e12:.1f} ps, ngspice {delays[4] * 1e12:.1f} ps"
 
 
-@pytest.mark.xfail(strict=True, reason="the five-point subset skips the kit's 0.6408 ns slew, where the CLK to Z "
-                   "fall of isb_dor8_fl_1 at ss reads 446.0 ps from the table against 480.3 ps in ngspice "
-                   "(7.2%, optimistic)")
 def test_clock_fall_table_holds_at_a_skipped_index_point(tmp_path):
     corner, name = "ss", "isb_dor8_fl_1"
     cell = domino(name)
-    leg = json.loads(SIDECARS[corner].read_text())[name]["slowest_leg"]
+    leg = sidecar(corner)[name]["slowest_leg"]
     slew, load = 0.6408e-9, 12.2e-15
-    index_1, index_2, values = table(corner, name, "CLK", "clear", "cell_fall")
+    index_1, index_2, values = table(corner, name, "CLK", "falling_edge", "cell_fall")
     point = ch.clock_fall(cell, corner, {pin: int(pin == leg) for pin in cell.legs}, slew, load)
     found = figures(tmp_path, cell, corner, point)
     simulated = found["t_mid"] - found["t_in"]
@@ -279,14 +282,13 @@ HEADER = """* ss
 """
 
 
-@pytest.mark.xfail(strict=True, reason="the energy_rise rows accept 0.35 to 0.85 at the table's 1 fF point, where "
-                   "one C VDD^2 of the load is 1.17 fJ on 5.95 fJ, so a library that keeps or doubles the load's "
-                   "share still passes while its 300 fF entries are off by 350 fJ")
+@expected("the energy_rise rows accept 0.35 to 0.85 at the table's 1 fF point, where "
+          "one C VDD^2 of the load is 1.17 fJ on 5.95 fJ, so a library that keeps or doubles the load's "
+          "share still passes while its 300 fF entries are off by 350 fJ")
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_energy_rise_row_sees_a_load_term_error(tmp_path, sign):
     name, vdd = "isb_dor8_fl_1", 1.08
-    netlist = EXTRACTED / f"{name}.spice"
-    assert netlist.is_file(), f"{netlist} is missing; run make extract"
+    netlist = need(EXTRACTED / f"{name}.spice", "run make extract")
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     header = tmp_path / "header.spice"
     header.write_text(HEADER.format(models=models))
@@ -301,9 +303,10 @@ def test_energy_rise_row_sees_a_load_term_error(tmp_path, sign):
 
     environment = dict(os.environ, SIGNOFF_CORNER="ss", SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP="125",
                        SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str(netlist.resolve()))
+                       SIGNOFF_NETLIST=str(netlist))
     result = subprocess.run([sys.executable, "-m", "isobleed.crosscheck", "energy", name, "--liberty", str(wrong)],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
+    if result.returncode != 0:
+        raise RuntimeError(result.stdout + result.stderr)
     ratio = float(re.search(r"^rise_ratio = (\S+)$", result.stdout, re.MULTILINE).group(1))
     assert not 0.35 <= ratio <= 0.85, f"rise_ratio {ratio:.3f} with the load term moved by {sign} C VDD^2"

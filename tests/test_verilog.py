@@ -157,7 +157,7 @@ def test_compare_cell_refused_and_nothing_written(tmp_path, capsys):
 
 @pytest.mark.parametrize("pin, related, timing_type, table, message", [
     ("Z", "A3", "combinational", "cell_rise", "related_pin A3, combinational: 0 cell_rise tables"),
-    ("Z", "CLK", "clear", "cell_fall", "related_pin CLK, clear: 0 cell_fall tables"),
+    ("Z", "CLK", "falling_edge", "cell_fall", "related_pin CLK, falling_edge: 0 cell_fall tables"),
     ("Z", "CLK", "rising_edge", "cell_rise", "related_pin CLK, rising_edge: 0 cell_rise tables"),
     ("A5", "CLK", "setup_rising", "fall_constraint", "pin A5, related_pin CLK, setup_rising: 0 fall_constraint"),
 ])
@@ -170,8 +170,8 @@ def test_missing_table_refused(library, pin, related, timing_type, table, messag
 
 def test_missing_timing_group_refused(library):
     output = pin_group(cell_group(library, "isb_dor8_fl_1"), "Z")
-    output.groups.remove(timing_group(output, "CLK", "clear"))
-    with pytest.raises(VerilogError, match="related_pin CLK, clear: no such timing group"):
+    output.groups.remove(timing_group(output, "CLK", "falling_edge"))
+    with pytest.raises(VerilogError, match="related_pin CLK, falling_edge: no such timing group"):
         build(library, "isb_dor8_fl_1")
 
 

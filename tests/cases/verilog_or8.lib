@@ -136,8 +136,7 @@ library (verilog_or8) {
       max_capacitance : 0.3;
       timing () {
         related_pin : "CLK";
-        timing_type : clear;
-        timing_sense : positive_unate;
+        timing_type : falling_edge;
         cell_fall (delay_5x5) {
           values ("0.0514, 0.1362, 0.2891, 0.7112, 1.1493", \
                   "0.0668, 0.1562, 0.3130, 0.7417, 1.1845", \
@@ -483,8 +482,7 @@ library (verilog_or8) {
       }
       timing () {
         related_pin : "CLK";
-        timing_type : clear;
-        timing_sense : positive_unate;
+        timing_type : falling_edge;
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
