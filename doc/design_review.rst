@@ -643,3 +643,151 @@ isb_dor8_ss_1 on the first generator commit, isb_dcmp4_ss_1 on a later one),
 every pair of box ends, input counts 1 to 6 and 16, and 353 box points and
 random draws at its last commit. Abutment, LEF and original passed on the box
 points. It did not run pex or the UNG benches of the compare cell, nor CI.
+
+Review of the characterisation
+------------------------------
+
+The characteriser, its Liberty and Verilog views, the project's setup and
+pulse benches and the second simulations were read by two independent
+readings that had no part in writing them, each hunting for a figure or a
+view that misleads a user, shown by a run. The first was given the plan, the
+pages and the code, and through an error in its brief (an unfilled
+placeholder) not the issue that asked for the characteriser. Its findings are
+K1 to K14. The second, the reading of record, was given the issue as well. Its
+findings are M1 to M10. Where both found the same fault it is listed once, as
+K. The cases are in ``tests/test_review_char.py`` and
+``tests/test_review_record.py`` with their inputs in ``tests/cases``
+(``review_char_*``, ``review_record_*``). A case of a fault that is mended is
+now an ordinary test. A case that still fails is a strict expected failure
+and is listed as open below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state
+   * - K1
+     - The low pulse of isb_dor8_ss_1 was searched with one leg held, but
+       every leg may be held. With all eight held, the stated 4.648 ns left
+       DYN at 0.861 VDD at ss, and the least pulse was 6.02 ns.
+     - high
+     - The pulse is searched with the legs of the slowest precharge state
+       held, which the precharge scan finds (all eight at both corners). The
+       sidecar and the pulse bench name the legs.
+     - mended: 3.029 ns at tt, 5.207 ns at ss
+   * - K2, M3
+     - ``timing_type : clear`` is a preset or clear arc, which OpenSTA leaves
+       untimed by default. No path timed the precharge, and the hold of a
+       latch closing on the CLK fall saw the next CLK rise.
+     - high
+     - The precharge arc is ``falling_edge``.
+     - mended
+   * - M1
+     - At ss the stated 101.4 ps setup failed at data slews of 102.5 to 133 ps
+       (2.5074 ns CLK): the inputs' coupled dip on DYN is deepest in the
+       window when their edge ends at the CLK 50% point, a data slew of 1.2
+       times the setup, which lies between index points.
+     - high
+     - After the grid, data slews about 1.2 times the setup are run at every
+       CLK slew until the setup stops moving, then again with the fine
+       settings.
+     - mended: 111.5 ps at ss (data 131.4 ps), tt unchanged
+   * - M6
+     - A leg high at the CLK rise that falls 150 ps later leaves Z low at tt,
+       where the statetable and the model set it. Nothing in the views asked
+       the leg to stay high.
+     - high
+     - ``hold_rising`` on every leg of isb_dor8_ss_1 and ``$hold`` in the
+       model, at the largest load, declared in ``models.differs``.
+     - mended in the views; the model's own X for a leg that falls inside
+       the hold is open (as K5)
+   * - K3
+     - No ``leakage_power`` for CLK high, inputs low and Z high, the state
+       after an evaluation, where DYN floats to 0.32 V at DC and the cell
+       draws 68 nW.
+     - medium
+     - The state is listed, from an operating point with DYN low and Z high.
+     - mended
+   * - K4
+     - With CLK low and A0 high the footless model cleared Z, where the
+       transistors keep Z high and draw 102 uA.
+     - medium
+     - Z is X in the model and in the statetable of the footless cell.
+     - mended
+   * - K6, M4
+     - A transient that stopped with "time step too small" still gave
+       figures from its truncated waveform.
+     - medium
+     - "too small" and "aborted" void a run.
+     - mended
+   * - K7
+     - The settle window was short for the kit's sg13g2_nor4_1 at ss.
+     - medium
+     - Kit cells settle for 60 kohm times the load.
+     - mended
+   * - K8, K9, M7, M8
+     - Tables interpolated badly inside their first interval or at a skipped
+       index point: 7.2% at 0.6408 ns (CLK to Z fall), 5.2% at 25 ps and 6 fF
+       (A0 to Z), 5.2% at 6 fF on the kit reference's fall slew, 13% on
+       sg13g2_nand2_1.
+     - medium
+     - The bend rule now simulates the midpoint of every interval along
+       three lines of each axis and adds it where the table misses it by 3%
+       and 1 ps.
+     - mended for the OR8 cells and sg13g2_or4_1; sg13g2_nand2_1 is not
+       characterised here, so K8's case stays open
+   * - K10, M5
+     - With two legs tied high the CLK to Z rise arc, which held a ``when``
+       of the single-leg states, was disabled.
+     - low
+     - A second arc for two or more legs, at the slowest pair.
+     - mended; OpenSTA still reports the CLK to Z fall as disabled by
+       constant in that case, which stays open
+   * - K11, M2
+     - No input pin had a slew limit; the setup fails past 2.5074 ns.
+     - low
+     - ``max_transition`` on every input pin and ``default_max_transition``.
+     - mended
+   * - K12
+     - A footless leg that falls at the CLK fall's 50% point needed a longer
+       pulse than stated (2.683 against 2.611 ns at tt at that time).
+     - low
+     - none yet: the footless input rule has no time
+     - open
+   * - K13
+     - The energy rows bound the rise energy at 1 fF, where an error of one
+       C VDD^2 stays inside 0.35 to 0.85.
+     - low
+     - none yet
+     - open
+   * - K5
+     - iverilog ignores ``$setup`` and ``$hold``, so a fall inside either
+       simulates clean.
+     - low
+     - none yet (a check in the model itself, as planned for the compare
+       cell's window)
+     - open
+   * - K14, M10
+     - The review cases read built files but ran before the build, and no
+       target extracted the static OR8's cells.
+     - low
+     - ``.ci/run`` builds before ``make test``; ``make kitref`` extracts
+       sg13g2_nor4_1 and sg13g2_nand2_1.
+     - mended
+   * - M9
+     - The plan said OpenSTA checks no pulse width on a statetable. The
+       ``rising_edge`` arc makes isb_dor8_ss_1 a register, so its
+       ``min_pulse_width_low`` is checked, while the footless cell's is not.
+     - low
+     - The plan page and the pending row say so.
+     - the footless cell's pulse stays with the block script (open)
+
+Both readings ran their own sessions of the characteriser's point functions,
+OpenSTA and iverilog cases, and the second a rebuild on two cores, which gave
+files identical to the committed ones. Neither ran a whole ``signoff run`` nor
+CI. The figures in the state column are from the characterisation run at this
+landing.

@@ -170,9 +170,12 @@ The CLK pin of every domino cell carries a ``max_transition``. It is the
 largest CLK slew in the cell's tables. The pin also carries
 ``min_pulse_width_low``, the limit found at that slew. Note that OpenSTA
 (3.1.0, ``tests/cases/review_clkd.tcl``) checks a pulse width only on the
-clock pin of a cell with a flip-flop or latch group, so it never checks this limit on a domino cell's statetable,
-whether it is written as this attribute, as a ``min_pulse_width`` timing
-group or by ``set_min_pulse_width``. The block checks it with its own script
+clock pin of a register. A domino cell's statetable with a ``rising_edge``
+arc counts as one, so OpenSTA checks the limit of isb_dor8_ss_1 (found by the
+review of the characterisation, case M9), but it never checks the limit of a
+footless cell, whose CLK has no ``rising_edge`` arc, whether it is written as
+this attribute, as a ``min_pulse_width`` timing group or by
+``set_min_pulse_width``. The block checks those pins with its own script
 (see CLKD low pulse). The characteriser also runs the fastest CLK
 slew at the stated value and fails if the cell does not hold there. The
 project's own bench holds the cell at the stated value and fails 5% (or
@@ -271,15 +274,15 @@ rules are built with their counted runs printed, measured on two cores, and
 the CI budget table is rebalanced from that measurement before
 ``isobleed.characterise`` is accepted.
 
-The characteriser now runs the rules on the two OR8 cells. On two cores it
-took 498 CPU-s and 4 min 18 s for both cells at tt and ss, tables and
-constraints together (the page Characterisation, section Cost). The setup
-search of isb_dor8_ss_1 took 106 runs at tt and 119 at ss, and each low-pulse
-search 25. Scaled by cell, ten cells would take about 2,500 CPU-s, near the
-2,400 CPU-s of the rebalanced CI line, before the compare cells' window rules,
-which are not built yet. That estimate stays in ``signoff/pending`` as
-``plan:rule:char_budget`` until every cell is characterised and the whole is
-measured.
+The characteriser now runs the rules on the two OR8 cells, together with a
+hold of the legs and the midpoint probes that the review of the
+characterisation asked for. It took 1,041 CPU-s for both cells at tt and ss
+(the page Characterisation, section Cost). The setup search of isb_dor8_ss_1
+took 148 runs at tt and 262 at ss, the hold search 209 and 208, and each
+low-pulse search 27 to 32. Scaled by cell, ten cells would take about
+5,200 CPU-s, more than twice the 2,400 CPU-s of the rebalanced CI line, before
+the compare cells' window rules. The overrun stands in ``signoff/pending`` as
+``plan:rule:char_budget`` with this figure, to be cut in how the runs are made.
 
 Upset
 -----
@@ -435,7 +438,8 @@ pulse less the delay. The footless stage on CLKD needs at least its
 and OR cells, and is not an ideal clock at the OR output.
 
 OpenSTA's own pulse check (``report_check_types -min_pulse_width``) is not
-used. It skips every domino CLK pin (see Minimum CLK low pulse), and on the
+used for the footless cells. It skips their CLK pins (see Minimum CLK low
+pulse), and on the
 pins that it does check it gives the OR's reconvergence back as pessimism
 credit. In ``tests/cases/review_clkd.tcl``, on the kit's typical Liberty
 with CLK low for 0.5 ns and a kit delay cell of about 0.4 ns, it read

@@ -478,6 +478,7 @@ def or2_plan():
                       "q_supply_fall": -1e-15, "i_quiet": 0.0},
         "pulse": {"value": 150e-12, "clock_slew": 100e-12},
         "setup": {"value": -20e-12},
+        "hold": {"value": 30e-12},
     }
 
 
@@ -523,10 +524,32 @@ def test_liberty_clock_pin_limits(library_cell):
 
 
 @pytest.mark.parametrize("pin", ["A0", "A1"])
-def test_liberty_setup_on_every_leg(library_cell, pin):
+def test_liberty_setup_and_hold_on_every_leg(library_cell, pin):
     (setup,) = timings(group(library_cell, "pin", pin), "CLK", "setup_rising")
     (constraint,) = setup.get_groups("fall_constraint")
     assert constraint.get_array("values").flatten().tolist() == pytest.approx([-0.02])
+    (hold,) = timings(group(library_cell, "pin", pin), "CLK", "hold_rising")
+    (constraint,) = hold.get_groups("fall_constraint")
+    assert constraint.get_array("values").flatten().tolist() == pytest.approx([0.03])
+    assert float(group(library_cell, "pin", pin)["max_transition"]) == pytest.approx(0.1)
+
+
+def test_a_stack_scheme_plan_without_a_hold_is_refused():
+    plan = or2_plan()
+    del plan["hold"]
+    with pytest.raises(CharacteriseError, match="no hold"):
+        liberty("isobleed_typ_1p20V_25C", "tt", [plan], {"isb_dor2_ss_1": 4.5})
+
+
+def test_the_arc_for_several_legs_has_its_own_when():
+    plan = or2_plan()
+    several = filled("clock_rise", "CLK", "rise")
+    several.state = {"A0": 1, "A1": 1}
+    plan["tables"].append(several)
+    output = group(group(parse_liberty(liberty("isobleed_typ_1p20V_25C", "tt", [plan], {"isb_dor2_ss_1": 4.5})),
+                         "cell", "isb_dor2_ss_1"), "pin", "Z")
+    conditions = sorted(text_of(arc["when"]) for arc in timings(output, "CLK", "rising_edge"))
+    assert conditions == ["(A0 | A1) & !((A0&!A1) | (!A0&A1))", "(A0&!A1) | (!A0&A1)"]
 
 
 def test_liberty_index_in_ns_and_pf(library_cell):

@@ -162,8 +162,6 @@ def test_clock_rise_arc_stays_with_two_legs_on():
     assert "No paths found" not in output.split("== paths")[1], output
 
 
-@expected("only CLK carries max_transition and the library sets no "
-          "default_max_transition, so a 5 ns edge on A0 passes the max slew check")
 def test_data_pin_slew_past_the_tables_is_flagged():
     output = sta("review_char_slew.tcl")
     assert re.search(r"final_stage/A0\s.*VIOLATED", output), output

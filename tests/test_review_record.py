@@ -93,8 +93,8 @@ def test_latch_hold_is_timed_through_the_precharge():
 # the CLK to Z rise arc under its when
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the rising_edge arc exists only under a when of the eight single-leg states, so with A1 "
-                   "and A2 tied high OpenSTA disables it by constant, and CLK rise no longer reaches Z")
+                   reason="with A1 and A2 tied high OpenSTA keeps the rising_edge arc for several legs, but reports "
+                   "the CLK to Z fall arc as disabled by constant, although CLK low still clears Z")
 def test_clock_rise_arc_with_two_legs_tied_high():
     output = sta("review_record_when.tcl")
     need("CLK -> Z" in output, output)

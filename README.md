@@ -5,7 +5,7 @@ Wide fan-in domino cells for IHP SG13G2. Each cell is described by a record (`ce
 ## Set-up
 
     make all      # install the package, build every cell from source and run signoff
-    make test     # install the package and run the unit tests
+    make test     # install the package and run the unit tests (after make verilog and make kitref)
 
 `make all` installs the Python package with pip (`pip install -e .[test]`), then writes `build/cdl`, `build/gds` and `build/lef`, characterises the timed cells and runs `signoff run signoff/isobleed.toml`. `make lib` writes the Liberty files `build/lib/isobleed_typ_1p20V_25C.lib` and `build/lib/isobleed_slow_1p08V_125C.lib` from ngspice runs on the extracted netlists (`python3 -m isobleed.characterise`), and `make verilog` the Verilog models in `build/verilog`. `make kitref` characterises the kit's sg13g2_or4_1 the same way for `signoff run signoff/kitref.toml`, which holds it against the kit's own tables. `make extract` writes the extracted netlists to `build/extracted`, and `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed ones. `make boxpoints` draws the box points of every cell into `build/box` and runs `signoff run signoff/box.toml --only drc,lvs` on them; `make box-config` writes that configuration from the records. `python3 -m isobleed.ngspice DECK CELL CORNER` runs a bench on a record's schematic, and `python3 -m isobleed.ngspice --cases` runs the case decks in `benches/cases`.
 
