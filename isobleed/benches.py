@@ -6,14 +6,14 @@ import shutil
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.tokenized import ParserError
 from liberty.types import EscapedString
 
-from . import ROOT
+from . import ROOT, command, ngspice
+from .command import Corner
 
 KIT = "ihp-sg13g2"
 NGSPICE = "ngspice"
@@ -22,7 +22,7 @@ DECKS = {"setup": ROOT / "benches" / "setup_ss.sp", "pulse": ROOT / "benches" / 
 CELLS = ROOT / "cells"
 LIBRARIES = ROOT / "build" / "lib"
 LIBRARY_NAMES = {"tt": "isobleed_typ_1p20V_25C", "ss": "isobleed_slow_1p08V_125C"}
-VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+VARIABLES = command.VARIABLES
 USAGE = "usage: python3 -m isobleed.benches setup|pulse CELL  (run by signoff, once a corner)"
 
 PORTS = ("A0", "A1", "A2", "A3", "A4", "A5", "A6", "A7", "CLK", "Z", "VDD", "VSS")
@@ -72,16 +72,6 @@ class BenchError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-    temperature: float
-    folder: Path
-    header: Path
-    netlist: Path
-
-
 # margins
 
 def short_of(value):
@@ -95,32 +85,11 @@ def agrees(first, second):
 # corner
 
 def finite(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise BenchError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what} is not a number: {text!r}")
-    return value
+    return command.finite(text, what, BenchError)
 
 
 def corner_from(environment):
-    missing = [name for name in VARIABLES if not environment.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; signoff sets them for a bench command")
-    name = environment["SIGNOFF_CORNER"]
-    if name not in LIBRARY_NAMES:
-        raise BenchError(f"corner '{name}' has no Liberty file (known: {', '.join(LIBRARY_NAMES)})")
-    vdd = finite(environment["SIGNOFF_VDD"], "SIGNOFF_VDD")
-    if vdd <= 0:
-        raise BenchError(f"SIGNOFF_VDD is {vdd}, not a supply")
-    temperature = finite(environment["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
-    header = Path(environment["SIGNOFF_HEADER"])
-    netlist = Path(environment["SIGNOFF_NETLIST"])
-    for label, path in (("header", header), ("netlist", netlist)):
-        if not path.is_file():
-            raise BenchError(f"the {label} {path} is missing")
-    return Corner(name, vdd, temperature, Path(environment["SIGNOFF_DIR"]), header.resolve(), netlist.resolve())
+    return command.corner_from(environment, LIBRARY_NAMES, BenchError)
 
 
 def library_path(corner):
@@ -358,9 +327,7 @@ def write_spiceinit(folder):
     source = Path(pdk_root) / KIT / SPICEINIT
     if not source.is_file():
         raise BenchError(f"{source} is missing")
-    # ngspice takes two OpenMP threads unless the init file says otherwise
-    text = source.read_text().rstrip("\n")
-    (folder / ".spiceinit").write_text(f"{text}\nset num_threads=1\n")
+    ngspice.write_spiceinit(source, folder)
 
 
 def simulate(deck, values, corner, cell, label, names):

@@ -10,7 +10,9 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import ROOT
+from . import ROOT, command
+from .command import Corner
+from .ngspice import write_spiceinit
 from .circuit import RecordError, read_record
 
 CHECKS = ROOT / "benches" / "checks"
@@ -18,7 +20,7 @@ LIBRARIES = {
     "tt": ROOT / "build" / "lib" / "isobleed_typ_1p20V_25C.lib",
     "ss": ROOT / "build" / "lib" / "isobleed_slow_1p08V_125C.lib",
 }
-ENVIRONMENT = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+ENVIRONMENT = command.VARIABLES
 KIT = "ihp-sg13g2"
 SPICEINIT = Path(KIT) / "libs.tech" / "ngspice" / ".spiceinit"
 NGSPICE = "ngspice"
@@ -56,33 +58,8 @@ class CheckError(Exception):
 
 # environment
 
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    temperature: float
-    folder: Path
-    header: Path
-    netlist: Path
-
-
 def corner_from(environment):
-    missing = [name for name in ENVIRONMENT if not environment.get(name)]
-    if missing:
-        raise CheckError(f"{', '.join(missing)} not set; signoff sets them for a bench command")
-    name = environment["SIGNOFF_CORNER"]
-    if name not in LIBRARIES:
-        raise CheckError(f"corner {name} has no library here (known: {', '.join(LIBRARIES)})")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-        temperature = float(environment["SIGNOFF_TEMP"])
-    except ValueError:
-        raise CheckError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
-    header, netlist = Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"])
-    for path in (header, netlist):
-        if not path.is_file():
-            raise CheckError(f"{path} is missing")
-    return Corner(name, vdd, temperature, Path(environment["SIGNOFF_DIR"]), header, netlist)
+    return command.corner_from(environment, LIBRARIES, CheckError)
 
 
 # liberty
@@ -92,13 +69,7 @@ def liberty_text(value):
 
 
 def liberty_number(value, where):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise CheckError(f"{where}: {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise CheckError(f"{where}: {value!r} is not a number")
-    return number
+    return command.finite(value, where, CheckError)
 
 
 def read_library(path, vdd, temperature):
@@ -376,8 +347,7 @@ def simulate(deck, folder, files):
         raise CheckError(f"{NGSPICE} is not on the PATH")
 
     folder.mkdir(parents=True, exist_ok=True)
-    # ngspice starts two threads unless told otherwise
-    (folder / ".spiceinit").write_text(spiceinit.read_text().rstrip("\n") + "\nset num_threads=1\n")
+    write_spiceinit(spiceinit, folder)
     for name, text in files.items():
         (folder / name).write_text(text)
     shutil.copyfile(source, folder / deck)

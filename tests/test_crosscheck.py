@@ -295,8 +295,8 @@ def test_environment_variable_missing_raises(tmp_path, name):
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({"SIGNOFF_CORNER": "ff"}, "no library"),
-    ({"SIGNOFF_VDD": "high"}, "must be numbers"),
+    ({"SIGNOFF_CORNER": "ff"}, "no Liberty file"),
+    ({"SIGNOFF_VDD": "high"}, "not a number"),
     ({"SIGNOFF_HEADER": "tests/cases/none.spice"}, "missing"),
 ])
 def test_environment_garbled_raises(tmp_path, changes, message):

@@ -25,8 +25,8 @@ capacitance_ss  ``python3 -m isobleed.crosscheck capacitance isb_dor8_ss_1``  ev
 
 The benches of isb_dor8_fl_1 (leakage_fl, energy_fl, capacitance_fl) run the
 same commands on that cell. The figures on this page are from
-``signoff run --only spec`` on ``signoff/isobleed.toml`` with these benches
-and the rows of the last section added, on the Liberty files that
+``signoff run --only spec`` on ``signoff/isobleed.toml``, whose benches and
+rows are those of the last section, on the Liberty files that
 ``python3 -m isobleed.characterise isb_dor8_fl_1 isb_dor8_ss_1`` wrote at
 this landing. The corners are tt (mos_tt, 1.2 V, 25 C) and ss (mos_ss,
 1.08 V, 125 C).
@@ -151,13 +151,13 @@ cell           edge  corner  transient (fF)  path (fF)  Liberty  transient ratio
                                                         (fF)
 =============  ====  ======  ==============  =========  =======  ===============  ==========
 isb_dor8_ss_1  rise  tt      1.324           1.324      1.323    1.001            1.001
-isb_dor8_ss_1  fall  tt      0.984           0.984      0.984    1.000            1.000
+isb_dor8_ss_1  fall  tt      0.986           0.986      0.984    1.002            1.002
 isb_dor8_ss_1  rise  ss      1.284           1.284      1.283    1.001            1.000
 isb_dor8_ss_1  fall  ss      0.947           0.946      0.946    1.001            1.000
 isb_dor8_fl_1  rise  tt      1.100           1.100      1.099    1.001            1.001
-isb_dor8_fl_1  fall  tt      0.862           0.862      0.861    1.001            1.001
+isb_dor8_fl_1  fall  tt      0.863           0.863      0.861    1.002            1.002
 isb_dor8_fl_1  rise  ss      1.060           1.060      1.058    1.002            1.001
-isb_dor8_fl_1  fall  ss      0.825           0.825      0.824    1.001            1.000
+isb_dor8_fl_1  fall  ss      0.826           0.826      0.825    1.002            1.001
 =============  ====  ======  ==============  =========  =======  ===============  ==========
 
 Running the checks
