@@ -251,7 +251,9 @@ isb_dor8_ss_1  tt      41        1029    351.3
 isb_dor8_ss_1  ss      41        1114    390.6
 =============  ======  ========  ======  =====
 
-Together that is 144 sessions, 3,177 points and 1,041 CPU-s. The midpoint
+Together that is 144 sessions, 3,177 points and 1,041 CPU-s. On two cores in
+CI, ``make verilog`` (extraction, characterisation and models) took 551 s,
+with 1,027 CPU-s in the characteriser. The midpoint
 probes take about a quarter of it, and the searches of isb_dor8_ss_1 (setup
 148 and 262 runs, hold 209 and 208, pulse 27 and 32, at tt and ss) about half
 of that cell's time, because their fine runs are 5 to 12 ns transients at a

@@ -17,7 +17,6 @@ from .command import Corner
 
 KIT = "ihp-sg13g2"
 NGSPICE = "ngspice"
-SPICEINIT = Path("libs.tech/ngspice/.spiceinit")
 DECKS = {"setup": ROOT / "benches" / "setup_ss.sp", "pulse": ROOT / "benches" / "pulse.sp"}
 CELLS = ROOT / "cells"
 LIBRARIES = ROOT / "build" / "lib"
@@ -321,13 +320,10 @@ def figures(output, names):
 
 
 def write_spiceinit(folder):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    source = Path(pdk_root) / KIT / SPICEINIT
-    if not source.is_file():
-        raise BenchError(f"{source} is missing")
-    ngspice.write_spiceinit(source, folder)
+    try:
+        ngspice.write_spiceinit(ngspice.kit_spiceinit(), folder)
+    except ngspice.SimulationError as err:
+        raise BenchError(str(err)) from None
 
 
 def simulate(deck, values, corner, cell, label, names):

@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 
 from . import ROOT, command
 from .command import Corner
-from .ngspice import write_spiceinit
+from .ngspice import SimulationError, kit_spiceinit, write_spiceinit
 from .circuit import RecordError, read_record
 
 CHECKS = ROOT / "benches" / "checks"
@@ -22,7 +22,6 @@ LIBRARIES = {
 }
 ENVIRONMENT = command.VARIABLES
 KIT = "ihp-sg13g2"
-SPICEINIT = Path(KIT) / "libs.tech" / "ngspice" / ".spiceinit"
 NGSPICE = "ngspice"
 
 LEGS = tuple(f"A{index}" for index in range(8))
@@ -333,12 +332,10 @@ def single(found, name):
 
 
 def simulate(deck, folder, files):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CheckError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / SPICEINIT
-    if not spiceinit.is_file():
-        raise CheckError(f"{spiceinit} is missing")
+    try:
+        spiceinit = kit_spiceinit()
+    except SimulationError as err:
+        raise CheckError(str(err)) from None
     source = CHECKS / deck
     if not source.is_file():
         raise CheckError(f"deck {source} is missing")

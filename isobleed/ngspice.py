@@ -226,13 +226,7 @@ def prepare(deck, cell, corner, sizes, folder):
     except RecordError as err:
         raise SimulationError(str(err)) from None
 
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SimulationError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / KIT / SPICEINIT
-    if not spiceinit.is_file():
-        raise SimulationError(f"{spiceinit} is missing")
-
+    spiceinit = kit_spiceinit()
     folder = Path(folder) if folder else run_folder(deck, cell, corner, sizes)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(spiceinit, folder)
@@ -242,6 +236,16 @@ def prepare(deck, cell, corner, sizes, folder):
         (folder / name).write_text(content)
     (folder / deck.name).write_text(text)
     return folder
+
+
+def kit_spiceinit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    spiceinit = Path(pdk_root) / KIT / SPICEINIT
+    if not spiceinit.is_file():
+        raise SimulationError(f"{spiceinit} is missing")
+    return spiceinit
 
 
 def write_spiceinit(spiceinit, folder):

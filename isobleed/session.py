@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .ngspice import KIT, NGSPICE, SPICEINIT, SimulationError, check, write_spiceinit
+from .ngspice import KIT, NGSPICE, SimulationError, check, kit_spiceinit, write_spiceinit
 
 # ngspice in pipe mode echoes nothing of its own after this line, so it ends each block
 DONE = "@@done"
@@ -28,12 +28,7 @@ class Session:
     def __init__(self, folder, deck):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise SimulationError("PDK_ROOT is not set")
-        spiceinit = Path(pdk_root) / KIT / SPICEINIT
-        if not spiceinit.is_file():
-            raise SimulationError(f"{spiceinit} is missing")
+        spiceinit = kit_spiceinit()
         executable = shutil.which(NGSPICE)
         if executable is None:
             raise SimulationError(f"{NGSPICE} is not on the PATH")

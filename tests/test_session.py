@@ -5,7 +5,7 @@ from contextlib import contextmanager
 
 import pytest
 
-from isobleed import ROOT, session as session_module
+from isobleed import ROOT, ngspice as ngspice_module, session as session_module
 from isobleed.ngspice import SimulationError
 from isobleed.session import Session
 
@@ -150,7 +150,7 @@ def test_unset_pdk_root_raises(tmp_path, monkeypatch):
 
 
 def test_wrong_kit_raises(tmp_path, monkeypatch):
-    monkeypatch.setattr(session_module, "KIT", "nokit")
+    monkeypatch.setattr(ngspice_module, "KIT", "nokit")
     with pytest.raises(SimulationError, match="nokit.* is missing"):
         Session(tmp_path, RC)
 
