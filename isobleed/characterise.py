@@ -226,7 +226,10 @@ def crossing_delay(figures, start, end):
 
 
 def slew_of(figures, rising, low="t_low", high="t_high"):
-    return figures[high] - figures[low] if rising else figures[low] - figures[high]
+    slew = figures[high] - figures[low] if rising else figures[low] - figures[high]
+    if slew <= 0:
+        raise CharacteriseError(f"the {'rising' if rising else 'falling'} edge crossed its thresholds out of order")
+    return slew
 
 
 def slowest(candidates):
@@ -711,12 +714,12 @@ def hold_search(task):
             reference = run(held(pair), pair)
             if "t_mid" not in reference or reference["level_end"] < (1 - LEVEL_LOW) * vdd:
                 raise CharacteriseError(f"{cell.name} at {corner}: Z does not rise with {leg} held")
-            delay = reference["t_mid"] - reference["t_in"]
+            delay = crossing_delay(reference, "t_in", "t_mid")
 
             def holds(hold):
                 figures = run(hold, pair)
                 return ("t_mid" in figures and figures["level_end"] >= (1 - LEVEL_LOW) * vdd
-                        and figures["t_mid"] - figures["t_in"] <= (1 + PUSH_OUT) * delay)
+                        and crossing_delay(figures, "t_in", "t_mid") <= (1 + PUSH_OUT) * delay)
             return holds
 
         def held(pair):
@@ -977,13 +980,12 @@ def edges(table, pair, figures):
             rising = out_high
             if ("rise" if rising else "fall") in result:
                 raise CharacteriseError(f"{where}: the output ended at the same level after both input edges")
-            window = figures[f"t_in_{label}"]
             energy = -vdd * figures[f"q_supply_{label}"] + vdd * figures["i_quiet"] * settle_window(table, pair)
             if rising:
                 energy -= load * vdd * vdd
             result["rise" if rising else "fall"] = {
-                "delay": figures[f"t_mid_{label}"] - window,
-                "slew": abs(figures[f"t_high_{label}"] - figures[f"t_low_{label}"]),
+                "delay": crossing_delay(figures, f"t_in_{label}", f"t_mid_{label}"),
+                "slew": slew_of(figures, rising, f"t_low_{label}", f"t_high_{label}"),
                 "energy": energy,
                 "input_rising": rising_input,
             }
@@ -1000,7 +1002,7 @@ def edges(table, pair, figures):
     if rising:
         energy -= load * vdd * vdd
     result["rise" if rising else "fall"] = {
-        "delay": figures["t_mid"] - figures["t_in"],
+        "delay": crossing_delay(figures, "t_in", "t_mid"),
         "slew": slew_of(figures, rising),
         "energy": energy,
     }
@@ -1182,13 +1184,14 @@ def scans(plan, run):
             if len(states) > 1:
                 sides = [side for side, _ in states]
                 points = [through(cell, corner, pin, side, slew, load) for side in sides]
-                later = lambda point: max(point["t_mid_a"] - point["t_in_a"], point["t_mid_b"] - point["t_in_b"])
+                later = lambda point: max(crossing_delay(point, "t_in_a", "t_mid_a"),
+                                          crossing_delay(point, "t_in_b", "t_mid_b"))
                 jobs.append(run.session(cell, corner, f"scan-{pin}", points,
                                         pick_side(plan, pin, sides, later)))
         return jobs
 
     one_hot = [{name: int(name == leg) for name in cell.legs} for leg in cell.legs]
-    delay = lambda point: point["t_mid"] - point["t_in"]
+    delay = lambda point: crossing_delay(point, "t_in", "t_mid")
     if cell.style == "fl":
         points = [data_rise(cell, corner, leg, slew, load) for leg in cell.legs]
         jobs.append(run.session(cell, corner, "scan-legs", points, pick("leg", one_hot, delay)))

@@ -122,6 +122,14 @@ def test_slew_of_rising_and_falling():
     assert slew_of(falling, False) == pytest.approx(50e-12)
 
 
+@pytest.mark.parametrize("figures, rising", [({"t_low": 1.10e-9, "t_high": 1.06e-9}, True),
+                                             ({"t_high": 2.08e-9, "t_low": 2.03e-9}, False),
+                                             ({"t_low": 1e-9, "t_high": 1e-9}, True)])
+def test_slew_of_crossings_out_of_order_raises(figures, rising):
+    with pytest.raises(CharacteriseError, match="out of order"):
+        slew_of(figures, rising)
+
+
 @pytest.mark.parametrize("figures", [{"t_low": 1e-9}, {"t_high": 1e-9}, {}])
 @pytest.mark.parametrize("rising", [True, False])
 def test_slew_of_missing_crossing_raises_key_error(figures, rising):
