@@ -51,17 +51,17 @@ which added 12.2 fF to every table of sg13g2_or4_1. Every input pin carries a
 Arcs
 ----
 
-=============  ===================================  ===================================================
-cell           arc                                  stimulus
-=============  ===================================  ===================================================
-both           An to Z rise (combinational)         CLK high, the other inputs low, An rises
-both           CLK to Z fall (falling_edge)         an evaluation, then CLK falls
-isb_dor8_ss_1  CLK to Z rise, one leg (rising_edge) the slowest single leg held high, CLK rises
-isb_dor8_ss_1  CLK to Z rise, several legs          the slowest pair of legs held high, CLK rises
-isb_dor8_ss_1  setup of every An fall to CLK rise   every input falls together
-isb_dor8_ss_1  hold of every An fall to CLK rise    the slowest leg high from the precharge falls
-both           min_pulse_width_low on CLK           an evaluation, then a low pulse
-=============  ===================================  ===================================================
+=============  ====================================  =============================================
+cell           arc                                   stimulus
+=============  ====================================  =============================================
+both           An to Z rise (combinational)          CLK high, the other inputs low, An rises
+both           CLK to Z fall (falling_edge)          an evaluation, then CLK falls
+isb_dor8_ss_1  CLK to Z rise, one leg (rising_edge)  the slowest single leg held high, CLK rises
+isb_dor8_ss_1  CLK to Z rise, several legs           the slowest pair of legs held high, CLK rises
+isb_dor8_ss_1  setup of every An fall to CLK rise    every input falls together
+isb_dor8_ss_1  hold of every An fall to CLK rise     the slowest leg high from the precharge falls
+both           min_pulse_width_low on CLK            an evaluation, then a low pulse
+=============  ====================================  =============================================
 
 The precharge arc is a ``falling_edge`` arc. A ``clear`` arc is a preset or
 clear arc to OpenSTA, which leaves such arcs untimed by default.
@@ -88,8 +88,7 @@ state, with ``.nodeset`` on DYN and Z where the keeper loop is bistable. The
 states are the precharge, CLK high with Z still low, an evaluated leg, CLK
 high with the inputs low again after an evaluation (where DYN floats and at
 DC settles near 0.32 V, 68 nW at tt), and in the stack-scheme cell the
-precharge with every input high. A
-transient does not serve here, because the stack node of isb_dor8_ss_1 is
+precharge with every input high. A transient does not serve here, because the stack node of isb_dor8_ss_1 is
 still settling after 100 ns (127 pW at 100 ns, 104 pW at DC). Internal energy
 is the supply energy of an event less the quiet current times its window and
 less C VDD^2 where the output rises.
@@ -138,14 +137,16 @@ the CLK rise's 50% point, DYN is at or above 0.9 VDD and Z at or below 0.1
 VDD. The footless cell evaluates through its slowest leg, which is low again
 before CLK falls. The stack-scheme cell evaluates with the legs of its
 slowest precharge state (all eight), which stay high through the pulse and
-fall at the CLK rise's 50% point, or the setup before it. A
-pulse shorter than the CLK ramp is a triangle with a 1 ps flat at its bottom.
+fall at the CLK rise's 50% point, or the setup before it. A pulse shorter
+than the CLK ramp is a triangle with a 1 ps flat at its bottom.
 The search bisects to 1 ps, refines and guards as the setup does, and then
 runs the fastest CLK slew at the stated value, which must hold too.
 
 The project's own benches (``python3 -m isobleed.benches``, spec rows
-``setup_ss_*`` and ``pulse_*``) hold each stated value at its slew pair and
-show the cell failing 5% (at least 2 ps) short of it. The second simulations
+``setup_ss_*``, ``hold_ss_*`` and ``pulse_*``) hold each stated value at its
+slew pair and show the cell failing 5% (at least 2 ps) short of it. At tt the
+hold bench read a push-out of 0.86% at the stated 3.553 ns and Z still at the
+rail but later than 1% at 3.375 ns, and at ss 0.86% at 4.199 ns. The second simulations
 of leakage, energy and capacitance are described in the page Characteriser
 cross-checks.
 
@@ -177,7 +178,9 @@ energy/CLK of isb_dor8_fl_1          no allowed sequence toggled CLK with the   
                                      inputs low                                      it
 energy/Z of isb_dor8_fl_1            Z rises only from an input and falls only       plan:tool:energy_z_fl
                                      from CLK, so no related pin has both edges
-setup, hold                          declared in ``models.differs``                  none, the own bench
+setup (not compared)                 declared in ``models.differs``                  none, the own setup bench
+hold (not compared)                  declared in ``models.differs``, stated at the   none, the own hold bench
+                                     largest load
 ===================================  ==============================================  ===========================
 
 OpenSTA checks ``min_pulse_width_low`` on the CLK pin of isb_dor8_ss_1,
@@ -194,17 +197,17 @@ their extracted layouts under the same bench, through the first NOR4's A pin
 (its slowest input). The least CLK low pulse is the one of the definition above
 at 50 ps and 5 fF.
 
-=====================  ===========  ===========  ===========  ===========
-arc (ps)               tt Liberty   tt bench     ss Liberty   ss bench
-=====================  ===========  ===========  ===========  ===========
-isb_dor8_fl_1 A0 to Z  102.5        103.7        154.2        158.3
-isb_dor8_fl_1 CLK fall 124.7        126.4        190.5        193.3
-isb_dor8_ss_1 A0 to Z  163.8        167.6        266.8        275.0
-isb_dor8_ss_1 CLK fall 179.3        184.7        274.5        282.8
-isb_dor8_ss_1 CLK rise 185.2        189.7        304.9        313.1
-static OR8 rise                     82.7                      121.5
-static OR8 fall                     210.0                     328.9
-=====================  ===========  ===========  ===========  ===========
+======================  ==========  ========  ==========  ========
+arc (ps)                tt Liberty  tt bench  ss Liberty  ss bench
+======================  ==========  ========  ==========  ========
+isb_dor8_fl_1 A0 to Z   102.5       103.7     154.2       158.3
+isb_dor8_fl_1 CLK fall  124.7       126.4     190.5       193.3
+isb_dor8_ss_1 A0 to Z   163.8       167.6     266.8       275.0
+isb_dor8_ss_1 CLK fall  179.3       184.7     274.5       282.8
+isb_dor8_ss_1 CLK rise  185.2       189.7     304.9       313.1
+static OR8 rise                     82.7                  121.5
+static OR8 fall                     210.0                 328.9
+======================  ==========  ========  ==========  ========
 
 ========================================  ==========  ==========
 figure                                    tt          ss

@@ -703,8 +703,8 @@ and is listed as open below.
      - high
      - ``hold_rising`` on every leg of isb_dor8_ss_1 and ``$hold`` in the
        model, at the largest load, declared in ``models.differs``.
-     - mended in the views; the model's own X for a leg that falls inside
-       the hold is open (as K5)
+     - mended in the views, with the own bench ``hold_ss``; the model's own
+       X for a leg that falls inside the hold is open (as K5)
    * - K3
      - No ``leakage_power`` for CLK high, inputs low and Z high, the state
        after an evaluation, where DYN floats to 0.32 V at DC and the cell

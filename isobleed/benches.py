@@ -14,15 +14,17 @@ from liberty.types import EscapedString
 
 from . import ROOT, command, ngspice
 from .command import Corner
+from .session import excused
 
 KIT = "ihp-sg13g2"
 NGSPICE = "ngspice"
-DECKS = {"setup": ROOT / "benches" / "setup_ss.sp", "pulse": ROOT / "benches" / "pulse.sp"}
+DECKS = {"setup": ROOT / "benches" / "setup_ss.sp", "pulse": ROOT / "benches" / "pulse.sp",
+         "hold": ROOT / "benches" / "hold_ss.sp"}
 CELLS = ROOT / "cells"
 LIBRARIES = ROOT / "build" / "lib"
 LIBRARY_NAMES = {"tt": "isobleed_typ_1p20V_25C", "ss": "isobleed_slow_1p08V_125C"}
 VARIABLES = command.VARIABLES
-USAGE = "usage: python3 -m isobleed.benches setup|pulse CELL  (run by signoff, once a corner)"
+USAGE = "usage: python3 -m isobleed.benches setup|hold|pulse CELL  (run by signoff, once a corner)"
 
 PORTS = ("A0", "A1", "A2", "A3", "A4", "A5", "A6", "A7", "CLK", "Z", "VDD", "VSS")
 LEGS = PORTS[:8]
@@ -52,6 +54,8 @@ SETTLE_OHMS = 40e3
 
 DYN_HELD = 0.9
 Z_LOW = 0.1
+# a hold lets Z rise at most this much later than with the leg held
+PUSH_OUT = 0.01
 
 # a bench fails the value short by this share of it, or by the floor where that is larger
 SHORT_SHARE = 0.05
@@ -181,22 +185,30 @@ def scalar(group, what):
     return finite(items[0].strip(), what)
 
 
-def setup_value(cell):
-    """The setup_rising fall_constraint to CLK of every leg, in s; all must be the same."""
+def leg_constraint(cell, kind):
+    """The fall_constraint of kind (setup or hold) to the CLK rise on every leg, in s; all the same."""
     name = cell.args[0]
     values = []
     for leg in LEGS:
         pin = pin_group(cell, leg)
         timing = only(
             [group for group in pin.get_groups("timing")
-             if text_of(group.get("related_pin", "")) == "CLK" and text_of(group.get("timing_type", "")) == "setup_rising"],
-            f"setup_rising to CLK on {name}/{leg}",
+             if text_of(group.get("related_pin", "")) == "CLK" and text_of(group.get("timing_type", "")) == f"{kind}_rising"],
+            f"{kind}_rising to CLK on {name}/{leg}",
         )
-        constraint = only(timing.get_groups("fall_constraint"), f"fall_constraint of the setup on {name}/{leg}")
-        values.append(scalar(constraint, f"setup of {name}/{leg}"))
+        constraint = only(timing.get_groups("fall_constraint"), f"fall_constraint of the {kind} on {name}/{leg}")
+        values.append(scalar(constraint, f"{kind} of {name}/{leg}"))
     if len(set(values)) != 1:
-        raise BenchError(f"{name}: the legs carry different setups ({', '.join(f'{value:g}' for value in values)} ns)")
+        raise BenchError(f"{name}: the legs carry different {kind}s ({', '.join(f'{value:g}' for value in values)} ns)")
     return values[0] * NANO
+
+
+def setup_value(cell):
+    return leg_constraint(cell, "setup")
+
+
+def hold_value(cell):
+    return leg_constraint(cell, "hold")
 
 
 def pulse_value(cell):
@@ -298,12 +310,16 @@ def composed(deck, values, corner, cell):
     ])
 
 
-def figures(output, names):
-    """The named measures of one ngspice run; any error line voids the run."""
+def figures(output, names, optional=()):
+    """The named measures of one ngspice run; any error line voids the run.
+
+    A measure named in optional, a crossing that a failing run never makes, may be missing.
+    """
+    output = excused(output, optional)
     for line in output.splitlines():
         if TROUBLE.search(line):
             raise BenchError(f"ngspice reported {line.strip()!r}")
-    wanted = [name.lower() for name in names]
+    wanted = [name.lower() for name in [*names, *optional]]
     found = {}
     for line in output.splitlines():
         match = FIGURE.fullmatch(line)
@@ -313,7 +329,7 @@ def figures(output, names):
         if name in found:
             raise BenchError(f"measure {name} is printed more than once")
         found[name] = finite(match.group(2), f"measure {name}")
-    missing = [name for name in wanted if name not in found]
+    missing = [name.lower() for name in names if name.lower() not in found]
     if missing:
         raise BenchError(f"measures missing from the ngspice output: {', '.join(missing)}")
     return found
@@ -326,7 +342,7 @@ def write_spiceinit(folder):
         raise BenchError(str(err)) from None
 
 
-def simulate(deck, values, corner, cell, label, names):
+def simulate(deck, values, corner, cell, label, names, optional=()):
     executable = shutil.which(NGSPICE)
     if executable is None:
         raise BenchError(f"{NGSPICE} is not on the PATH")
@@ -345,7 +361,7 @@ def simulate(deck, values, corner, cell, label, names):
         if result.returncode != 0:
             trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
             raise BenchError(f"ngspice exited with {result.returncode}" + (f" ({trouble[0]})" if trouble else ""))
-        return figures(output, names)
+        return figures(output, names, optional)
     except BenchError as err:
         raise BenchError(f"{label}: {err}, see {log}") from None
 
@@ -378,18 +394,20 @@ def pulse_stimulus(style, legs, width, clock_slew, load, setup=None):
 
 # benches
 
-def setup_bench(cell, corner):
+def stated_constraint(cell, corner, kind):
+    """A leg constraint from the Liberty file, with the slew pair and load of the sidecar."""
     path = library_path(corner)
-    library = read_library(path, corner)
-    stated = setup_value(cell_group(library, cell))
-
+    value = leg_constraint(cell_group(read_library(path, corner), cell), kind)
     sidecar = path.with_suffix(".json")
-    section = read_sidecar(sidecar, cell, "setup")
-    where = f"{sidecar} {cell} setup"
-    check_agrees(stated, sidecar_number(section, "value", where), f"{cell} setup")
-    data_slew = sidecar_positive(section, "data_slew", where)
-    clock_slew = sidecar_positive(section, "clock_slew", where)
-    load = sidecar_positive(section, "load", where)
+    section = read_sidecar(sidecar, cell, kind)
+    where = f"{sidecar} {cell} {kind}"
+    check_agrees(value, sidecar_number(section, "value", where), f"{cell} {kind}")
+    slews = sidecar_positive(section, "data_slew", where), sidecar_positive(section, "clock_slew", where)
+    return value, section, where, *slews, sidecar_positive(section, "load", where)
+
+
+def setup_bench(cell, corner):
+    stated, section, where, data_slew, clock_slew, load = stated_constraint(cell, corner, "setup")
     inputs = section.get("inputs")
     if not isinstance(inputs, list) or sorted(map(str, inputs)) != list(LEGS):
         raise BenchError(f"{where}: inputs are {inputs!r}, the deck turns off every leg ({' '.join(LEGS)})")
@@ -411,6 +429,43 @@ def setup_bench(cell, corner):
         ("setup_dyn_short", dyn["short"]),
         ("setup_holds", int(dyn["value"] >= limit)),
         ("setup_fails_short", int(dyn["short"] < limit)),
+    ]
+
+
+def hold_bench(cell, corner):
+    stated, section, where, data_slew, clock_slew, load = stated_constraint(cell, corner, "hold")
+    leg = section.get("leg")
+    if leg not in LEGS:
+        raise BenchError(f"{where}: leg is {leg!r}, not one of {' '.join(LEGS)}")
+    check_netlist(corner.netlist, cell)
+
+    # the leg held through the evaluation sets the delay that a hold may push out by 1%
+    held = clock_slew / SWING + data_slew / SWING + 0.5e-9 + 30e3 * load
+    short = short_of(stated)
+    clock = LEAD + clock_slew / SWING / 2 + max(0.0, -min(stated, short)) + data_slew / SWING / 2
+    delays, ends = {}, {}
+    for label, hold in (("held", held), ("value", stated), ("short", short)):
+        values = {"tclk": clock, "hold": hold, "dataslew": data_slew, "clockslew": clock_slew, "load": load}
+        values.update({f"on{index}": float(name == leg) for index, name in enumerate(LEGS)})
+        found = simulate(DECKS["hold"], values, corner, cell, f"hold_{label}", ["z_end", "t_clock"],
+                         optional=["t_output"])
+        ends[label] = found["z_end"]
+        delays[label] = found["t_output"] - found["t_clock"] if "t_output" in found else None
+    high = (1 - Z_LOW) * corner.vdd
+    if delays["held"] is None or ends["held"] < high:
+        raise BenchError(f"{cell}: Z does not rise with {leg} held")
+
+    def holds(label):
+        return delays[label] is not None and ends[label] >= high and delays[label] <= (1 + PUSH_OUT) * delays["held"]
+
+    return [
+        ("hold_ps", stated * 1e12),
+        ("hold_short_ps", short * 1e12),
+        ("hold_delay_held_ps", delays["held"] * 1e12),
+        ("hold_delay_at_value_ps", (delays["value"] or 0.0) * 1e12),
+        ("hold_z_short", ends["short"]),
+        ("hold_holds", int(holds("value"))),
+        ("hold_fails_short", int(not holds("short"))),
     ]
 
 
@@ -465,7 +520,7 @@ def pulse_bench(cell, corner):
     ]
 
 
-BENCHES = {"setup": setup_bench, "pulse": pulse_bench}
+BENCHES = {"setup": setup_bench, "hold": hold_bench, "pulse": pulse_bench}
 
 
 def main(argv=None):

@@ -65,6 +65,17 @@ def test_setup_read_from_every_leg():
     assert benches.setup_value(benches.cell_group(library, "isb_dor8_ss_1")) == pytest.approx(195 * PS)
 
 
+def test_hold_read_from_every_leg():
+    library = benches.read_library(LIBRARY)
+    assert benches.hold_value(benches.cell_group(library, "isb_dor8_ss_1")) == pytest.approx(3.5e-9)
+
+
+def test_footless_cell_has_no_hold():
+    library = benches.read_library(LIBRARY)
+    with pytest.raises(BenchError, match="hold_rising"):
+        benches.hold_value(benches.cell_group(library, "isb_dor8_fl_1"))
+
+
 def test_pulse_and_clock_slew_read_from_clk():
     library = benches.read_library(LIBRARY)
     width, slew = benches.pulse_value(benches.cell_group(library, "isb_dor8_fl_1"))
@@ -295,7 +306,8 @@ def test_main_fails_outside_signoff(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert benches.main(["setup", "isb_dor8_ss_1"]) == 1
     assert "not set" in capsys.readouterr().err
-    assert benches.main(["hold", "isb_dor8_ss_1"]) == 2
+    assert benches.main(["hold", "isb_dor8_ss_1"]) == 1
+    assert benches.main(["window", "isb_dor8_ss_1"]) == 2
 
 
 def test_unknown_style_fails(tmp_path):

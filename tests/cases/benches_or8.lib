@@ -64,6 +64,11 @@ library (benches_or8) {
         timing_type : setup_rising;
         fall_constraint (scalar) { values ("0.195"); }
       }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) { values ("3.5"); }
+      }
     }
     pin (A1) {
       direction : input;
@@ -71,6 +76,11 @@ library (benches_or8) {
         related_pin : "CLK";
         timing_type : setup_rising;
         fall_constraint (scalar) { values ("0.195"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) { values ("3.5"); }
       }
     }
     pin (A2) {
@@ -80,6 +90,11 @@ library (benches_or8) {
         timing_type : setup_rising;
         fall_constraint (scalar) { values ("0.195"); }
       }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) { values ("3.5"); }
+      }
     }
     pin (A3) {
       direction : input;
@@ -87,6 +102,11 @@ library (benches_or8) {
         related_pin : "CLK";
         timing_type : setup_rising;
         fall_constraint (scalar) { values ("0.195"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) { values ("3.5"); }
       }
     }
     pin (A4) {
@@ -96,6 +116,11 @@ library (benches_or8) {
         timing_type : setup_rising;
         fall_constraint (scalar) { values ("0.195"); }
       }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) { values ("3.5"); }
+      }
     }
     pin (A5) {
       direction : input;
@@ -103,6 +128,11 @@ library (benches_or8) {
         related_pin : "CLK";
         timing_type : setup_rising;
         fall_constraint (scalar) { values ("0.195"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) { values ("3.5"); }
       }
     }
     pin (A6) {
@@ -112,6 +142,11 @@ library (benches_or8) {
         timing_type : setup_rising;
         fall_constraint (scalar) { values ("0.195"); }
       }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) { values ("3.5"); }
+      }
     }
     pin (A7) {
       direction : input;
@@ -119,6 +154,11 @@ library (benches_or8) {
         related_pin : "CLK";
         timing_type : setup_rising;
         fall_constraint (scalar) { values ("0.195"); }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) { values ("3.5"); }
       }
     }
     pin (Z) {
