@@ -1,7 +1,7 @@
 import argparse
-import shutil
 import json
 import os
+import shutil
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -51,6 +51,8 @@ ALIGN_ROUNDS = 8
 # bisected one, because at the bisected value the margin is a fraction of a millivolt
 GUARD = 0.01
 GUARD_FLOOR = 0.5e-12
+
+# the settings of the project's own benches, for the fine searches
 ACCURATE = ".option method=gear reltol=1e-5"
 ACCURATE_STEP = 1e-12
 
