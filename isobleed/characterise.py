@@ -448,6 +448,12 @@ def measures_out(output, vdd, rising, after=0.0):
     ]
 
 
+def supply_measures(begin, end):
+    """The charge VDD delivers over an event, and the quiet current just before it."""
+    return [f"meas tran q_supply integ i(vvdd) from={begin:.6g} to={end:.6g}",
+            f"meas tran i_quiet avg i(vvdd) from={begin - 0.2e-9:.6g} to={begin:.6g}"]
+
+
 def data_rise(cell, corner, pin, slew, load):
     """A leg input rising while CLK is high, then falling again."""
     vdd = CORNERS[corner].supply
@@ -467,8 +473,7 @@ def data_rise(cell, corner, pin, slew, load):
         f"meas tran t_in when v({pin.lower()})={MIDDLE * vdd:.6g} rise=1",
         *measures_out(z, vdd, True),
         f"meas tran level_end find v({z}) at={fall:.6g}",
-        f"meas tran q_supply integ i(vvdd) from={start:.6g} to={fall:.6g}",
-        f"meas tran i_quiet avg i(vvdd) from={start - 0.2e-9:.6g} to={start:.6g}",
+        *supply_measures(start, fall),
         f"meas tran q_pin_rise integ i({node}) from={start:.6g} to={fall:.6g}",
         f"meas tran q_pin_fall integ i({node}) from={fall:.6g} to={stop:.6g}",
     ]
@@ -503,8 +508,7 @@ def clock_fall(cell, corner, state, slew, load):
         *measures_out(z, vdd, False, after=falls),
         f"meas tran level_start find v({z}) at={falls:.6g}",
         f"meas tran level_end find v({z}) at={stop - 10e-12:.6g}",
-        f"meas tran q_supply integ i(vvdd) from={falls:.6g} to={stop:.6g}",
-        f"meas tran i_quiet avg i(vvdd) from={falls - 0.2e-9:.6g} to={falls:.6g}",
+        *supply_measures(falls, stop),
     ]
     return Point(sources, load, stop, measures, step=min(down, 20e-12) / 10)
 
@@ -523,8 +527,7 @@ def clock_rise(cell, corner, state, slew, load):
         f"meas tran t_in when v(clk)={MIDDLE * vdd:.6g} rise=1",
         *measures_out(z, vdd, True),
         f"meas tran level_end find v({z}) at={stop - 10e-12:.6g}",
-        f"meas tran q_supply integ i(vvdd) from={rises:.6g} to={stop:.6g}",
-        f"meas tran i_quiet avg i(vvdd) from={rises - 0.2e-9:.6g} to={rises:.6g}",
+        *supply_measures(rises, stop),
     ]
     return Point(sources, load, stop, measures, step=min(up, 20e-12) / 10)
 
@@ -1090,7 +1093,7 @@ def middle_point(slews, loads):
 
 
 def characterise(cells, corners, kit, run, subset=True):
-    """Liberty figures of every cell at every corner, in three rounds of sessions."""
+    """Liberty figures of every cell at every corner, in rounds of sessions that share the pool."""
     plans = {}
     for corner in corners:
         slews, loads = index(kit, corner, subset)
@@ -1116,13 +1119,13 @@ def characterise(cells, corners, kit, run, subset=True):
             jobs.append(run.session(cell, corner, table.name, [table.point(*pair) for pair in table.missing()],
                                     lambda figures, table=table: table.read_all(figures)))
         states = leakage_states(cell)
+        whens = [when for when, _, _ in states]
         jobs.append((leakage, (cell, corner, run.place(cell, corner, "leakage"), states),
-                     lambda powers, plan=plan, states=states: plan.__setitem__(
-                         "leakage", [(when, power) for (when, _, _), power in zip(states, powers)])))
+                     searched(plan, "leakage", lambda powers, whens=whens: list(zip(whens, powers)))))
         if cell.style == "static":
             continue
         jobs.append(run.session(cell, corner, "clock-pin", [clock_pins(cell, corner)],
-                                lambda figures, plan=plan: plan.__setitem__("clock_pin", figures[0])))
+                                searched(plan, "clock_pin", lambda figures: figures[0])))
         # a footless leg must be off in precharge; the others may be held, so the slowest precharge state is
         if cell.style == "fl":
             legs = [name for name, level in plan["leg"].items() if level]
@@ -1160,9 +1163,10 @@ def characterise(cells, corners, kit, run, subset=True):
     return plans
 
 
-def searched(plan, key):
+def searched(plan, key, convert=None):
+    """A job's done() that keeps its result in the plan under key."""
     def done(result):
-        plan[key] = result
+        plan[key] = convert(result) if convert else result
     return done
 
 
