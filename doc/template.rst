@@ -305,6 +305,111 @@ join on a GatPoly plate on the top level, contacted right of the last.
 The GatPoly bridges put resistance in FOOT, about 600 ohm from bit 0 to the
 bleeder, so isb_dcmp4_ss_1 is extracted with ``parasitics = "rc"``.
 
+Static latch
+~~~~~~~~~~~~
+
+isb_dlat_1 is transparent while CLK is high and holds from the falling edge
+of CLK. D passes an inverter to DN and a transfer gate into the storage node
+S. A feedback inverter from Q drives S through two clocked devices, which
+conduct only while CLK is low, and the output inverter drives Q from S, so
+the storage node is not the pin. The clock inverter inside the cell makes
+CLKN, the only inverted clock, and nothing else lies on the clock path. The
+transfer gate's NMOS takes CLK itself and closes with the edge, and the D
+inverter is no faster than the clock inverter, so that a change of D after
+the edge reaches DN only once the transfer gate's PMOS is off as well. Every
+device is thin oxide at the least length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 30 42
+
+   * - device
+     - type
+     - drain, gate, source
+     - role
+   * - MCP, MCN
+     - PMOS, NMOS
+     - CLKN, CLK, VDD or VSS
+     - clock inverter
+   * - MDP, MDN
+     - PMOS, NMOS
+     - DN, D, VDD or VSS
+     - D inverter
+   * - MTN, MTP
+     - NMOS, PMOS
+     - S, CLK or CLKN, DN
+     - transfer gate, open while CLK is high
+   * - MFP1, MFP2
+     - PMOS
+     - XP, Q, VDD and S, CLK, XP
+     - feedback pull-up, on while CLK is low
+   * - MFN2, MFN1
+     - NMOS
+     - S, CLKN, XN and XN, Q, VSS
+     - feedback pull-down, on while CLK is low
+   * - MQP, MQN
+     - PMOS, NMOS
+     - Q, S, VDD or VSS
+     - output inverter
+
+The latch is drawn by ``isobleed.latch`` on the generator's chains, board,
+template and pins. One NMOS and one PMOS diffusion share every gate column.
+Left to right they hold CLKN, the clock inverter, the supply, the D
+inverter, DN, the transfer gate, S, the clocked feedback pair, the bare
+series node, the feedback inverter, the supply and the fingers of the output
+inverter, whose diffusions alternate between Q and the supply. Both
+diffusions are built on one plan of gate centres and island widths, and the
+build stops if a gate or a contact column of the two differs.
+
+The transfer gate and the clocked feedback pair have split gate columns,
+CLK under CLKN for the transfer gate and CLKN under CLK for the feedback
+pair. They cross in the channel between the bands. CLK runs up the transfer
+gate's NMOS line and along a GatPoly jog into the feedback PMOS. CLKN runs in
+Metal1 from a contact on the transfer gate's PMOS line down past S to a
+contact on the feedback NMOS line. S therefore leaves its column below and
+above the crossing, and both wires end on contacts of the output line, which
+joins them. CLK and CLKN reach the transfer gate from the left under the DN
+column, on GatPoly runs from two contacts placed in the DN diffusion's room.
+A gate contact that would come too close to a neighbouring column is moved
+beside its line on a GatPoly dog-leg: the clock contact and the transfer
+gate's CLKN contact to the right, the feedback NMOS contact to the left,
+clear of the feedback inverter's line, the Q contact to the right, and the
+two S contacts to the left of the first output line, clear of the Q column.
+
+The channel is 1.95 um high, the sum of M1.b less (Cnt.c - M1.c1) to each
+band, three Metal1 levels a pitch apart and two contact pads with Gat.b to
+the jog between them. What is left is split by ``[frame] pmos_share``.
+Heights in um:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - item
+     - height
+   * - NMOS band, PMOS band
+     - 0.48 to 0.82, 2.77 to 3.30
+   * - S wires
+     - 1.06 and 2.53
+   * - CLKN contacts of the crossing, CLK jog
+     - 1.40 and 2.19, 1.795
+   * - CLK wire and pin, D pin, CLKN wire
+     - 1.26, 1.68, 2.22
+   * - D contact
+     - 1.74, each pad left of DN Gat.b from the next
+   * - Q wire and pin
+     - 1.68
+
+Every device but the output inverter is one finger, so its width is bounded
+by its band (0.34 um NMOS, 0.53 um PMOS). The output NMOS and PMOS are folded
+into as many fingers as the wider of the two needs. The fingers of one device
+differ by at most one grid step, so that they add up to its width exactly,
+because equal fingers rounded to the grid miss a narrow device by more than
+the 1% that LVS allows. The box is in the record: 0.15 um (Act.a) up to the
+band for the one-finger devices, MQN 0.45 to 1.02 um and MQP 0.45 to 1.59
+um, three fingers at the greatest and, at the least, three fingers of Act.a
+as the other device may demand.
+
 Box points
 ~~~~~~~~~~
 
@@ -315,9 +420,10 @@ The list holds, for each cell, every device at its least and at its greatest
 (points ``least`` and ``greatest``), four mixes of the two ends (neighbours
 in the record at opposite ends and the inverse, the first half of the record
 at its greatest and the rest at its least, and the inverse), and every device
-that the box lets fold at its fold width and 10 nm past it, and again at
-every later multiple of the fold width inside the box, with the rest of the
-record unchanged. Points that a review found wrong stay in the list once
-mended (``notch_mip201`` and ``notch_mk100`` of isb_dor8_ss_1). ``python3 -m isobleed.boxpoints --config`` writes the
+at each multiple of its fold width that lies inside its box and 10 nm past
+it, with the rest of the record unchanged (the output inverter of
+isb_dlat_1 starts past its first fold). Points that a review found wrong stay in the list once
+mended (``notch_mip201`` and ``notch_mk100`` of isb_dor8_ss_1, ``steps_apart``
+and ``fingers_mqn049`` of isb_dlat_1). ``python3 -m isobleed.boxpoints --config`` writes the
 configuration from the records, and a test holds the committed one equal to
 it. A point that fails stays in the list as a row of ``signoff/pending``.

@@ -6,9 +6,9 @@ from pathlib import Path
 from . import ROOT, lef
 from .circuit import RecordError, box, cdl, read_record
 from .circuit import key as device_key
-from .domino import SIZE_STEP, DrawError, Generator, build
+from .domino import SIZE_STEP, DrawError, build, generator_for
 
-CELLS = ["isb_dor8_fl_1", "isb_dor8_ss_1", "isb_dcmp4_ss_1"]
+CELLS = ["isb_dor8_fl_1", "isb_dor8_ss_1", "isb_dcmp4_ss_1", "isb_dlat_1"]
 CONFIG = ROOT / "signoff" / "box.toml"
 FOLDER = Path("build") / "box"
 # points that the review of the generator found wrong, kept in the list once mended: every device at the least
@@ -17,6 +17,10 @@ FOUND = {
     "isb_dor8_ss_1": [
         ("notch_mip201", {"MIP": {"w": 2.01}}),
         ("notch_mk100", {"MK": {"w": 1.00}, "MPRE": {"w": 2.00}, "MIP": {"w": 3.00}}),
+    ],
+    "isb_dlat_1": [
+        ("steps_apart", {"MFP1": {"w": 0.53}, "MQN": {"w": 1.02}}),
+        ("fingers_mqn049", {"MQN": {"w": 0.49}, "MQP": {"w": 1.07}}),
     ],
 }
 
@@ -50,17 +54,18 @@ def points(record):
     out.append(("mix_c", {k: ends(limits, k, int(i < half)) for i, k in enumerate(keys)}))
     out.append(("mix_d", {k: ends(limits, k, int(i >= half)) for i, k in enumerate(keys)}))
 
-    generator = Generator(record)
+    generator = generator_for(record)
     for key in keys:
         name = next(n for n in generator.devices if device_key(record, n) == key)
         fold = generator.fold_height(name)
         low, high = limits[key]["w"]
         # every fold inside the box, where the fingers outgrow the band once more
         count = 1
-        while low < count * fold < high:
-            suffix = f"{'' if count == 1 else count}_{key.lower()}"
-            out.append((f"fold{suffix}", {key: {"w": round(count * fold, 3)}}))
-            out.append((f"past{suffix}", {key: {"w": round(count * fold + SIZE_STEP, 3)}}))
+        while count * fold < high:
+            if count * fold > low:
+                suffix = f"{'' if count == 1 else count}_{key.lower()}"
+                out.append((f"fold{suffix}", {key: {"w": round(count * fold, 3)}}))
+                out.append((f"past{suffix}", {key: {"w": round(count * fold + SIZE_STEP, 3)}}))
             count += 1
     out += [(label, dict(least, **sizes)) for label, sizes in FOUND.get(record["name"], [])]
     return [variant(record, label, sizes) for label, sizes in out]

@@ -9,8 +9,8 @@ from . import ROOT
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
-STYLES = ("fl", "ss")
-FUNCTIONS = ("or", "compare")
+STYLES = ("fl", "ss", "static")
+FUNCTIONS = ("or", "compare", "latch")
 
 
 class RecordError(Exception):
@@ -109,9 +109,12 @@ def inputs_of(record):
 
 def devices(record):
     style, function = record["style"], record["function"]
-    if style not in STYLES or function not in FUNCTIONS or (function == "compare" and style != "ss"):
+    if style not in STYLES or function not in FUNCTIONS or (function == "compare" and style != "ss") \
+            or ((function == "latch") != (style == "static")):
         raise RecordError(f"{record['name']}: no topology for {function} in style {style}")
     inputs = inputs_of(record)
+    if function == "latch":
+        return latch(record)
     leg_source = "VSS" if style == "fl" else "FOOT"
     out = [
         Device("MPRE", PMOS, "DYN", "CLK", "VDD", *size(record, "MPRE")),
@@ -145,8 +148,33 @@ def devices(record):
     return out
 
 
+def latch(record):
+    """D and clock inverters, the transfer gate into S, the feedback from Q, off while CLK is high, and the output."""
+    if inputs_of(record) != 1:
+        raise RecordError(f"{record['name']}: a latch has one data input, not {record['inputs']}")
+    return [
+        Device("MCP", PMOS, "CLKN", "CLK", "VDD", *size(record, "MCP")),
+        Device("MCN", NMOS, "CLKN", "CLK", "VSS", *size(record, "MCN")),
+        Device("MDP", PMOS, "DN", "D", "VDD", *size(record, "MDP")),
+        Device("MDN", NMOS, "DN", "D", "VSS", *size(record, "MDN")),
+        Device("MTP", PMOS, "S", "CLKN", "DN", *size(record, "MTP")),
+        Device("MTN", NMOS, "S", "CLK", "DN", *size(record, "MTN")),
+        Device("MFP1", PMOS, "XP", "Q", "VDD", *size(record, "MFP1")),
+        Device("MFP2", PMOS, "S", "CLK", "XP", *size(record, "MFP2")),
+        Device("MFN2", NMOS, "S", "CLKN", "XN", *size(record, "MFN2")),
+        Device("MFN1", NMOS, "XN", "Q", "VSS", *size(record, "MFN1")),
+        Device("MQP", PMOS, "Q", "S", "VDD", *size(record, "MQP")),
+        Device("MQN", NMOS, "Q", "S", "VSS", *size(record, "MQN")),
+    ]
+
+
 def check_ports(record):
     inputs = inputs_of(record)
+    if record["function"] == "latch":
+        expected = ["D", "CLK", "Q", "VDD", "VSS"]
+        if list(record["ports"]) != expected:
+            raise RecordError(f"{record['name']}: ports {record['ports']} are not {expected}")
+        return expected
     if record["function"] == "compare":
         data = [f"A{i}" for i in range(inputs)] + [f"B{i}" for i in range(inputs)]
     else:
@@ -163,7 +191,7 @@ def _um(value):
 
 def subckt(record, prefix="M"):
     ports = check_ports(record)
-    direction = {"CLK": "I", "Z": "O", "VDD": "B", "VSS": "B"}
+    direction = {"CLK": "I", "Z": "O", "Q": "O", "VDD": "B", "VSS": "B"}
     pininfo = " ".join(f"{p}:{direction.get(p, 'I')}" for p in ports)
     lines = [f".SUBCKT {record['name']} {' '.join(ports)}", f"*.PININFO {pininfo}"]
     for d in devices(record):

@@ -179,6 +179,7 @@ class Island:
     net: str
     route: str              # "out" to the rail side, "in" to a level, "both", or "none" for a bare series node
     width: float = 0.0      # least width, for a pad placed over it
+    at: float = None        # contact centre from the left edge, where the contact may not be centred
     x: float = 0.0
     left: float = 0.0
     right: float = 0.0
@@ -210,20 +211,26 @@ class Chain:
             return f.nmos[1] - w, f.nmos[1]
         return f.pmos[0], f.pmos[0] + w
 
+    def fit(self, i):
+        """Neighbouring fingers, height, Gat.d steps and contact margins of island i."""
+        r = self.g.rules
+        contact, enclosure, to_gate = r["Cnt.a"], r["Cnt.c"], r["Cnt.f"]
+        left = self.fingers[i - 1] if i > 0 else None
+        right = self.fingers[i] if i < len(self.fingers) else None
+        bare = self.islands[i].route == "none"
+        height = max(([] if bare else [contact + 2 * enclosure]) + [f.w for f in (left, right) if f])
+        steps = [r["Gat.d"] if f and height > f.w + EPSILON else 0.0 for f in (left, right)]
+        inner_left = max(to_gate, steps[0] + enclosure) if left else enclosure
+        inner_right = max(to_gate, steps[1] + enclosure) if right else enclosure
+        return left, right, bare, height, steps, inner_left, inner_right
+
     def build(self, floor=None):
         g, r = self.g, self.g.rules
-        contact, enclosure, to_gate = r["Cnt.a"], r["Cnt.c"], r["Cnt.f"]
+        contact = r["Cnt.a"]
         step = r["Gat.d"]
-        tall = contact + 2 * enclosure
         x = 0.0
         for i, island in enumerate(self.islands):
-            left = self.fingers[i - 1] if i > 0 else None
-            right = self.fingers[i] if i < len(self.fingers) else None
-            bare = island.route == "none"
-            height = max(([] if bare else [tall]) + [f.w for f in (left, right) if f])
-            steps = [step if f and height > f.w + EPSILON else 0.0 for f in (left, right)]
-            inner_left = max(to_gate, steps[0] + enclosure) if left else enclosure
-            inner_right = max(to_gate, steps[1] + enclosure) if right else enclosure
+            left, right, bare, height, steps, inner_left, inner_right = self.fit(i)
             if bare:
                 # a series node between two gates: GatPoly spacing, and Gat.d beside any step
                 width = max(island.width, r["Gat.b"], steps[0] + steps[1] + r["Act.a"])
@@ -234,7 +241,14 @@ class Chain:
                 width = max(width, max(steps) + r["Act.c"])
             island.left = x
             island.right = x + width
-            island.x = g.snap(x + inner_left + (width - inner_left - inner_right) / 2)
+            if island.at is None or bare:
+                island.x = g.snap(x + inner_left + (width - inner_left - inner_right) / 2)
+            else:
+                low, high = inner_left + contact / 2, width - inner_right - contact / 2
+                if not low - EPSILON <= island.at <= high + EPSILON:
+                    raise DrawError(f"island {island.net}: a contact {island.at:.3f} from its edge is outside "
+                                    f"{low:.3f}..{high:.3f}")
+                island.x = g.snap(x + island.at)
             # activ: full height away from the gates, each gate's own height beside it
             lo, hi = self.extent(height)
             self.shapes.append(Shape("Activ", x + steps[0], lo, x + width - steps[1], hi))
@@ -296,12 +310,15 @@ class Generator:
         check_ports(record)
         self.devices = {d.name: d for d in devices(record)}
         self.function = record["function"]
-        self.frame = frame(self.style, self.rules, self.template, self.function)
+        self.frame = self.make_frame()
         self.board = Board(self.rules)
         self.grid = self.rules["grid"]
         self.margin = snap_up(max(self.edges().values()), self.grid)
         self.risers = []
         self.check_box()
+
+    def make_frame(self):
+        return frame(self.style, self.rules, self.template, self.function)
 
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 3)
@@ -966,8 +983,18 @@ UNDER_BRIDGE = ("MCAN", "MCBN")
 RECIPES = {("fl", "or"): "footless", ("ss", "or"): "stack_scheme", ("ss", "compare"): "compare"}
 
 
+def generator_for(record, rules=None, template=None):
+    if record.get("function") == "latch":
+        # the static latch has its own frame and recipe, built on the classes above
+        from .latch import Latch
+        return Latch(record, rules, template)
+    return Generator(record, rules, template)
+
+
 def build(record, rules=None, template=None):
-    generator = Generator(record, rules, template)
+    generator = generator_for(record, rules, template)
+    if generator.function == "latch":
+        return generator.draw()
     recipe = RECIPES.get((generator.style, generator.function))
     if recipe is None:
         raise DrawError(f"{record['name']}: no layout for {generator.function} in style {generator.style}")

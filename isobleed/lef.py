@@ -37,8 +37,8 @@ SUPPLIES = {
     "VSS": ("INOUT", "GROUND"),
 }
 SIGNALS = (
-    (re.compile(r"A\d+|B\d+|CLK"), ("INPUT", "SIGNAL")),
-    (re.compile(r"Z"), ("OUTPUT", "SIGNAL")),
+    (re.compile(r"A\d+|B\d+|CLK|D"), ("INPUT", "SIGNAL")),
+    (re.compile(r"Z|Q"), ("OUTPUT", "SIGNAL")),
 )
 
 

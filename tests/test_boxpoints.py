@@ -6,7 +6,7 @@ from isobleed import ROOT
 from isobleed.boxpoints import FOUND, CELLS, CONFIG, FOLDER, config, draws, points, variant, write
 from isobleed.circuit import box, devices, read_record
 from isobleed.circuit import key as device_key
-from isobleed.domino import Generator
+from isobleed.domino import generator_for
 
 RECORDS = {name: read_record(ROOT / "cells" / f"{name}.toml") for name in CELLS}
 POINTS = {name: points(copy.deepcopy(record)) for name, record in RECORDS.items()}
@@ -18,7 +18,7 @@ def labelled(name):
 
 def folds(name):
     record = RECORDS[name]
-    generator = Generator(record)
+    generator = generator_for(record)
     out = {}
     for device in devices(record):
         out.setdefault(device_key(record, device.name), generator.fold_height(device.name))
@@ -35,17 +35,22 @@ def on_grid(value):
 def test_point_labels(name):
     limits = box(RECORDS[name])
     fold = folds(name)
-    inside = [key for key in limits if limits[key]["w"][0] < fold[key] < limits[key]["w"][1]]
     expected = ["least", "greatest", "mix_a", "mix_b", "mix_c", "mix_d"]
-    for key in inside:
-        expected += [f"fold_{key.lower()}", f"past_{key.lower()}"]
-        count = 2
-        while limits[key]["w"][0] < count * fold[key] < limits[key]["w"][1]:
-            expected += [f"fold{count}_{key.lower()}", f"past{count}_{key.lower()}"]
+    inside = []
+    for key in limits:
+        low, high = limits[key]["w"]
+        # every multiple of the fold inside the box, also where the least width lies past the first
+        count = 1
+        while count * fold[key] < high:
+            if count * fold[key] > low:
+                suffix = f"{'' if count == 1 else count}_{key.lower()}"
+                expected += [f"fold{suffix}", f"past{suffix}"]
+                inside.append(key)
             count += 1
     expected += [label for label, _ in FOUND.get(name, [])]
     assert list(labelled(name)) == expected
-    assert ("fold_mk" in labelled(name)) == (limits["MK"]["w"][1] > fold["MK"])
+    if "MK" in limits:
+        assert ("fold_mk" in labelled(name)) == (limits["MK"]["w"][1] > fold["MK"])
     assert inside, "no device folds inside its box"
 
 
@@ -64,12 +69,12 @@ def test_past_is_one_step_above_fold(name):
     record = RECORDS[name]
     variants = labelled(name)
     fold = folds(name)
-    pairs = [label[5:] for label in variants if label.startswith("fold_")]
-    for key in pairs:
+    pairs = [label[4:].split("_", 1) for label in variants if label.startswith("fold")]
+    for count, key in pairs:
         upper = key.upper()
-        at = variants[f"fold_{key}"]["devices"]
-        past = variants[f"past_{key}"]["devices"]
-        assert at[upper]["w"] == pytest.approx(fold[upper])
+        at = variants[f"fold{count}_{key}"]["devices"]
+        past = variants[f"past{count}_{key}"]["devices"]
+        assert at[upper]["w"] == pytest.approx(int(count or 1) * fold[upper])
         assert round(past[upper]["w"] - at[upper]["w"], 3) == 0.01
         others = {k: v for k, v in record["devices"].items() if k != upper}
         assert {k: v for k, v in past.items() if k != upper} == others

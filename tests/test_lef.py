@@ -245,8 +245,8 @@ def test_label_on_no_metal(tmp_path):
 
 
 def test_port_with_no_direction(tmp_path):
-    fixture.draw(tmp_path, ports=fixture.PORTS + ["Q"], labels=fixture.LABELS + [("Q", 900, 2330)])
-    with pytest.raises(lef.LefError, match="port Q has no known direction"):
+    fixture.draw(tmp_path, ports=fixture.PORTS + ["QN"], labels=fixture.LABELS + [("QN", 900, 2330)])
+    with pytest.raises(lef.LefError, match="port QN has no known direction"):
         lef.write(NAME, root=tmp_path)
 
 
