@@ -149,9 +149,9 @@ def test_cell_not_in_liberty_refused(library):
         build(library, "isb_dor8_ss_1")
 
 
-def test_compare_cell_refused_and_nothing_written(tmp_path, capsys):
+def test_cell_missing_from_liberty_refused_and_nothing_written(tmp_path, capsys):
     assert main(["--lib", str(LIBRARY), "--out", str(tmp_path), "isb_dor8_fl_1", "isb_dcmp4_ss_1"]) == 1
-    assert "function compare" in capsys.readouterr().err
+    assert "isb_dcmp4_ss_1: not in the Liberty file" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
 
 
