@@ -37,6 +37,12 @@ SEARCH_STEPS = 16
 FINE = 0.25e-12
 REFINE = 5e-12
 
+# a long value is refined only to this share of itself, a tenth of its guard
+FINE_SHARE = 1e-3
+
+# a value that fails at another slew pair is bracketed from below by steps that double from this
+CLIMB = 2e-12
+
 # a hold keeps the Z rise within this push-out of the leg held high
 PUSH_OUT = 0.01
 
@@ -90,9 +96,11 @@ def full(slew):
 
 def settle(load, cell=None):
     # generous: the library's weakest output takes under 10 kohm at ss, the kit's
-    # four-PMOS pull-up of sg13g2_nor4_1 about 20 kohm
+    # four-PMOS pull-up of sg13g2_nor4_1 about 20 kohm; a compare cell's legs take
+    # about 1 ns at ss to discharge DYN through the FOOT bridge
     ohms = 60e3 if cell is not None and cell.style == "static" else 30e3
-    return 0.5e-9 + ohms * load
+    base = 1.5e-9 if cell is not None and cell.bits else 0.5e-9
+    return base + ohms * load
 
 
 @dataclass
@@ -117,6 +125,7 @@ class Cell:
     function: str = ""
     area: float = 0.0
     legs: list = field(default_factory=list)
+    bits: list = field(default_factory=list)
 
 
 # decks
@@ -173,6 +182,7 @@ def refine(cell, corner, folder, make, holds, value, safe_side):
     runs = 0
     with Session(folder, deck(cell, corner, make(value), options=ACCURATE)) as session:
 
+        @remembered
         def accurate(candidate):
             nonlocal runs
             runs += 1
@@ -180,8 +190,31 @@ def refine(cell, corner, folder, make, holds, value, safe_side):
             return holds(session.point(parameters(point), analysis(point, accurate=True), point.measures))
 
         safe, unsafe = widened(accurate, value, safe_side)
-        found = bisect(accurate, safe, unsafe, resolution=FINE)
+        found = bisect(accurate, safe, unsafe, resolution=max(FINE, FINE_SHARE * abs(value)))
     return guarded(found, safe_side), runs
+
+
+def climbed(holds, failing, limit, first=CLIMB):
+    """(safe, unsafe): the first of the doubling steps above a failing value that holds, and the step
+    below it; limit, which must hold, where none does before it."""
+    step, unsafe = first, failing
+    while failing + step < limit:
+        if holds(failing + step):
+            return failing + step, unsafe
+        unsafe = failing + step
+        step *= 2
+    return limit, unsafe
+
+
+def remembered(run):
+    """run() once for each set of arguments: the searches try bracket ends and failing values again."""
+    seen = {}
+
+    def wrapped(*arguments):
+        if arguments not in seen:
+            seen[arguments] = run(*arguments)
+        return seen[arguments]
+    return wrapped
 
 
 def widened(holds, value, safe_side, tries=4):
@@ -302,10 +335,20 @@ def domino_cell(name, netlist):
         ports = check_ports(record)
     except RecordError as err:
         raise CharacteriseError(str(err)) from None
-    if record["function"] != "or":
-        raise CharacteriseError(f"{name}: only OR cells are characterised so far")
+    if record["function"] == "latch":
+        return latch_char.own_cell(name, netlist, ports)
+    if record["function"] not in ("or", "compare"):
+        raise CharacteriseError(f"{name}: only OR and compare cells are characterised so far")
     inputs = [port for port in ports if port not in ("CLK", "Z", "VDD", "VSS")]
-    return Cell(name, ports, Path(netlist), ["CLK", *inputs], "Z", record["style"], record["function"], legs=inputs)
+    bits = []
+    if record["function"] == "compare":
+        if record["style"] != "ss":
+            raise CharacteriseError(f"{name}: only stack-scheme compare cells are characterised so far")
+        bits = [(f"A{index}", f"B{index}") for index in range(record["inputs"])]
+        if sorted(pin for bit in bits for pin in bit) != sorted(inputs):
+            raise CharacteriseError(f"{name}: the ports are not A0..A{record['inputs'] - 1} and B0..B{record['inputs'] - 1}")
+    return Cell(name, ports, Path(netlist), ["CLK", *inputs], "Z", record["style"], record["function"], legs=inputs,
+                bits=bits)
 
 
 def kit_cell(name, netlist, kit):
@@ -432,6 +475,77 @@ def sensitising(cell, pin):
     return found
 
 
+# compare cells: bit n opens leg a (An and BNn) when An > Bn, and leg b (ANn and Bn) when Bn > An
+
+def with_legs(cell, legs, side):
+    """Input levels with the bits in legs ({index: 'a' or 'b'}) mismatched and the rest matched at side's levels."""
+    levels = {}
+    rest = iter(side)
+    for index, (a, b) in enumerate(cell.bits):
+        if index in legs:
+            levels[a], levels[b] = (1, 0) if legs[index] == "a" else (0, 1)
+        else:
+            levels[a] = levels[b] = next(rest)
+    return levels
+
+
+def leg_states(cell, count):
+    """Every state with exactly count bits mismatched, the other bits matched at either level."""
+    width = len(cell.bits)
+    return [with_legs(cell, dict(zip(chosen, kinds)), side)
+            for chosen in combinations(range(width), count)
+            for kinds in product("ab", repeat=count)
+            for side in product((0, 1), repeat=width - count)]
+
+
+def partner(cell, pin):
+    for a, b in cell.bits:
+        if pin in (a, b):
+            return b if pin == a else a
+    raise CharacteriseError(f"{cell.name}: {pin} is in no bit")
+
+
+def pin_sides(cell, pin, rising):
+    """States from which the pin's edge opens a leg: its bit matched, every other bit matched."""
+    level = 0 if rising else 1
+    others = [bit for bit in cell.bits if pin not in bit]
+    states = []
+    for side in product((0, 1), repeat=len(others)):
+        levels = {pin: level, partner(cell, pin): level}
+        for (a, b), bit_level in zip(others, side):
+            levels[a] = levels[b] = bit_level
+        states.append(levels)
+    return states
+
+
+def pin_when(cell, pin, rising):
+    other = partner(cell, pin)
+    terms = [other if not rising else f"!{other}"]
+    terms += [f"!({a}^{b})" for a, b in cell.bits if pin not in (a, b)]
+    return "&".join(terms)
+
+
+def legs_on(cell, state):
+    if cell.bits:
+        return sum(state.get(a, 0) != state.get(b, 0) for a, b in cell.bits)
+    return sum(state.values())
+
+
+def single_when(cell):
+    if cell.bits:
+        return " | ".join("(" + "&".join(f"({c}^{d})" if (c, d) == bit else f"!({c}^{d})" for c, d in cell.bits) + ")"
+                          for bit in cell.bits)
+    return " | ".join(f"({condition({name: int(name == leg) for name in cell.legs})})" for leg in cell.legs)
+
+
+def several_when(cell):
+    if cell.bits:
+        anything = " | ".join(f"({a}^{b})" for a, b in cell.bits)
+    else:
+        anything = " | ".join(cell.legs)
+    return f"({anything}) & !({single_when(cell)})"
+
+
 # points
 
 def constant(level):
@@ -456,28 +570,38 @@ def supply_measures(begin, end):
 
 def data_rise(cell, corner, pin, slew, load):
     """A leg input rising while CLK is high, then falling again."""
+    return data_edge(cell, corner, pin, True, {}, slew, load)
+
+
+def data_edge(cell, corner, pin, rising, side, slew, load):
+    """An input edge while CLK is high that opens a leg, then the edge back; side holds the other inputs."""
     vdd = CORNERS[corner].supply
     fast = full(FAST)
     start = START + fast + 0.3e-9
-    rise = full(slew)
-    fall = start + rise + settle(load, cell)
-    stop = fall + rise + 0.3e-9
+    edge = full(slew)
+    back = start + edge + settle(load, cell)
+    stop = back + edge + 0.3e-9
     sources = {"CLK": ramp(START, FAST, 0, vdd)}
-    times = (start, start + rise, fall, fall + rise)
+    times = (start, start + edge, back, back + edge)
+    first, second = (0, vdd) if rising else (vdd, 0)
     for name in cell.legs:
-        # the other legs keep the same breakpoints, so that one session can step the pin
-        levels = (0, vdd, vdd, 0) if name == pin else (0, 0, 0, 0)
+        # the other inputs keep the same breakpoints, so that one session can step the pin
+        if name == pin:
+            levels = (first, second, second, first)
+        else:
+            levels = (vdd * side.get(name, 0),) * 4
         sources[name] = list(zip(times, levels))
     z, node = cell.output.lower(), f"v{pin.lower()}"
+    rise_window, fall_window = ((start, back), (back, stop)) if rising else ((back, stop), (start, back))
     measures = [
-        f"meas tran t_in when v({pin.lower()})={MIDDLE * vdd:.6g} rise=1",
+        f"meas tran t_in when v({pin.lower()})={MIDDLE * vdd:.6g} {'rise' if rising else 'fall'}=1",
         *measures_out(z, vdd, True),
-        f"meas tran level_end find v({z}) at={fall:.6g}",
-        *supply_measures(start, fall),
-        f"meas tran q_pin_rise integ i({node}) from={start:.6g} to={fall:.6g}",
-        f"meas tran q_pin_fall integ i({node}) from={fall:.6g} to={stop:.6g}",
+        f"meas tran level_end find v({z}) at={back:.6g}",
+        *supply_measures(start, back),
+        f"meas tran q_pin_rise integ i({node}) from={rise_window[0]:.6g} to={rise_window[1]:.6g}",
+        f"meas tran q_pin_fall integ i({node}) from={fall_window[0]:.6g} to={fall_window[1]:.6g}",
     ]
-    return Point(sources, load, stop, measures, step=min(rise, 20e-12) / 10)
+    return Point(sources, load, stop, measures, step=min(edge, 20e-12) / 10)
 
 
 def clock_fall(cell, corner, state, slew, load):
@@ -560,11 +684,12 @@ def through(cell, corner, pin, side, slew, load):
 
 
 
-def setup_point(cell, corner, falling, setup, data_slew, clock_slew, load, marked=True):
-    """Inputs falling together `setup` before the CLK rise, both at their 50% points."""
+def setup_point(cell, corner, falling, setup, data_slew, clock_slew, load, marked=True, rising=(), held=None):
+    """Inputs moving together `setup` before the CLK rise, both at their 50% points; held sets the others."""
     vdd = CORNERS[corner].supply
     data, clock = full(data_slew), full(clock_slew)
-    middle = START + 0.2e-9 + data + clock
+    # the earlier ramp starts 0.2 ns in: a fine run keeps a 1 ps step over any flat lead-in
+    middle = START + 0.2e-9 + max(clock / 2, setup + data / 2)
     # a breakpoint at the CLK 50% point puts a coarse time step where the window opens; the
     # fine settings need none, and with one ngspice stops when a data edge ends next to it
     sources = {"CLK": [(middle - clock / 2, 0), (middle, vdd / 2), (middle + clock / 2, vdd)]}
@@ -574,13 +699,49 @@ def setup_point(cell, corner, falling, setup, data_slew, clock_slew, load, marke
     for name in cell.legs:
         if name in falling:
             sources[name] = [(edge - data / 2, vdd), (edge + data / 2, 0)]
+        elif name in rising:
+            sources[name] = [(edge - data / 2, 0), (edge + data / 2, vdd)]
         else:
-            sources[name] = constant(0)
+            sources[name] = constant(vdd * (held or {}).get(name, 0))
     # DYN is lowest before the later edge ends, and the keeper has restored it 1 ns after
     stop = max(middle + clock / 2, edge + data / 2) + 1e-9
     measures = [f"meas tran dyn_least min v(xdut.dyn) from={middle:.6g} to={stop:.6g}",
                 f"meas tran dyn_open find v(xdut.dyn) at={middle:.6g}"]
     return Point(sources, load, stop, measures, step=min(data, clock, 20e-12) / 10)
+
+
+@dataclass
+class Edges:
+    """Inputs that move together in a constraint search, and the levels of the others."""
+
+    name: str
+    falling: tuple = ()
+    rising: tuple = ()
+    held: dict = field(default_factory=dict)
+
+    @property
+    def moving(self):
+        return [*self.falling, *self.rising]
+
+
+def setup_kinds(cell):
+    """Every edge that turns legs off, all bits together: a compare cell goes from a mismatch to a match."""
+    if not cell.bits:
+        return [Edges("fall", falling=tuple(cell.legs))]
+    a_pins, b_pins = [a for a, _ in cell.bits], [b for _, b in cell.bits]
+    return [Edges("A_rise", rising=tuple(a_pins), held={pin: 1 for pin in b_pins}),
+            Edges("A_fall", falling=tuple(a_pins), held={pin: 0 for pin in b_pins}),
+            Edges("B_rise", rising=tuple(b_pins), held={pin: 1 for pin in a_pins}),
+            Edges("B_fall", falling=tuple(b_pins), held={pin: 0 for pin in a_pins})]
+
+
+def window_kinds(cell):
+    """Every edge that opens legs after the CLK fall, all bits together from a match."""
+    a_pins, b_pins = [a for a, _ in cell.bits], [b for _, b in cell.bits]
+    return [Edges("A_rise", rising=tuple(a_pins), held={pin: 0 for pin in b_pins}),
+            Edges("A_fall", falling=tuple(a_pins), held={pin: 1 for pin in b_pins}),
+            Edges("B_rise", rising=tuple(b_pins), held={pin: 0 for pin in a_pins}),
+            Edges("B_fall", falling=tuple(b_pins), held={pin: 1 for pin in a_pins})]
 
 
 def aligned(setup, slews, factors=None):
@@ -591,41 +752,46 @@ def aligned(setup, slews, factors=None):
     return [(slew, clock) for slew in data for clock in slews]
 
 
-def setup_ends(data_slew, clock_slew):
-    # safe: the inputs are low before CLK starts to rise; unsafe: they fall long after it is high
+def setup_ends(data_slew, clock_slew, cell=None):
+    # safe: the inputs are low before CLK starts to rise; unsafe: they fall long after it is high.
+    # A compare cell's rising input turns its leg off only through a complement inverter, which
+    # at ss still leaves the leg half on 80 ps after the edge.
     data, clock = full(data_slew), full(clock_slew)
-    return data / 2 + clock / 2 + 0.05e-9, -(data / 2 + clock / 2 + 1e-9)
+    inverter = 0.3e-9 if cell is not None and cell.bits else 0.0
+    return data / 2 + clock / 2 + 0.05e-9 + inverter, -(data / 2 + clock / 2 + 1e-9)
 
 
 def setup_search(task):
     """Worker: the least setup that holds at every pair of slews, one session."""
-    cell, corner, folder, slews, load = task
+    cell, corner, folder, slews, load, kind = task
     vdd = CORNERS[corner].supply
-    falling = list(cell.legs)
+    falling, moving = list(kind.falling), {"rising": kind.rising, "held": kind.held}
     pairs = [(data, clock) for data in slews for clock in slews]
     before = child_seconds()
     runs = 0
-    first = setup_point(cell, corner, falling, 0.0, *pairs[0], load)
+    first = setup_point(cell, corner, falling, 0.0, *pairs[0], load, **moving)
     with Session(folder, deck(cell, corner, first)) as session:
 
-        def holds_at(pair):
-            def holds(setup):
-                nonlocal runs
-                runs += 1
-                point = setup_point(cell, corner, falling, setup, *pair, load)
-                figures = session.point(parameters(point), analysis(point), point.measures)
-                return min(figures["dyn_least"], figures["dyn_open"]) >= DYN_HELD * vdd
-            return holds
+        @remembered
+        def judged(setup, pair):
+            nonlocal runs
+            runs += 1
+            point = setup_point(cell, corner, falling, setup, *pair, load, **moving)
+            figures = session.point(parameters(point), analysis(point), point.measures)
+            return min(figures["dyn_least"], figures["dyn_open"]) >= DYN_HELD * vdd
 
-        safe, unsafe = setup_ends(*pairs[0])
+        def holds_at(pair):
+            return lambda setup: judged(setup, pair)
+
+        safe, unsafe = setup_ends(*pairs[0], cell)
         value = bisect(holds_at(pairs[0]), safe, unsafe)
         binding = pairs[0]
         for pair in pairs[1:]:
             holds = holds_at(pair)
             if holds(value):
                 continue
-            safe, _ = setup_ends(*pair)
-            value = bisect(holds, safe, value)
+            safe, _ = setup_ends(*pair, cell)
+            value = bisect(holds, *climbed(holds, value, safe))
             binding = pair
 
         # the dip that the falling inputs couple onto DYN is deepest in the window when their
@@ -638,8 +804,8 @@ def setup_search(task):
             for pair in failing:
                 holds = holds_at(pair)
                 if not holds(value):
-                    safe, _ = setup_ends(*pair)
-                    value = bisect(holds, safe, value)
+                    safe, _ = setup_ends(*pair, cell)
+                    value = bisect(holds, *climbed(holds, value, safe))
                     binding = pair
         else:
             raise CharacteriseError(f"{cell.name} at {corner}: the setup still moves after {ALIGN_ROUNDS} rounds")
@@ -647,22 +813,26 @@ def setup_search(task):
     # the value again with the settings of the project's benches, at the binding pair and then
     # at the slews aligned with it, where the coarse settings misplace DYN by a millivolt
     fine = Path(folder).with_name(Path(folder).name + "-fine")
-    unmarked = setup_point(cell, corner, falling, 0.0, *pairs[0], load, marked=False)
+    unmarked = setup_point(cell, corner, falling, 0.0, *pairs[0], load, marked=False, **moving)
     with Session(fine, deck(cell, corner, unmarked, options=ACCURATE)) as session:
 
+        @remembered
+        def judged_finely(setup, pair):
+            nonlocal runs
+            runs += 1
+            point = setup_point(cell, corner, falling, setup, *pair, load, marked=False, **moving)
+            figures = session.point(parameters(point), analysis(point, accurate=True), point.measures)
+            return min(figures["dyn_least"], figures["dyn_open"]) >= DYN_HELD * vdd
+
         def accurate_at(pair):
-            def holds(setup):
-                nonlocal runs
-                runs += 1
-                point = setup_point(cell, corner, falling, setup, *pair, load, marked=False)
-                figures = session.point(parameters(point), analysis(point, accurate=True), point.measures)
-                return min(figures["dyn_least"], figures["dyn_open"]) >= DYN_HELD * vdd
-            return holds
+            return lambda setup: judged_finely(setup, pair)
 
         holds = accurate_at(binding)
         value = guarded(bisect(holds, *widened(holds, value, +1), resolution=FINE), +1)
         for _ in range(ALIGN_ROUNDS):
-            failing = [pair for pair in aligned(value, slews, VERIFIED) if not accurate_at(pair)(value)]
+            # the coarse rounds ran the aligned slews at every CLK slew; the fine ones take the binding CLK slew
+            failing = [pair for pair in aligned(value, slews, VERIFIED)
+                       if pair[1] == binding[1] and not accurate_at(pair)(value)]
             if not failing:
                 break
             for pair in failing:
@@ -673,8 +843,11 @@ def setup_search(task):
                     binding = pair
         else:
             raise CharacteriseError(f"{cell.name} at {corner}: the fine setup still moves after {ALIGN_ROUNDS} rounds")
-    return {"value": value, "data_slew": binding[0], "clock_slew": binding[1], "inputs": falling,
-            "load": load, "runs": runs}, child_seconds() - before
+    result = {"value": value, "data_slew": binding[0], "clock_slew": binding[1], "inputs": kind.moving,
+              "load": load, "runs": runs}
+    if cell.bits:
+        result.update(edge="rise" if kind.rising else "fall", held=dict(kind.held))
+    return result, child_seconds() - before
 
 
 def hold_point(cell, corner, leg, hold, data_slew, clock_slew, load):
@@ -709,6 +882,7 @@ def hold_search(task):
     first = hold_point(cell, corner, leg, 0.0, *pairs[0], load)
     with Session(folder, deck(cell, corner, first)) as session:
 
+        @remembered
         def run(hold, pair):
             nonlocal runs
             runs += 1
@@ -738,10 +912,86 @@ def hold_search(task):
         for pair in pairs[1:]:
             holds = holds_at(pair)
             if not holds(value):
-                value = bisect(holds, held(pair), value)
+                value = bisect(holds, *climbed(holds, value, held(pair)))
                 binding = pair
     return {"value": guarded(value, +1), "data_slew": binding[0], "clock_slew": binding[1], "leg": leg,
             "load": load, "runs": runs}, child_seconds() - before
+
+
+def window_reach(data_slew, clock_slew):
+    # safe: the edges start after CLK is low; unsafe: they end long before it starts to fall
+    data, clock = full(data_slew), full(clock_slew)
+    return data / 2 + clock / 2 + 0.05e-9, -(data / 2 + clock / 2 + 1e-9)
+
+
+def window_point(cell, corner, kind, end, data_slew, clock_slew, load):
+    """Inputs moving together `end` after the CLK fall, from a match to states that open legs.
+
+    CLK then stays low until every edge that the search tries has settled, and rises with the
+    fastest slew; Z must stay low from the evaluation to that rise, and DYN be precharged at it.
+    """
+    vdd = CORNERS[corner].supply
+    data, clock, fast = full(data_slew), full(clock_slew), full(FAST)
+    late, _ = window_reach(data_slew, clock_slew)
+    # the evaluation settles for 0.3 ns before CLK or the edges start to move
+    middle = START + fast + 0.3e-9 + max(clock / 2, data / 2 - end)
+    falls = middle - clock / 2
+    back = middle + late + data / 2 + 1e-9
+    sources = {"CLK": [(START, 0), (START + fast, vdd), (falls, vdd), (falls + clock, 0), (back, 0),
+                       (back + fast, vdd)]}
+    edge = middle + end
+    for name in cell.legs:
+        if name in kind.falling:
+            sources[name] = [(edge - data / 2, vdd), (edge + data / 2, 0)]
+        elif name in kind.rising:
+            sources[name] = [(edge - data / 2, 0), (edge + data / 2, vdd)]
+        else:
+            sources[name] = constant(vdd * kind.held.get(name, 0))
+    rise = back + fast / 2
+    z = cell.output.lower()
+    measures = [f"meas tran z_peak max v({z}) from={START + fast + 0.2e-9:.6g} to={rise:.6g}",
+                f"meas tran dyn_back find v(xdut.dyn) at={rise:.6g}"]
+    return Point(sources, load, rise + 0.02e-9, measures, step=min(data, clock, 20e-12) / 10)
+
+
+def window_holds(vdd, figures):
+    return figures["z_peak"] <= LEVEL_LOW * vdd and figures["dyn_back"] >= DYN_HELD * vdd
+
+
+def window_search(task):
+    """Worker: the earliest edge after the CLK fall that leaves Z low and DYN precharged, at every pair."""
+    cell, corner, folder, slews, load, kind = task
+    vdd = CORNERS[corner].supply
+    pairs = [(data, clock) for data in slews for clock in slews]
+    before = child_seconds()
+    runs = 0
+    first = window_point(cell, corner, kind, 0.0, *pairs[0], load)
+    with Session(folder, deck(cell, corner, first)) as session:
+
+        @remembered
+        def judged(end, pair):
+            nonlocal runs
+            runs += 1
+            point = window_point(cell, corner, kind, end, *pair, load)
+            return window_holds(vdd, session.point(parameters(point), analysis(point), point.measures))
+
+        def holds_at(pair):
+            return lambda end: judged(end, pair)
+
+        value = bisect(holds_at(pairs[0]), *window_reach(*pairs[0]))
+        binding = pairs[0]
+        for pair in pairs[1:]:
+            holds = holds_at(pair)
+            if not holds(value):
+                value = bisect(holds, *climbed(holds, value, window_reach(*pair)[0]))
+                binding = pair
+
+    value, extra = refine(cell, corner, Path(folder).with_name(Path(folder).name + "-fine"),
+                          lambda end: window_point(cell, corner, kind, end, *binding, load),
+                          lambda figures: window_holds(vdd, figures), value, +1)
+    return {"value": value, "data_slew": binding[0], "clock_slew": binding[1], "inputs": kind.moving,
+            "edge": "rise" if kind.rising else "fall", "held": dict(kind.held), "load": load,
+            "runs": runs + extra}, child_seconds() - before
 
 
 def pulse_clock(start, slew, width, vdd):
@@ -755,7 +1005,7 @@ def pulse_clock(start, slew, width, vdd):
     return [(start, vdd), (start + turn, bottom), (start + turn + FLAT, bottom), (start + 2 * turn + FLAT, vdd)]
 
 
-def pulse_point(cell, corner, legs, width, slew, load, setup):
+def pulse_point(cell, corner, legs, width, slew, load, setup, held=None):
     vdd = CORNERS[corner].supply
     fast = full(FAST)
     # Z needs only to be high before CLK falls, which z_high checks, not to settle for an energy
@@ -772,6 +1022,9 @@ def pulse_point(cell, corner, legs, width, slew, load, setup):
         times = (START, release - fast / 2, release + fast / 2)
         levels = {True: (vdd, vdd, 0), False: (0, 0, 0)}
     sources = {name: list(zip(times, levels[name in legs])) for name in cell.legs}
+    for name, level in (held or {}).items():
+        if name not in legs:
+            sources[name] = list(zip(times, (vdd * level,) * len(times)))
     sources["CLK"] = [(START, 0), (START + fast, vdd), *pulse_clock(falls, slew, width, vdd)]
     stop = back + 0.02e-9
     measures = [
@@ -791,27 +1044,28 @@ def precharged(cell, vdd, figures):
 
 def pulse_search(task):
     """Worker: the least CLK low pulse after an evaluation, at the largest load and CLK slew."""
-    cell, corner, folder, legs, slews, load, setup = task
+    cell, corner, folder, legs, slews, load, setup, held = task
     vdd = CORNERS[corner].supply
     slew = max(slews)
     before = child_seconds()
     runs = 0
-    first = pulse_point(cell, corner, legs, 2 * full(slew), slew, load, setup)
+    first = pulse_point(cell, corner, legs, 2 * full(slew), slew, load, setup, held)
     with Session(folder, deck(cell, corner, first)) as session:
 
+        @remembered
         def holds(width):
             nonlocal runs
             runs += 1
-            point = pulse_point(cell, corner, legs, width, slew, load, setup)
+            point = pulse_point(cell, corner, legs, width, slew, load, setup, held)
             return precharged(cell, vdd, session.point(parameters(point), analysis(point), point.measures))
 
         value = bisect(holds, full(slew) + 5e-9, 1e-12)
 
     value, extra = refine(cell, corner, Path(folder).with_name(Path(folder).name + "-fine"),
-                          lambda width: pulse_point(cell, corner, legs, width, slew, load, setup),
+                          lambda width: pulse_point(cell, corner, legs, width, slew, load, setup, held),
                           lambda figures: precharged(cell, vdd, figures), value, +1)
     with Session(Path(folder).with_name(Path(folder).name + "-fastest"), deck(cell, corner, first)) as session:
-        point = pulse_point(cell, corner, legs, value, min(slews), load, setup)
+        point = pulse_point(cell, corner, legs, value, min(slews), load, setup, held)
         if not precharged(cell, vdd, session.point(parameters(point), analysis(point), point.measures)):
             raise CharacteriseError(f"{cell.name}: the fastest CLK slew fails at the pulse {value:.4g}")
     return {"value": value, "clock_slew": slew, "load": load, "legs": list(legs), "runs": runs + extra + 1}, \
@@ -832,6 +1086,16 @@ def leakage_states(cell):
     precharged = {"dyn": 1, cell.output: 0}
     states.append((condition({"CLK": 0, **none}), {"CLK": 0, **none}, precharged))
     states.append((condition({"CLK": 1, **none}, held={cell.output: 0}), {"CLK": 1, **none}, precharged))
+    if cell.bits:
+        # a compare cell holds in either match, evaluates with a bit mismatched, and may see
+        # every bit mismatched while CLK is low
+        ones = {name: 1 for name in cell.legs}
+        first = with_legs(cell, {0: "a"}, (0,) * (len(cell.bits) - 1))
+        every = with_legs(cell, dict.fromkeys(range(len(cell.bits)), "a"), ())
+        return [*states,
+                (condition({"CLK": 1, **ones}, held={cell.output: 0}), {"CLK": 1, **ones}, precharged),
+                (condition({"CLK": 1, **first}), {"CLK": 1, **first}, {"dyn": 0, cell.output: 1}),
+                (condition({"CLK": 0, **every}), {"CLK": 0, **every}, precharged)]
     first = {**none, cell.legs[0]: 1}
     states.append((condition({"CLK": 1, **first}), {"CLK": 1, **first}, {"dyn": 0, cell.output: 1}))
     # after an evaluation whose inputs have fallen, DYN floats; at DC it settles where MIN and MIP both conduct
@@ -919,10 +1183,11 @@ class Table:
     slews: list
     loads: list
     values: dict = field(default_factory=dict)
+    when: str = ""
 
     def point(self, slew, load):
-        if self.kind == "data_rise":
-            return data_rise(self.cell, self.corner, self.pin, slew, load)
+        if self.kind in ("data_rise", "data_fall"):
+            return data_edge(self.cell, self.corner, self.pin, self.kind == "data_rise", self.state, slew, load)
         if self.kind == "clock_fall":
             return clock_fall(self.cell, self.corner, self.state, slew, load)
         if self.kind == "clock_rise":
@@ -998,7 +1263,7 @@ def edges(table, pair, figures):
         result["charge_fall"] = figures["q_pin_fall"]
         return result
 
-    rising = table.kind in ("data_rise", "clock_rise")
+    rising = table.kind in ("data_rise", "data_fall", "clock_rise")
     if rising and figures["level_end"] < (1 - LEVEL_LOW) * vdd:
         raise CharacteriseError(f"{where}: Z settled at {figures['level_end']:.3g} V, not high")
     if not rising and (figures["level_start"] < (1 - LEVEL_LOW) * vdd or figures["level_end"] > LEVEL_LOW * vdd):
@@ -1011,7 +1276,7 @@ def edges(table, pair, figures):
         "slew": slew_of(figures, rising),
         "energy": energy,
     }
-    if table.kind == "data_rise":
+    if table.kind in ("data_rise", "data_fall"):
         result["charge_rise"] = -figures["q_pin_rise"]
         result["charge_fall"] = figures["q_pin_fall"]
     return result
@@ -1106,8 +1371,11 @@ def characterise(cells, corners, kit, run, subset=True):
         jobs += scans(plan, run)
         cell, corner = plan["cell"], plan["corner"]
         if cell.style == "ss":
-            task = (cell, corner, run.place(cell, corner, "setup"), plan["slews"], min(plan["loads"]))
-            jobs.append((setup_search, task, searched(plan, "setup")))
+            for kind in setup_kinds(cell):
+                label = "setup" if not cell.bits else f"setup-{kind.name}"
+                task = (cell, corner, run.place(cell, corner, label), plan["slews"], min(plan["loads"]), kind)
+                key = "setup" if not cell.bits else ("setups", kind.name)
+                jobs.append((setup_search, task, searched(plan, key)))
     run.batch(jobs)
 
     # tables, pins, leakage and the low pulses
@@ -1127,14 +1395,29 @@ def characterise(cells, corners, kit, run, subset=True):
         jobs.append(run.session(cell, corner, "clock-pin", [clock_pins(cell, corner)],
                                 searched(plan, "clock_pin", lambda figures: figures[0])))
         # a footless leg must be off in precharge; the others may be held, so the slowest precharge state is
+        held = {}
         if cell.style == "fl":
             legs = [name for name, level in plan["leg"].items() if level]
+        elif cell.bits:
+            # only the mismatched bits turn their legs off at the release; a matched bit stays put
+            state = plan["precharge"]
+            legs = [pin for bit in cell.bits for pin in bit if state[pin] and state[partner(cell, pin)] == 0]
+            held = {name: level for name, level in state.items() if name not in legs}
         else:
             legs = [name for name, level in plan["precharge"].items() if level]
-        setup = plan["setup"]["value"] if "setup" in plan else 0.0
-        task = (cell, corner, run.place(cell, corner, "pulse"), legs, plan["slews"], max(plan["loads"]), setup)
+        if cell.bits:
+            setup = max(plan["setups"][name]["value"] for name in ("A_fall", "B_fall"))
+        else:
+            setup = plan["setup"]["value"] if "setup" in plan else 0.0
+        task = (cell, corner, run.place(cell, corner, "pulse"), legs, plan["slews"], max(plan["loads"]), setup, held)
         jobs.append((pulse_search, task, searched(plan, "pulse")))
-        if cell.style == "ss":
+        if cell.bits:
+            # the end of the no-change window after the CLK fall, at the least load, where Z swings most
+            for kind in window_kinds(cell):
+                task = (cell, corner, run.place(cell, corner, f"window-{kind.name}"), plan["slews"],
+                        min(plan["loads"]), kind)
+                jobs.append((window_search, task, searched(plan, ("window", kind.name))))
+        elif cell.style == "ss":
             # a leg on at the CLK rise must stay on until Z has risen; the slowest leg alone is the worst
             leg = [name for name, level in plan["leg"].items() if level][0]
             task = (cell, corner, run.place(cell, corner, "hold"), leg, plan["slews"], max(plan["loads"]))
@@ -1164,9 +1447,13 @@ def characterise(cells, corners, kit, run, subset=True):
 
 
 def searched(plan, key, convert=None):
-    """A job's done() that keeps its result in the plan under key."""
+    """A job's done() that keeps its result in the plan under key, or under key[0] and key[1]."""
     def done(result):
-        plan[key] = convert(result) if convert else result
+        value = convert(result) if convert else result
+        if isinstance(key, tuple):
+            plan.setdefault(key[0], {})[key[1]] = value
+        else:
+            plan[key] = value
     return done
 
 
@@ -1178,26 +1465,49 @@ def scans(plan, run):
     def pick(what, states, delay):
         def done(figures):
             worst, _ = slowest([(tuple(sorted(state.items())), delay(point)) for state, point in zip(states, figures)])
-            plan[what] = dict(worst)
+            searched(plan, what)(dict(worst))
         return done
 
     jobs = []
     if cell.style == "static":
         plan["sides"] = {}
+        later = lambda point: max(crossing_delay(point, "t_in_a", "t_mid_a"), crossing_delay(point, "t_in_b", "t_mid_b"))
         for pin in cell.inputs:
             states = sensitising(cell, pin)
-            plan["sides"][pin] = states[0][0]
-            if len(states) > 1:
-                sides = [side for side, _ in states]
-                points = [through(cell, corner, pin, side, slew, load) for side in sides]
-                later = lambda point: max(crossing_delay(point, "t_in_a", "t_mid_a"),
-                                          crossing_delay(point, "t_in_b", "t_mid_b"))
-                jobs.append(run.session(cell, corner, f"scan-{pin}", points,
-                                        pick_side(plan, pin, sides, later)))
+            senses = sorted({sense for _, sense in states}, reverse=True)
+            for sense in senses:
+                # a binate pin gets an arc of each sense, each at its own slowest side
+                key = pin if len(senses) == 1 else (pin, sense)
+                sides = [side for side, found in states if found == sense]
+                plan["sides"][key] = sides[0]
+                if len(sides) > 1:
+                    points = [through(cell, corner, pin, side, slew, load) for side in sides]
+                    label = f"scan-{pin}" if len(senses) == 1 else f"scan-{pin}-{'positive' if sense else 'negative'}"
+                    jobs.append(run.session(cell, corner, label, points, pick_side(plan, key, sides, later)))
+        return jobs
+
+    delay = lambda point: crossing_delay(point, "t_in", "t_mid")
+    if cell.bits:
+        width = len(cell.bits)
+        single, double = leg_states(cell, 1), leg_states(cell, 2)
+        # the precharge is slowest with the most legs on; single legs beside the other bits at either level
+        precharge = [with_legs(cell, {index: leg}, (level,) * (width - 1))
+                     for index in range(width) for leg in "ab" for level in (0, 1)]
+        precharge += leg_states(cell, width)
+        for what, states in (("leg", single), ("pair", double)):
+            points = [clock_rise(cell, corner, state, slew, load) for state in states]
+            jobs.append(run.session(cell, corner, f"scan-evaluate-{what}", points, pick(what, states, delay)))
+        points = [clock_fall(cell, corner, state, slew, load) for state in precharge]
+        jobs.append(run.session(cell, corner, "scan-precharge", points, pick("precharge", precharge, delay)))
+        for pin in cell.legs:
+            for rising in (True, False):
+                states = pin_sides(cell, pin, rising)
+                points = [data_edge(cell, corner, pin, rising, state, slew, load) for state in states]
+                jobs.append(run.session(cell, corner, f"scan-{pin}-{'rise' if rising else 'fall'}", points,
+                                        pick(("sides", (pin, rising)), states, delay)))
         return jobs
 
     one_hot = [{name: int(name == leg) for name in cell.legs} for leg in cell.legs]
-    delay = lambda point: crossing_delay(point, "t_in", "t_mid")
     if cell.style == "fl":
         points = [data_rise(cell, corner, leg, slew, load) for leg in cell.legs]
         jobs.append(run.session(cell, corner, "scan-legs", points, pick("leg", one_hot, delay)))
@@ -1227,8 +1537,29 @@ def tables_of(plan):
         return Table(cell, corner, name, kind, pin, state, list(plan["slews"]), list(plan["loads"]))
 
     if cell.style == "static":
-        return [make(f"{pin}-{cell.output}", "through", pin, plan["sides"][pin]) for pin in cell.inputs]
-    tables = [make(f"{leg}-{cell.output}", "data_rise", leg, {}) for leg in cell.legs]
+        tables = []
+        for pin in cell.inputs:
+            if pin in plan["sides"]:
+                tables.append(make(f"{pin}-{cell.output}", "through", pin, plan["sides"][pin]))
+                continue
+            for sense in (True, False):
+                table = make(f"{pin}-{cell.output}-{'positive' if sense else 'negative'}", "through", pin,
+                             plan["sides"][(pin, sense)])
+                sides = [side for side, found in sensitising(cell, pin) if found == sense]
+                table.when = " | ".join(f"({condition(side)})" for side in sides) if len(sides) > 1 else condition(sides[0])
+                tables.append(table)
+        return tables
+    if cell.bits:
+        tables = []
+        for pin in cell.legs:
+            for rising in (True, False):
+                table = make(f"{pin}-{cell.output}-{'rise' if rising else 'fall'}", "data_rise" if rising else "data_fall",
+                             pin, plan["sides"][(pin, rising)])
+                # an edge while CLK is high breaks the no-change window; the arc says what the cell then does
+                table.when = pin_when(cell, pin, rising)
+                tables.append(table)
+    else:
+        tables = [make(f"{leg}-{cell.output}", "data_rise", leg, {}) for leg in cell.legs]
     if cell.style == "fl":
         leg = [name for name, level in plan["leg"].items() if level][0]
         tables.append(make("CLK-fall", "clock_fall", "CLK", {name: int(name == leg) for name in cell.legs}))
@@ -1239,7 +1570,7 @@ def tables_of(plan):
     return tables
 
 
-SEARCHES = (setup_search, pulse_search, hold_search)
+SEARCHES = (setup_search, pulse_search, hold_search, window_search)
 
 
 # the kit's Liberty
@@ -1264,6 +1595,7 @@ def kit_library(corners, names=()):
         slews = [float(x) * 1e-9 for x in template.get_array("index_1").flatten()]
         loads = [float(x) * 1e-12 for x in template.get_array("index_2").flatten()]
         kit["index"][corner] = (slews, loads)
+        kit.setdefault("constraint", {})[corner] = latch_char.constraint_index(templates)
         for name in names:
             if name in kit["cells"]:
                 continue
@@ -1271,6 +1603,9 @@ def kit_library(corners, names=()):
                 if str(group.args[0]).strip('"') != name:
                     continue
                 pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
+                if group.get_groups("latch"):
+                    kit["cells"][name] = latch_char.kit_entry(name, group, pins)
+                    continue
                 inputs = [pin for pin, body in pins.items() if str(body["direction"]).strip('"') == "input"]
                 outputs = [pin for pin, body in pins.items() if str(body["direction"]).strip('"') == "output"]
                 if len(outputs) != 1 or "function" not in pins[outputs[0]]:
@@ -1357,6 +1692,30 @@ def capacitance(values, vdd):
     return ordered[len(ordered) // 2] / vdd
 
 
+def compare_constraints(plan, pin):
+    """Setups of both edges to the CLK rise, window ends after the CLK fall, and the no-change groups."""
+    cell, corner = plan["cell"], plan["corner"]
+    group = "A" if pin.startswith("A") else "B"
+    values = {}
+    for key, what in (("setups", "setup"), ("window", "window end")):
+        for edge in ("rise", "fall"):
+            try:
+                values[(key, edge)] = plan[key][f"{group}_{edge}"]["value"]
+            except KeyError:
+                raise CharacteriseError(f"{cell.name} at {corner}: no {what} of {pin} {edge}") from None
+
+    def timing(kind, rise, fall):
+        return ["      timing () {", '        related_pin : "CLK";', f"        timing_type : {kind};",
+                f'        rise_constraint (scalar) {{ values ("{number(rise * 1e9)}"); }}',
+                f'        fall_constraint (scalar) {{ values ("{number(fall * 1e9)}"); }}', "      }"]
+
+    setup_rise, setup_fall = values[("setups", "rise")], values[("setups", "fall")]
+    end_rise, end_fall = values[("window", "rise")], values[("window", "fall")]
+    # rise_constraint opens the window before the CLK rise, fall_constraint closes it after the CLK fall
+    return [*timing("setup_rising", setup_rise, setup_fall), *timing("hold_falling", end_rise, end_fall),
+            *timing("nochange_high_high", setup_rise, end_fall), *timing("nochange_low_high", setup_fall, end_rise)]
+
+
 def cell_lines(plan, area):
     cell, corner = plan["cell"], plan["corner"]
     vdd = CORNERS[corner].supply
@@ -1365,7 +1724,10 @@ def cell_lines(plan, area):
     lines.append(f"    cell_leakage_power : {number(sum(value for _, value in leakage) / len(leakage) * 1e12)};")
     for when, value in leakage:
         lines += ["    leakage_power () {", f"      value : {number(value * 1e12)};", f'      when : "{when}";', "    }"]
-    tables = {table.pin: table for table in plan["tables"] if table.kind in ("data_rise", "through")}
+    tables = {}
+    for table in plan["tables"]:
+        if table.kind in ("data_rise", "through"):
+            tables.setdefault(table.pin, table)
     if cell.style != "static":
         if cell.style == "fl":
             # a footless leg on while CLK is low fights MPRE, and Z is unknown
@@ -1374,9 +1736,21 @@ def cell_lines(plan, area):
                      for leg in cell.legs]
         else:
             rows = ["L " + " ".join("-" for _ in cell.legs) + " : - : L"]
-        for leg in cell.legs:
-            rows.append("H " + " ".join("H" if name == leg else "-" for name in cell.legs) + " : - : H")
-        rows.append("H " + " ".join("L" for _ in cell.legs) + " : - : N")
+        if cell.bits:
+            # either leg of a bit sets Z; a match of every bit holds it
+            for state in leg_states(cell, 1):
+                mismatched = [pin for pin in cell.legs if state[pin] != state[partner(cell, pin)]]
+                levels = {pin: "HL"[1 - state[pin]] if pin in mismatched else "-" for pin in cell.legs}
+                row = "H " + " ".join(levels[name] for name in cell.legs) + " : - : H"
+                if row not in rows:
+                    rows.append(row)
+            for side in product((0, 1), repeat=len(cell.bits)):
+                state = with_legs(cell, {}, side)
+                rows.append("H " + " ".join("LH"[state[name]] for name in cell.legs) + " : - : N")
+        else:
+            for leg in cell.legs:
+                rows.append("H " + " ".join("H" if name == leg else "-" for name in cell.legs) + " : - : H")
+            rows.append("H " + " ".join("L" for _ in cell.legs) + " : - : N")
         joined = ", \\\n                 ".join(rows)
         lines += [f'    statetable ("CLK {" ".join(cell.legs)}", "IQ") {{', f'      table : "{joined}";', "    }"]
 
@@ -1399,7 +1773,9 @@ def cell_lines(plan, area):
         lines += [f"      capacitance : {number((rise + fall) / 2 * 1e12)};",
                   f"      rise_capacitance : {number(rise * 1e12)};",
                   f"      fall_capacitance : {number(fall * 1e12)};"]
-        if pin in cell.legs and cell.style == "ss":
+        if pin in cell.legs and cell.bits:
+            lines += compare_constraints(plan, pin)
+        elif pin in cell.legs and cell.style == "ss":
             if "setup" not in plan:
                 raise CharacteriseError(f"{cell.name} at {corner}: no setup was found")
             setup = plan["setup"]["value"]
@@ -1429,8 +1805,9 @@ def cell_lines(plan, area):
             related, kind = table.pin, "combinational"
             sample = next(iter(table.values.values()))
             sense = "positive_unate" if sample["rise"]["input_rising"] else "negative_unate"
-        elif table.kind == "data_rise":
-            related, kind, sense = table.pin, "combinational", "positive_unate"
+        elif table.kind in ("data_rise", "data_fall"):
+            related, kind = table.pin, "combinational"
+            sense = "positive_unate" if table.kind == "data_rise" else "negative_unate"
         elif table.kind == "clock_rise":
             related, kind, sense = "CLK", "rising_edge", None
         else:
@@ -1439,10 +1816,10 @@ def cell_lines(plan, area):
         lines += ["      timing () {", f'        related_pin : "{related}";', f"        timing_type : {kind};"]
         if table.kind == "clock_rise":
             # one arc for a single leg on and one for several, each at its slowest state
-            single = " | ".join(f"({condition({name: int(name == leg) for name in cell.legs})})" for leg in cell.legs)
-            if sum(table.state.values()) > 1:
-                single = f"({' | '.join(cell.legs)}) & !({single})"
-            lines += [f'        when : "{single}";', f'        sdf_cond : "{single}";']
+            when = several_when(cell) if legs_on(cell, table.state) > 1 else single_when(cell)
+            lines += [f'        when : "{when}";', f'        sdf_cond : "{when}";']
+        elif table.when:
+            lines += [f'        when : "{table.when}";', f'        sdf_cond : "{table.when}";']
         if sense:
             lines.append(f"        timing_sense : {sense};")
         power = []
@@ -1459,9 +1836,10 @@ def cell_lines(plan, area):
 
 
 def liberty(name, corner, plans, areas):
-    lines = header(name, corner)
+    lines = header(name, corner) + latch_char.templates(plans)
     for plan in plans:
-        lines += cell_lines(plan, areas[plan["cell"].name])
+        write = latch_char.cell_lines if plan["cell"].function == "latch" else cell_lines
+        lines += write(plan, areas[plan["cell"].name])
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -1486,6 +1864,11 @@ def summary(plan):
             out[key] = {name: value for name, value in plan[key].items()}
     out["slowest_leg"] = next((name for name, level in plan.get("leg", {}).items() if level), None)
     out["precharge_state"] = [name for name, level in plan.get("precharge", {}).items() if level]
+    if plan["cell"].bits:
+        for key in ("setups", "window"):
+            out[key] = plan[key]
+        out["leg_state"] = plan["leg"]
+        out["precharge_levels"] = plan["precharge"]
     return out
 
 
@@ -1522,7 +1905,9 @@ def main(argv=None):
                 if folder.exists():
                     shutil.rmtree(folder)
         run = Run(work.resolve(), max(1, args.workers))
-        plans = characterise(cells, corners, kit, run, subset=not args.kit)
+        latches = [cell for cell in cells if cell.function == "latch"]
+        plans = characterise([cell for cell in cells if cell not in latches], corners, kit, run, subset=not args.kit)
+        plans.update(latch_char.characterise(latches, corners, kit, run, subset=not args.kit))
         texts = {}
         for corner in corners:
             name = f"{args.name}_{LIBRARY_CORNERS[corner]}"
@@ -1554,5 +1939,10 @@ def main(argv=None):
     return 0
 
 
+# the latch's characteriser imports from this module, so it comes last
+from . import latch_char  # noqa: E402
+
 if __name__ == "__main__":
-    sys.exit(main())
+    # run the package's copy of this module, whose classes and errors isobleed.latch_char shares
+    from isobleed.characterise import main as package_main
+    sys.exit(package_main())

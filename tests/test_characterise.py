@@ -633,9 +633,19 @@ def test_leakage_states_of_a_static_cell():
                                     ("A&!B", {"A": 1, "B": 0}, {}), ("A&B", {"A": 1, "B": 1}, {})]
 
 
-def test_domino_cell_other_than_or_raises():
-    with pytest.raises(CharacteriseError, match="only OR cells"):
-        domino_cell("isb_dcmp4_ss_1", NETLIST)
+def test_domino_cell_of_another_function_raises(monkeypatch):
+    import isobleed.characterise as characterise
+
+    record = characterise.read_record(characterise.ROOT / "cells" / "isb_dor8_ss_1.toml")
+    monkeypatch.setattr(characterise, "read_record", lambda path: {**record, "function": "and"})
+    with pytest.raises(CharacteriseError, match="only OR and compare cells"):
+        domino_cell("isb_dor8_ss_1", NETLIST)
+
+
+def test_compare_cell_has_its_bits():
+    cell = domino_cell("isb_dcmp4_ss_1", NETLIST)
+    assert cell.bits == [("A0", "B0"), ("A1", "B1"), ("A2", "B2"), ("A3", "B3")]
+    assert cell.legs == ["A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3"]
 
 
 def test_domino_cell_without_record_raises():

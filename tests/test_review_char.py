@@ -202,6 +202,13 @@ def test_session_refuses_an_aborted_transient(tmp_path):
     setup = stated_setup(corner, cell.name)
     point = ch.setup_point(cell, corner, cell.legs, setup, 2.5074e-9, 2.5074e-9, 1e-15)
     point.measures = point.measures[:1]
+    # the case aborted with the CLK 50% point at START + 0.2 ns + both full ramps, where the setup
+    # point used to put it; the point now starts its ramps sooner, so the times are moved back
+    ramp = ch.full(2.5074e-9)
+    delay = ch.START + 0.2e-9 + 2 * ramp - point.sources["CLK"][1][0]
+    point.sources = {net: [(time + delay, level) for time, level in breakpoints]
+                     for net, breakpoints in point.sources.items()}
+    point.stop += delay
     try:
         found = figures(tmp_path, cell, corner, point, accurate=True)
     except SimulationError:
