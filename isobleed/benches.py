@@ -19,16 +19,27 @@ from .session import excused
 KIT = "ihp-sg13g2"
 NGSPICE = "ngspice"
 DECKS = {"setup": ROOT / "benches" / "setup_ss.sp", "pulse": ROOT / "benches" / "pulse.sp",
-         "hold": ROOT / "benches" / "hold_ss.sp"}
+         "hold": ROOT / "benches" / "hold_ss.sp", "start": ROOT / "benches" / "window_start_ss.sp",
+         "end": ROOT / "benches" / "window_end_ss.sp"}
 CELLS = ROOT / "cells"
 LIBRARIES = ROOT / "build" / "lib"
 LIBRARY_NAMES = {"tt": "isobleed_typ_1p20V_25C", "ss": "isobleed_slow_1p08V_125C"}
 VARIABLES = command.VARIABLES
-USAGE = "usage: python3 -m isobleed.benches setup|hold|pulse CELL  (run by signoff, once a corner)"
+USAGE = "usage: python3 -m isobleed.benches setup|hold|pulse|window CELL  (run by signoff, once a corner)"
 
 PORTS = ("A0", "A1", "A2", "A3", "A4", "A5", "A6", "A7", "CLK", "Z", "VDD", "VSS")
 LEGS = PORTS[:8]
 STYLES = ("fl", "ss")
+
+# the compare partition: each window kind moves the four inputs of one operand together
+COMPARE_PORTS = ("A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3", "CLK", "Z", "VDD", "VSS")
+OPERANDS = {"A": COMPARE_PORTS[:4], "B": COMPARE_PORTS[4:8]}
+EDGES = ("rise", "fall")
+WINDOW_KINDS = tuple(f"{operand}_{edge}" for operand in OPERANDS for edge in EDGES)
+# Liberty timing type and sidecar section of each end of the window
+LIMITS = {"start": ("setup_rising", "setups"), "end": ("hold_falling", "window")}
+# each no-change group opens with the start of one edge and closes with the end of the other
+NOCHANGE = {"nochange_high_high": ("rise", "fall"), "nochange_low_high": ("fall", "rise")}
 
 # the Liberty conventions that the decks are written for
 UNITS = {
@@ -56,6 +67,9 @@ DYN_HELD = 0.9
 Z_LOW = 0.1
 # a hold lets Z rise at most this much later than with the leg held
 PUSH_OUT = 0.01
+
+# after a window end, CLK stays low this long past the later of its fall and the input edge
+LOW_SETTLE = 1e-9
 
 # a bench fails the value short by this share of it, or by the floor where that is larger
 SHORT_SHARE = 0.05
@@ -99,27 +113,39 @@ def library_path(corner):
     return LIBRARIES / f"{LIBRARY_NAMES[corner.name]}.lib"
 
 
-def cell_style(cell, cells=CELLS):
+def cell_record(cell, cells=CELLS):
     path = cells / f"{cell}.toml"
     if not path.is_file():
         raise BenchError(f"no record {path}")
     try:
-        style = tomllib.loads(path.read_text()).get("style")
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
         raise BenchError(f"{path} does not parse: {err}") from None
+
+
+def cell_style(cell, cells=CELLS):
+    style = cell_record(cell, cells).get("style")
     if style not in STYLES:
         raise BenchError(f"{cell} is of style {style!r}; these benches know {', '.join(STYLES)}")
     return style
 
 
-def check_netlist(path, cell):
+def check_compare(cell, cells=CELLS):
+    record = cell_record(cell, cells)
+    found = (record.get("function"), record.get("style"), tuple(record.get("ports") or ()))
+    if found != ("compare", "ss", COMPARE_PORTS):
+        raise BenchError(f"{cell} is a {found[0]!r} cell of style {found[1]!r} with ports {' '.join(found[2])}; "
+                         f"the window decks take the stack-scheme compare partition ({' '.join(COMPARE_PORTS)})")
+
+
+def check_netlist(path, cell, expected=PORTS):
     text = Path(path).read_text(errors="replace")
     line = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
     if not line:
         raise BenchError(f"{path} has no subcircuit {cell}")
     ports = tuple(line.group(1).upper().split())
-    if ports != PORTS:
-        raise BenchError(f"{cell} in {path} has ports {' '.join(ports)}, the decks expect {' '.join(PORTS)}")
+    if ports != expected:
+        raise BenchError(f"{cell} in {path} has ports {' '.join(ports)}, the decks expect {' '.join(expected)}")
 
 
 # liberty
@@ -185,22 +211,28 @@ def scalar(group, what):
     return finite(items[0].strip(), what)
 
 
-def leg_constraint(cell, kind):
-    """The fall_constraint of kind (setup or hold) to the CLK rise on every leg, in s; all the same."""
+def pin_constraint(cell, pins, timing_type, side, what):
+    """One scalar constraint to CLK (side is rise_constraint or fall_constraint) on every pin, in s; all the same."""
     name = cell.args[0]
     values = []
-    for leg in LEGS:
-        pin = pin_group(cell, leg)
+    for pin_name in pins:
+        pin = pin_group(cell, pin_name)
         timing = only(
             [group for group in pin.get_groups("timing")
-             if text_of(group.get("related_pin", "")) == "CLK" and text_of(group.get("timing_type", "")) == f"{kind}_rising"],
-            f"{kind}_rising to CLK on {name}/{leg}",
+             if text_of(group.get("related_pin", "")) == "CLK" and text_of(group.get("timing_type", "")) == timing_type],
+            f"{timing_type} to CLK on {name}/{pin_name}",
         )
-        constraint = only(timing.get_groups("fall_constraint"), f"fall_constraint of the {kind} on {name}/{leg}")
-        values.append(scalar(constraint, f"{kind} of {name}/{leg}"))
+        constraint = only(timing.get_groups(side), f"{side} of the {timing_type} on {name}/{pin_name}")
+        values.append(scalar(constraint, f"{what} of {name}/{pin_name}"))
     if len(set(values)) != 1:
-        raise BenchError(f"{name}: the legs carry different {kind}s ({', '.join(f'{value:g}' for value in values)} ns)")
+        raise BenchError(f"{name}: {' '.join(pins)} carry different {what}s "
+                         f"({', '.join(f'{value:g}' for value in values)} ns)")
     return values[0] * NANO
+
+
+def leg_constraint(cell, kind):
+    """The fall_constraint of kind (setup or hold) to the CLK rise on every leg, in s; all the same."""
+    return pin_constraint(cell, LEGS, f"{kind}_rising", "fall_constraint", kind)
 
 
 def setup_value(cell):
@@ -209,6 +241,25 @@ def setup_value(cell):
 
 def hold_value(cell):
     return leg_constraint(cell, "hold")
+
+
+def window_values(cell):
+    """Start and end of every window kind, in s, keyed (limit, kind); the no-change groups must agree."""
+    name = cell.args[0]
+    values = {}
+    for operand, pins in OPERANDS.items():
+        for limit, (timing_type, _) in LIMITS.items():
+            for edge in EDGES:
+                values[(limit, f"{operand}_{edge}")] = pin_constraint(
+                    cell, pins, timing_type, f"{edge}_constraint", f"{timing_type} {edge}_constraint")
+        for timing_type, (opening, closing) in NOCHANGE.items():
+            for side, limit, edge in (("rise_constraint", "start", opening), ("fall_constraint", "end", closing)):
+                value = pin_constraint(cell, pins, timing_type, side, f"{timing_type} {side}")
+                wanted = values[(limit, f"{operand}_{edge}")]
+                if not agrees(value, wanted):
+                    raise BenchError(f"{name}: {timing_type} {side} of {' '.join(pins)} is {value / NANO:g} ns, "
+                                     f"the {limit} of the {edge} edge {wanted / NANO:g} ns")
+    return values
 
 
 def pulse_value(cell):
@@ -266,6 +317,40 @@ def check_agrees(liberty, sidecar, what):
         raise BenchError(f"{what} is {liberty:.6g} s in the Liberty file and {sidecar:.6g} s in the sidecar")
 
 
+def window_levels(kind, limit):
+    """Levels of each operand before and after the edge: a start ends a mismatch, an end makes one."""
+    operand, edge = kind.split("_")
+    first, second = (0, 1) if edge == "rise" else (1, 0)
+    held = second if limit == "start" else first
+    levels = {name: (held, held) for name in OPERANDS}
+    levels[operand] = (first, second)
+    return levels
+
+
+def window_case(entries, kind, limit, stated, where):
+    """The data slew, CLK slew and load of one kind, once its sidecar entry matches the deck's edge."""
+    entry = entries.get(kind)
+    if not isinstance(entry, dict):
+        raise BenchError(f"{where} has no {kind}")
+    where = f"{where} {kind}"
+    check_agrees(stated, sidecar_number(entry, "value", where), f"the {limit} of {kind}")
+
+    operand, edge = kind.split("_")
+    levels = window_levels(kind, limit)
+    inputs = entry.get("inputs")
+    if not isinstance(inputs, list) or sorted(map(str, inputs)) != list(OPERANDS[operand]):
+        raise BenchError(f"{where}: inputs are {inputs!r}, the deck moves {' '.join(OPERANDS[operand])}")
+    if entry.get("edge") != edge:
+        raise BenchError(f"{where}: edge is {entry.get('edge')!r}, not {edge!r}")
+    held = entry.get("held")
+    wanted = {pin: levels[other][0] for other in OPERANDS if other != operand for pin in OPERANDS[other]}
+    if (not isinstance(held, dict) or any(type(level) is not int for level in held.values())
+            or held != wanted):
+        raise BenchError(f"{where}: held is {held!r}, the deck holds {wanted}")
+    return (sidecar_positive(entry, "data_slew", where), sidecar_positive(entry, "clock_slew", where),
+            sidecar_positive(entry, "load", where))
+
+
 # decks
 
 def with_parameters(text, values):
@@ -294,11 +379,11 @@ def with_parameters(text, values):
     return "\n".join(lines) + "\n"
 
 
-def composed(deck, values, corner, cell):
+def composed(deck, values, corner, cell, expected=PORTS):
     """The run's deck: title, corner header, netlist, the wrapper dut, then the bench."""
     text = Path(deck).read_text()
     title, _, body = text.partition("\n")
-    ports = " ".join(PORTS)
+    ports = " ".join(expected)
     return "\n".join([
         title,
         f'.include "{corner.header}"',
@@ -342,7 +427,7 @@ def write_spiceinit(folder):
         raise BenchError(str(err)) from None
 
 
-def simulate(deck, values, corner, cell, label, names, optional=()):
+def simulate(deck, values, corner, cell, label, names, optional=(), expected=PORTS):
     executable = shutil.which(NGSPICE)
     if executable is None:
         raise BenchError(f"{NGSPICE} is not on the PATH")
@@ -350,7 +435,7 @@ def simulate(deck, values, corner, cell, label, names, optional=()):
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder)
     path = folder / f"{label}.sp"
-    path.write_text(composed(deck, values, corner, cell))
+    path.write_text(composed(deck, values, corner, cell, expected))
 
     result = subprocess.run([executable, "-b", path.name], cwd=folder, env=dict(os.environ, PDK=KIT),
                             capture_output=True, text=True)
@@ -373,6 +458,23 @@ def setup_stimulus(setup, stated, data_slew, clock_slew, load):
     data_ramp, clock_ramp = data_slew / SWING, clock_slew / SWING
     clock = LEAD + max(clock_ramp / 2, max(setup, stated) + data_ramp / 2)
     return {"tclk": clock, "setup": setup, "dataslew": data_slew, "clockslew": clock_slew, "load": load}
+
+
+def level_values(levels):
+    return {f"{operand.lower()}{end}": float(level)
+            for operand, pair in levels.items() for end, level in zip(("from", "to"), pair)}
+
+
+def end_stimulus(levels, end, earliest, latest, data_slew, clock_slew, load):
+    """An evaluation, then the CLK fall with the edge `end` after it; earliest and latest span the runs."""
+    fast_ramp, clock_ramp, data_ramp = FAST_SLEW / SWING, clock_slew / SWING, data_slew / SWING
+    evaluated = LEAD + fast_ramp / 2 + SETTLE + SETTLE_OHMS * load
+    fall = evaluated + max(clock_ramp / 2, data_ramp / 2 - earliest)
+    rise = max(fall + clock_ramp / 2, fall + latest + data_ramp / 2) + LOW_SETTLE + fast_ramp / 2
+    values = {"tup": LEAD, "tfall": fall, "trise": rise, "end": end, "dataslew": data_slew,
+              "clockslew": clock_slew, "fastslew": FAST_SLEW, "load": load}
+    values.update(level_values(levels))
+    return values
 
 
 def pulse_stimulus(style, legs, width, clock_slew, load, setup=None):
@@ -520,7 +622,59 @@ def pulse_bench(cell, corner):
     ]
 
 
-BENCHES = {"setup": setup_bench, "hold": hold_bench, "pulse": pulse_bench}
+def window_run(limit, levels, value, stated, slews, load, corner, cell, label):
+    """One run at a window limit: whether the cell holds, and the levels that decide it."""
+    data_slew, clock_slew = slews
+    vdd = corner.vdd
+    if limit == "start":
+        values = setup_stimulus(value, stated, data_slew, clock_slew, load)
+        values.update(level_values(levels))
+        found = simulate(DECKS["start"], values, corner, cell, label, ["dyn_least", "dyn_start"],
+                         expected=COMPARE_PORTS)
+        dyn = min(found["dyn_least"], found["dyn_start"])
+        return dyn >= DYN_HELD * vdd, {"dyn": dyn}
+    values = end_stimulus(levels, value, short_of(stated), stated, data_slew, clock_slew, load)
+    found = simulate(DECKS["end"], values, corner, cell, label, ["z_peak", "dyn_back"], expected=COMPARE_PORTS)
+    holds = found["z_peak"] <= Z_LOW * vdd and found["dyn_back"] >= DYN_HELD * vdd
+    return holds, {"z": found["z_peak"], "dyn": found["dyn_back"]}
+
+
+def window_bench(cell, corner):
+    check_compare(cell)
+    path = library_path(corner)
+    stated = window_values(cell_group(read_library(path, corner), cell))
+    sidecar = path.with_suffix(".json")
+    cases = []
+    for limit, (_, section) in LIMITS.items():
+        entries = read_sidecar(sidecar, cell, section)
+        for kind in WINDOW_KINDS:
+            value = stated[(limit, kind)]
+            data_slew, clock_slew, load = window_case(entries, kind, limit, value, f"{sidecar} {cell} {section}")
+            cases.append((limit, kind, value, (data_slew, clock_slew), load))
+    check_netlist(corner.netlist, cell, COMPARE_PORTS)
+
+    results = []
+    counts = {(limit, outcome): 0 for limit in LIMITS for outcome in ("holds", "fails_short")}
+    for limit, kind, value, slews, load in cases:
+        levels = window_levels(kind, limit)
+        prefix = f"window_{limit}_{kind.lower()}"
+        short = short_of(value)
+        runs = {label: window_run(limit, levels, at, value, slews, load, corner, cell, f"{prefix}_{label}")
+                for label, at in (("value", value), ("short", short))}
+        holds, fails_short = runs["value"][0], not runs["short"][0]
+        counts[(limit, "holds")] += holds
+        counts[(limit, "fails_short")] += fails_short
+        results += [(f"{prefix}_ps", value * 1e12), (f"{prefix}_short_ps", short * 1e12),
+                    (f"{prefix}_data_slew_ps", slews[0] * 1e12), (f"{prefix}_clock_slew_ps", slews[1] * 1e12)]
+        for label, (_, levels_read) in runs.items():
+            suffix = "at_value" if label == "value" else "short"
+            results += [(f"{prefix}_{node}_{suffix}", level) for node, level in levels_read.items()]
+        results += [(f"{prefix}_holds", int(holds)), (f"{prefix}_fails_short", int(fails_short))]
+    results += [(f"window_{limit}_{outcome}", count) for (limit, outcome), count in counts.items()]
+    return results
+
+
+BENCHES = {"setup": setup_bench, "hold": hold_bench, "pulse": pulse_bench, "window": window_bench}
 
 
 def main(argv=None):

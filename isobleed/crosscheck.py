@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import re
@@ -43,6 +44,18 @@ SETTLE_BACK = 0.3e-9
 RAIL = 0.1
 
 PATH_POINTS = 9
+
+# the compare partition: each window kind moves the four inputs of one operand together
+COMPARE_PORTS = ("A0", "A1", "A2", "A3", "B0", "B1", "B2", "B3", "CLK", "Z", "VDD", "VSS")
+OPERANDS = {"A": COMPARE_PORTS[:4], "B": COMPARE_PORTS[4:8]}
+WINDOW_KINDS = ("A_rise", "A_fall", "B_rise", "B_fall")
+
+# the input edge runs at fixed steps this far each side of the Liberty end of the window
+SWEEP_SPAN = 8e-12
+SWEEP_STEP = 0.5e-12
+
+# a state counts as precharged with DYN at or above this share of VDD and Z at or below RAIL
+DYN_HELD = 0.9
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)((?:\s+[a-z]+=\s*{NUMBER})*)\s*")
@@ -398,6 +411,200 @@ def reached(levels, expected, vdd, where):
             raise CheckError(f"{where}: {net} is at {level:.3g} V, not {'high' if high else 'low'}")
 
 
+# window end
+
+def timing_constraints(cell, pin, timing_type):
+    """rise_constraint and fall_constraint of the pin's one timing group of this type to CLK, in s."""
+    where = f"{liberty_text(cell.args[0])}/{pin} {timing_type}"
+    groups = [group for group in pin_group(cell, pin).get_groups("timing")
+              if liberty_text(group.get("related_pin", "")) == "CLK"
+              and liberty_text(group.get("timing_type", "")) == timing_type]
+    if len(groups) != 1:
+        raise CheckError(f"{where}: {len(groups)} timing groups to CLK, not 1")
+    values = {}
+    for edge in ("rise", "fall"):
+        tables = groups[0].get_groups(f"{edge}_constraint")
+        if len(tables) != 1 or [liberty_text(arg) for arg in tables[0].args] != ["scalar"]:
+            raise CheckError(f"{where}: {edge}_constraint is not one scalar")
+        try:
+            found = tables[0].get_array("values").flatten()
+        except Exception as err:
+            raise CheckError(f"{where}: cannot read the {edge}_constraint ({err})") from None
+        if len(found) != 1:
+            raise CheckError(f"{where}: {edge}_constraint holds {len(found)} values")
+        values[edge] = liberty_number(found[0], f"{where} {edge}_constraint") * 1e-9
+    return values
+
+
+def window_ends(cell):
+    """The hold_falling end of every window kind, in s; the four inputs of an operand must agree."""
+    ends = {}
+    for operand, pins in OPERANDS.items():
+        found = [timing_constraints(cell, pin, "hold_falling") for pin in pins]
+        for edge in ("rise", "fall"):
+            values = [constraints[edge] for constraints in found]
+            if len(set(values)) != 1:
+                raise CheckError(f"{' '.join(pins)} carry different hold_falling {edge}_constraints")
+            ends[f"{operand}_{edge}"] = values[0]
+    return ends
+
+
+def latest(ends):
+    """The kind whose end is latest; a tie keeps the first."""
+    if not ends:
+        raise CheckError("no window ends to choose from")
+    chosen = None
+    for kind, value in ends.items():
+        if not math.isfinite(value):
+            raise CheckError(f"the end of {kind} is {value}")
+        if chosen is None or value > chosen[1]:
+            chosen = (kind, value)
+    return chosen
+
+
+def end_levels(kind):
+    """Levels of each operand before and after the edge: the operands match before it and differ after."""
+    operand, edge = kind.split("_")
+    first, second = (0, 1) if edge == "rise" else (1, 0)
+    levels = {name: (first, first) for name in OPERANDS}
+    levels[operand] = (first, second)
+    return levels
+
+
+def sidecar_number(entry, key, where, positive=False):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CheckError(f"{where}: {key} is {value!r}, not a number")
+    if positive and value <= 0:
+        raise CheckError(f"{where}: {key} is {value:g}")
+    return float(value)
+
+
+def window_entry(path, cell_name, kind, stated):
+    """The sidecar's data slew, CLK slew and load of one window kind, in s and F."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"sidecar {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise CheckError(f"sidecar {path} does not parse: {err}") from None
+    entry = data.get(cell_name, {}) if isinstance(data, dict) else None
+    entry = entry.get("window") if isinstance(entry, dict) else None
+    entry = entry.get(kind) if isinstance(entry, dict) else None
+    where = f"{path} {cell_name} window {kind}"
+    if not isinstance(entry, dict):
+        raise CheckError(f"{where} is missing")
+
+    value = sidecar_number(entry, "value", where)
+    if abs(value - stated) > 1e-5 * max(abs(value), abs(stated)) + 1e-15:
+        raise CheckError(f"{where}: value {value:.6g} s, the Liberty end {stated:.6g} s")
+    operand, edge = kind.split("_")
+    levels = end_levels(kind)
+    held = {pin: levels[other][0] for other in OPERANDS if other != operand for pin in OPERANDS[other]}
+    inputs = entry.get("inputs")
+    if not isinstance(inputs, list) or sorted(map(str, inputs)) != list(OPERANDS[operand]):
+        raise CheckError(f"{where}: inputs are {inputs!r}, not {' '.join(OPERANDS[operand])}")
+    if entry.get("edge") != edge:
+        raise CheckError(f"{where}: edge is {entry.get('edge')!r}, not {edge!r}")
+    found = entry.get("held")
+    if not isinstance(found, dict) or any(type(level) is not int for level in found.values()) or found != held:
+        raise CheckError(f"{where}: held is {found!r}, not {held}")
+    return tuple(sidecar_number(entry, key, where, positive=True) for key in ("data_slew", "clock_slew", "load"))
+
+
+def check_compare_netlist(path, name):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    ports = None
+    for line in logical_lines(path.read_text()):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            if ports is not None:
+                raise CheckError(f"{path} defines {name} twice")
+            ports = tuple(word.upper() for word in words[2:])
+    if ports is None:
+        raise CheckError(f"{path} has no subcircuit {name}")
+    if ports != COMPARE_PORTS:
+        raise CheckError(f"{path}: {name} has ports {' '.join(ports)}, not {' '.join(COMPARE_PORTS)}")
+
+
+def sweep_offsets(stated):
+    steps = round(SWEEP_SPAN / SWEEP_STEP)
+    return [stated + index * SWEEP_STEP for index in range(-steps, steps + 1)]
+
+
+def first_hold(offsets, holds):
+    """The earliest offset from which every later one holds, and how many hold before the last failure."""
+    if len(offsets) != len(holds) or len(offsets) < 2:
+        raise CheckError(f"{len(holds)} results for {len(offsets)} offsets")
+    if holds[0] or not holds[-1]:
+        ends = ["holds" if held else "fails" for held in (holds[0], holds[-1])]
+        raise CheckError(f"the sweep from {offsets[0] * 1e12:.2f} to {offsets[-1] * 1e12:.2f} ps does not cross "
+                         f"the end (first {ends[0]}, last {ends[1]})")
+    last_failure = max(index for index, held in enumerate(holds) if not held)
+    return offsets[last_failure + 1], sum(holds[:last_failure])
+
+
+def window(cell_name, environment, liberty=None):
+    corner = corner_from(environment)
+    path = Path(liberty or LIBRARIES[corner.name])
+    library = read_library(path, corner.vdd, corner.temperature)
+    cell = cell_group(library, cell_name)
+    try:
+        record = read_record(ROOT / "cells" / f"{cell_name}.toml")
+    except RecordError as err:
+        raise CheckError(str(err)) from None
+    if record.get("function") != "compare" or record.get("style") != "ss":
+        raise CheckError(f"{cell_name}: the window sweep takes the stack-scheme compare partition")
+    ends = window_ends(cell)
+    kind, stated = latest(ends)
+    data_slew, clock_slew, load = window_entry(path.with_suffix(".json"), cell_name, kind, stated)
+    check_compare_netlist(corner.netlist, cell_name)
+
+    offsets = sweep_offsets(stated)
+    levels = end_levels(kind)
+    ports = " ".join(COMPARE_PORTS)
+    point = [
+        ".param " + " ".join(f"{operand.lower()}_{end}={level}" for operand, pair in levels.items()
+                             for end, level in zip(("from", "to"), pair)),
+        f".param data_slew={data_slew:.6g} clock_slew={clock_slew:.6g} load={load:.6g}",
+        f".param earliest={offsets[0]:.9g} latest={offsets[-1]:.9g}",
+        ".control",
+        f"set offsets = ( {' '.join(f'{offset:.9g}' for offset in offsets)} )",
+        ".endc",
+    ]
+    files = {
+        "corner.spice": f'.include "{corner.header.resolve()}"\n',
+        "cell.spice": f'.include "{corner.netlist.resolve()}"\n'
+                      f".subckt dut {ports}\nxcell {ports} {cell_name}\n.ends dut\n",
+        "point.spice": "\n".join(point) + "\n",
+    }
+    found = simulate("window_sweep.sp", corner.folder / f"window_sweep-{kind}", files)
+    run = {name: found.get(name, []) for name in ("offset", "z_peak", "dyn_back")}
+    if any(len(values) != len(offsets) for values in run.values()):
+        raise CheckError(f"window_sweep.sp printed {', '.join(f'{len(v)} {n}' for n, v in run.items())} "
+                         f"for {len(offsets)} offsets")
+    for printed, offset in zip(run["offset"], offsets):
+        if abs(printed - offset) > 1e-16:
+            raise CheckError(f"window_sweep.sp ran offset {printed:.6g} s in place of {offset:.6g} s")
+    holds = [z <= RAIL * corner.vdd and dyn >= DYN_HELD * corner.vdd for z, dyn in zip(run["z_peak"], run["dyn_back"])]
+    end, reversals = first_hold(offsets, holds)
+
+    out = {f"liberty_{name.lower()}_ps": value * 1e12 for name, value in ends.items()}
+    out.update({
+        f"sweep_{kind.lower()}_ps": end * 1e12,
+        "difference_ps": (end - stated) * 1e12,
+        "step_ps": SWEEP_STEP * 1e12,
+        "data_slew_ps": data_slew * 1e12,
+        "clock_slew_ps": clock_slew * 1e12,
+        "load_ff": load * 1e15,
+        "reversals": reversals,
+    })
+    return out
+
+
 # leakage
 
 def leakage(setup):
@@ -542,20 +749,23 @@ def capacitance(setup):
 # command line
 
 KINDS = {"leakage": leakage, "energy": energy, "capacitance": capacitance}
+OWN_CELL = {"window": window}
 
 
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(prog="python3 -m isobleed.crosscheck",
-                                     description="second simulations of the leakage, energy and pin capacitance "
-                                                 "of the Liberty files")
-    parser.add_argument("kind", choices=sorted(KINDS))
+                                     description="second simulations of the leakage, energy, pin capacitance "
+                                                 "and compare window end of the Liberty files")
+    parser.add_argument("kind", choices=sorted([*KINDS, *OWN_CELL]))
     parser.add_argument("cell")
     parser.add_argument("--liberty", type=Path, help="in place of the corner's library in build/lib")
     args = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
     try:
-        setup = prepare(args.cell, environment, args.liberty)
-        out = KINDS[args.kind](setup)
+        if args.kind in OWN_CELL:
+            out = OWN_CELL[args.kind](args.cell, environment, args.liberty)
+        else:
+            out = KINDS[args.kind](prepare(args.cell, environment, args.liberty))
     except CheckError as err:
         print(f"error: {args.kind} {args.cell}: {err}", file=sys.stderr)
         return 1

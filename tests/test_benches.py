@@ -307,7 +307,8 @@ def test_main_fails_outside_signoff(monkeypatch, capsys):
     assert benches.main(["setup", "isb_dor8_ss_1"]) == 1
     assert "not set" in capsys.readouterr().err
     assert benches.main(["hold", "isb_dor8_ss_1"]) == 1
-    assert benches.main(["window", "isb_dor8_ss_1"]) == 2
+    assert benches.main(["window", "isb_dor8_ss_1"]) == 1
+    assert benches.main(["nobench", "isb_dor8_ss_1"]) == 2
 
 
 def test_unknown_style_fails(tmp_path):

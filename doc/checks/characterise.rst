@@ -9,19 +9,21 @@ method that shares no code with the characteriser. The comparison is tight
 enough to show a factor of 2, a swapped edge or a swapped sense.
 
 ``python3 -m isobleed.crosscheck KIND CELL`` makes one comparison, with KIND
-one of ``leakage``, ``energy`` and ``capacitance``. It runs as a signoff bench
-command at each corner, reads that corner's Liberty file, runs its own decks
-from ``benches/checks`` on the extracted netlist and prints each second
-figure, the Liberty figure and their ratio (second method over Liberty). The
-bounds on the ratios are spec rows of ``signoff/isobleed.toml``.
+one of ``leakage``, ``energy``, ``capacitance`` and ``window`` (the end of the
+compare partition's input window). It runs as a signoff bench command at each
+corner, reads that corner's Liberty file, runs its own decks from
+``benches/checks`` on the extracted netlist and prints each second figure, the
+Liberty figure and their ratio (second method over Liberty), or for the window
+their difference. The bounds are spec rows of ``signoff/isobleed.toml``.
 
-==============  ============================================================  =========================
-bench           command                                                       decks
-==============  ============================================================  =========================
-leakage_ss      ``python3 -m isobleed.crosscheck leakage isb_dor8_ss_1``      leakage_hold.sp
-energy_ss       ``python3 -m isobleed.crosscheck energy isb_dor8_ss_1``       events.sp, charge_path.sp
-capacitance_ss  ``python3 -m isobleed.crosscheck capacitance isb_dor8_ss_1``  events.sp, charge_path.sp
-==============  ============================================================  =========================
+==================  ============================================================  =========================
+bench               command                                                       decks
+==================  ============================================================  =========================
+leakage_ss          ``python3 -m isobleed.crosscheck leakage isb_dor8_ss_1``      leakage_hold.sp
+energy_ss           ``python3 -m isobleed.crosscheck energy isb_dor8_ss_1``       events.sp, charge_path.sp
+capacitance_ss      ``python3 -m isobleed.crosscheck capacitance isb_dor8_ss_1``  events.sp, charge_path.sp
+window_sweep_dcmp4  ``python3 -m isobleed.crosscheck window isb_dcmp4_ss_1``      window_sweep.sp
+==================  ============================================================  =========================
 
 The benches of isb_dor8_fl_1 (leakage_fl, energy_fl, capacitance_fl) run the
 same commands on that cell. The figures on this page are from
@@ -159,6 +161,226 @@ isb_dor8_fl_1  fall  tt      0.863           0.863      0.861    1.002          
 isb_dor8_fl_1  rise  ss      1.060           1.060      1.058    1.002            1.001
 isb_dor8_fl_1  fall  ss      0.826           0.826      0.825    1.002            1.001
 =============  ====  ======  ==============  =========  =======  ===============  ==========
+
+Compare input window
+--------------------
+
+The no-change window of isb_dcmp4_ss_1 runs from the setup of an input edge
+before the CLK rise to the end of an input edge after the CLK fall. The
+characteriser states it for each operand and edge, with the four inputs of
+the operand moving together. The other operand is held at the level at which
+every bit matches after a start and before an end.
+
+======  =============  =============  =============
+edge    moving         held (start)   held (end)
+======  =============  =============  =============
+A rise  A0 to A3       B0 to B3 high  B0 to B3 low
+A fall  A0 to A3       B0 to B3 low   B0 to B3 high
+B rise  B0 to B3       A0 to A3 high  A0 to A3 low
+B fall  B0 to B3       A0 to A3 low   A0 to A3 high
+======  =============  =============  =============
+
+Every A pin carries the values of the A edges and every B pin those of the B
+edges. The start of an edge is the ``rise_constraint`` (rising edge) or
+``fall_constraint`` (falling edge) of the pin's ``setup_rising`` group, and
+its end is the same constraint of the ``hold_falling`` group. The
+``nochange_high_high`` group opens with the rising start and closes with the
+falling end, and ``nochange_low_high`` opens with the falling start and
+closes with the rising end. Two checks hold these values: the project's own
+bench runs every start and end on both sides of its value, and a second
+simulation sweeps the latest end in fixed steps.
+
+Own bench
+~~~~~~~~~
+
+``python3 -m isobleed.benches window isb_dcmp4_ss_1`` runs as bench
+window_dcmp4. It reads the four groups of every A and B pin and fails unless
+the four pins of an operand agree and the no-change groups state the values
+of the setup and hold groups. The sidecar entries under ``setups`` and
+``window`` give the slew pair and load of each edge, and their moving inputs,
+edge and held levels must be those of the table above. Each edge then runs on
+the extracted netlist at the stated value and 5% (at least 2 ps) inside the
+window, with ``method=gear reltol=1e-5`` and a 1 ps largest step. The decks
+share no code with the characteriser.
+
+=====  ==========================  ==============================================================
+limit  deck                        the cell holds when
+=====  ==========================  ==============================================================
+start  benches/window_start_ss.sp  DYN stays at or above 0.9 VDD from the CLK rise's 50% point to
+                                   2.5 ns after the later of the two edges has ended
+end    benches/window_end_ss.sp    Z stays at or below 0.1 VDD from the first CLK rise's 50% point
+                                   to the second's, and DYN is at or above 0.9 VDD at the second
+=====  ==========================  ==============================================================
+
+For a start, the cell precharges with every bit mismatched, and the edge comes
+the stated setup before the CLK rise's 50% point. Inside the window is later.
+For an end, CLK rises with an 18.6 ps slew onto an evaluation with every bit
+matched and then falls with the slew of the entry. The edge comes the stated
+end after the CLK fall's 50% point, or before it where the end is negative.
+CLK rises again with 18.6 ps once 1 ns has passed after the later of its fall
+and the edge, at the same time in both runs of an edge. Inside the window is
+earlier. The bench prints the levels of each run, and for the starts and for
+the ends it counts the edges that hold at the value and those that fail
+inside it. The rows window_start_dcmp4_holds, window_start_dcmp4_fails_short,
+window_end_dcmp4_holds and window_end_dcmp4_fails_short require all four.
+
+The level in the table is the least DYN for a start and the peak of Z for an
+end, at the value and inside the window. The limits are 1.08 V and 0.12 V at
+tt, and 0.972 V and 0.108 V at ss. The slews are those of the data input and
+of CLK. Every end's value is at the fastest pair of the index (18.6 ps and
+18.6 ps), and DYN is back at the rail at the next CLK rise in every end run,
+so Z decides the ends.
+
+======  =====  ======  ==========  ===============  ==========  ===========
+corner  limit  edge    value (ps)  slews (ps)       level at    level
+                                                    value (V)   inside (V)
+======  =====  ======  ==========  ===============  ==========  ===========
+tt      start  A rise  58.19       2507.4, 18.6     1.0809      1.0771
+tt      start  A fall  30.92       36.51, 2507.4    1.0836      1.0772
+tt      start  B rise  220.88      1263.0, 96.6     1.0809      1.0770
+tt      start  B fall  -14.78      18.6, 18.6       1.0809      1.0776
+tt      end    A rise  -85.91                       0.1122      0.1531
+tt      end    A fall  -118.32                      0.1088      0.1682
+tt      end    B rise  -74.39                       0.1130      0.1503
+tt      end    B fall  -168.77                      0.1058      0.1943
+ss      start  A rise  105.72      2507.4, 18.6     0.9729      0.9685
+ss      start  A fall  48.72       58.21, 2507.4    0.9733      0.9700
+ss      start  B rise  345.62      1263.0, 18.6     0.9729      0.9691
+ss      start  B fall  18.78       21.99, 2507.4    0.9749      0.9710
+ss      end    A rise  -150.57                      0.1009      0.1374
+ss      end    A fall  -199.26                      0.0988      0.1494
+ss      end    B rise  -129.69                      0.1018      0.1349
+ss      end    B fall  -284.04                      0.0954      0.1701
+======  =====  ======  ==========  ===============  ==========  ===========
+
+Every start and end holds at its value and fails inside the window at both
+corners. At the starts DYN clears its limit by 0.9 to 3.6 mV, as the guard
+of the characteriser's search leaves it.
+
+Second simulation of the end
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m isobleed.crosscheck window isb_dcmp4_ss_1`` runs as bench
+window_sweep_dcmp4. It takes the edge with the latest Liberty end (of equal
+ends, the first in the order of the table of edges) with its slew pair and
+load from the sidecar. ``benches/checks/window_sweep.sp`` runs that edge at
+33 offsets from the CLK fall, in 0.5 ps steps from 8 ps before to 8 ps after
+the Liberty end, in one ngspice run that loops over ``alterparam``, ``reset``
+and ``tran``. The CLK fall is placed for the earliest offset and the second
+CLK rise for the latest, so every offset sees the same CLK, and the cell holds
+as in the own bench. The second figure is the earliest offset from which
+every later one holds. A sweep whose first offset holds, or whose last one
+fails, has not found the end, and the check fails.
+
+The Liberty end is the bisected value moved 1% (at least 0.5 ps) later, and
+the bisection resolves 0.25 ps, so the sweep reads up to the guard and 0.25
+ps earlier than the Liberty end and up to one step later. Row
+window_end_dcmp4 bounds the difference (``difference_ps``, sweep less
+Liberty) to 3 ps earlier and 2 ps later. The four ends of a corner lie 11.5 ps
+or more apart, and a factor of two or a lost sign moves the latest end by 37
+ps or more. A swapped edge, a factor of two or a sign error therefore takes
+the figure outside the row, or the end outside the sweep.
+
+======  ======  ==========  ============  ==========  ===============
+corner  edge    slews (ps)  Liberty (ps)  sweep (ps)  difference (ps)
+======  ======  ==========  ============  ==========  ===============
+tt      B rise  18.6, 18.6  -74.39        -74.89      -0.5
+ss      B rise  18.6, 18.6  -129.69       -130.69     -1.0
+======  ======  ==========  ============  ==========  ===============
+
+No offset held before the last failing one in either sweep.
+
+The figures of this section are from the two commands above at tt and ss,
+with the signoff variables set by hand and the benches reading the Liberty
+files and sidecars that ``python3 -m isobleed.characterise isb_dcmp4_ss_1``
+wrote for both corners at this landing. The own bench takes 77 CPU-s at tt
+and 87 CPU-s at ss for its 16 runs, and the sweep 84 CPU-s and 87 CPU-s.
+
+Latch hold
+----------
+
+signoff's own constraint check does not run on the latch in
+``signoff/isobleed.toml``, so the hold of isb_dlat_1 has a second simulation
+of its own. ``python3 -m isobleed.latch_hold isb_dlat_1`` reads the latch's
+``hold_falling`` tables, takes the greatest entry of either D edge with its
+slew pair, and runs ``benches/checks/latch_hold.sp`` at the least load of the
+Q delay tables. The deck holds CLK high with D at Q's old level from the
+operating point, lets CLK fall and moves D the hold later, both edges timed
+from their 50% points on straight ramps. It uses ``method=gear reltol=1e-5``
+and a 1 ps largest step. The latch keeps Q when Q moves less than 10% of VDD
+from the old level over the whole run and ends there. The deck runs at the
+stated hold, where the latch must keep Q, and 5% (at least 2 ps) sooner,
+where it must lose it. The D edge must lie within 0.05 ps of where it was
+asked for, or the check fails.
+
+======  ===========  =======  ===================  ===========  ==========
+corner  edge         hold     slews (D, CLK)       glitch at    glitch
+                     (ps)     (ps)                 the hold     short
+======  ===========  =======  ===================  ===========  ==========
+tt      D fall       -60.75   18.6, 1263           9.47%        11.93%
+ss      D fall       -90.36   18.6, 2507.4         9.56%        11.59%
+======  ===========  =======  ===================  ===========  ==========
+
+The figures are from the command above with the signoff variables set by
+hand, on the Liberty files that ``python3 -m isobleed.characterise
+isb_dlat_1`` wrote at this landing. The same command on the kit reference's
+sg13g2_dlhq_1 (``--liberty`` with the files of ``build/kitref``) held its
+greatest hold, 270.4 ps (tt) and 368.5 ps (ss), each a D fall at an 18.6 ps D
+slew and a 2.5074 ns CLK slew, with a glitch of 1.3% and 1.2%, and lost Q
+outright 5% sooner. The rows ``hold_dlat_holds`` and ``hold_dlat_fails_short``
+of ``signoff/isobleed.toml`` ask for both at each corner.
+
+Latch CLK high pulse
+--------------------
+
+signoff notes ``min_pulse_width`` entries as not simulated, so the
+``min_pulse_width_high`` of isb_dlat_1 has a second simulation of its own.
+``python3 -m isobleed.latch_pulse isb_dlat_1`` runs as bench pulse_dlat. It
+reads the width from the CLK pin and takes the CLK slew and load, the width
+of each Q edge and the wider edge from the sidecar. The sidecar must state
+the Liberty width, CLK ``max_transition`` and Q ``max_capacitance``, and its
+edge must be the one with the wider pulse, or the check fails.
+
+``benches/checks/latch_pulse.sp`` holds two latches on one CLK, one taking Q
+from low to high and the other from high to low. CLK is high from the
+operating point, closes the latch with an 18.6 ps fall, and D moves 0.3 ns
+later. CLK then rises with the sidecar's slew and falls with it the width
+later, both edges timed from their 50% points on straight ramps. A pulse
+shorter than its ramps is a triangle that turns below VDD. The CLK pulse must
+lie within 0.05 ps of the width asked for, and each Q must stand within 10%
+of VDD of its old level before the pulse, or the check fails. Q has taken the
+new level when it stays within 10% of VDD of it from 0.5 ns plus 60 kohm
+times the load after CLK has fallen until 2 ns later. The deck uses
+``method=gear reltol=1e-5`` and a 1 ps largest step. It runs at the stated
+width, where both latches must take the new level, and 5% (at least 2 ps)
+shorter, where the latch of the wider edge must not. The CLK source is an
+expression of time and not a ``pwl`` source, because ngspice stopped with a
+time step too small at the corner of a ``pwl`` triangle for some widths (a
+967 ps pulse at tt, for example).
+
+The share in the table is the least level that Q holds over the judged
+interval, as a share of the way from the old level to the new one. The CLK
+slew is 2507.4 ps and the load 300 fF at both corners.
+
+======  ==========  ==========  ======  =========  ===============  ===============
+corner  width (ps)  short (ps)  wider   CLK peak   share at width   share short
+                                edge    at width   (rise, fall)     (rise, fall)
+======  ==========  ==========  ======  =========  ===============  ===============
+tt      974.72      925.99      rise    61.7%      100%, 100%       0.0%, 100%
+ss      1626.50     1545.18     rise    69.5%      100%, 100%       0.0%, 100%
+======  ==========  ==========  ======  =========  ===============  ===============
+
+The narrower edge (Q falling, 922.17 ps at tt and 1459.60 ps at ss in the
+sidecar) still passes at the short width, so only the wider edge is judged
+there. A width stated at half or twice the true one, or from the narrower
+edge, fails one of the two runs. The figures are from
+``signoff sim signoff/isobleed.toml pulse_dlat`` at tt and at ss, on the
+Liberty files and sidecars that ``python3 -m isobleed.characterise
+isb_dor8_fl_1 isb_dor8_ss_1 isb_dcmp4_ss_1 isb_dlat_1`` wrote at this
+landing. With the signoff variables set by hand, the command takes 27 CPU-s
+at tt and 30 CPU-s at ss for its two runs. The rows ``pulse_dlat_passes`` and
+``pulse_dlat_fails_short`` of ``signoff/isobleed.toml`` ask for both at each
+corner.
 
 Running the checks
 ------------------
