@@ -63,6 +63,22 @@ isb_dor8_ss_1  hold of every An fall to CLK rise     the slowest leg high from t
 both           min_pulse_width_low on CLK            an evaluation, then a low pulse
 =============  ====================================  =============================================
 
+isb_dcmp4_ss_1 has the arcs of the stack-scheme OR8 with states of its own,
+setups of both edges of every A and B input, the end of each input's no-change
+window, and an arc from every A and B input to Z for each edge.
+
+===============================  ============================================================
+arc or constraint                stimulus
+===============================  ============================================================
+CLK to Z rise, one leg           the slowest state with one bit mismatched, CLK rises
+CLK to Z rise, several legs      the slowest state with two bits mismatched, CLK rises
+CLK to Z fall                    the slowest precharge state, after an evaluation
+An or Bn to Z rise, each edge    CLK high, every bit matched, the pin's edge opens a leg
+setup of each edge to CLK rise   every A (or B) input moves together, a mismatch to a match
+window end after the CLK fall    every A (or B) input moves together, a match to a mismatch
+min_pulse_width_low on CLK       the precharge state's mismatched inputs held through the pulse
+===============================  ============================================================
+
 The precharge arc is a ``falling_edge`` arc. A ``clear`` arc is a preset or
 clear arc to OpenSTA, which leaves such arcs untimed by default.
 
@@ -93,6 +109,20 @@ still settling after 100 ns (127 pW at 100 ns, 104 pW at DC). Internal energy
 is the supply energy of an event less the quiet current times its window and
 less C VDD^2 where the output rises.
 
+Each leg of a compare cell is the series pair An·BNn (leg a) or ANn·Bn (leg
+b), so a state names every input. The single-leg state is the slowest of the
+64 with one bit mismatched and the others matched at either level, the
+several-leg state the slowest of the 96 with two, and the precharge state the
+slowest of the 16 with every bit mismatched and the 16 with one bit
+mismatched and the others matched at 0 or at 1. Each arc from an input to Z
+has a ``when`` that matches every other bit and sets the pin's partner so
+that the edge opens a leg (``!B0&!(A1^B1)&...`` for A0 rising), and is taken
+at the slowest of the eight such states. These arcs describe an edge while
+CLK is high, which the no-change window forbids. signoff's completeness check
+asks for them, because under ``precharge = "!CLK"`` an input may rise during
+an evaluation, and they keep an STA run honest about what such an edge would
+do.
+
 Setups and pulses
 -----------------
 
@@ -107,20 +137,46 @@ came to 2.12 ns at a 2.5074 ns CLK slew. signoff's own definition looks only
 at Z, so the definition is declared in ``models.differs``.
 
 The search bisects the fastest pair to 1 ps, runs that value at every other
-pair of the 25 and bisects again at any pair where it fails. The dip that the
+pair of the 25 and, at any pair where it fails, brackets the new value by
+steps above it that double from 2 ps and bisects that bracket. A search never
+runs the same value at the same pair twice. The earlier of the CLK and data
+ramps starts 0.2 ns into the run, because the fine runs keep their 1 ps step
+over any flat lead-in. The dip that the
 falling inputs couple onto DYN is deepest in the window when their edge ends
 at the CLK 50% point, at a data slew of 1.2 times the setup, which lies
 between index points. So data slews of 0.9 to 1.14 times that are run at
 every CLK slew, and the setup bisected again where one fails, until it stops
 moving. The pair that bound it is then bisected again to 0.25 ps with
 ``reltol=1e-5`` and a 1 ps largest step, the settings of the project's own
-benches, and the aligned slews are run once more with those settings. The
+benches, and the aligned data slews at the binding CLK slew are run once more
+with those settings. The
 margin at the bisected value is a fraction of a millivolt, and the coarse
 settings misplace DYN by about that much, so the stated value is 1% (at
 least 0.5 ps) on the safe side of the fine result. This search goes further
 than the cut of the plan, a full bisection at the binding pair and its
 neighbours, because the binding slew of the ss corner lies between index
 points.
+
+isb_dcmp4_ss_1 has four setups, each with every bit going from a mismatch to
+a match together: A rising with B high, A falling with B low, and the same
+for B. A rising A turns leg b off only through the complement inverter, so
+the search starts 0.3 ns further from the CLK rise than for a falling input.
+The ``setup_rising`` group of each A pin takes the A rising setup as its
+``rise_constraint`` and the falling one as its ``fall_constraint``, and the
+B pins likewise. The window end is the earliest edge after the CLK fall's 50%
+point, every bit moving together from a match to a mismatch (A rising with B
+low, A falling with B high, and the same for B), at which Z stays at or below
+0.1 VDD from the evaluation until CLK rises again and DYN is at or above 0.9
+VDD when it does. CLK stays low until every edge that the search tries has
+settled, and then rises with an 18.6 ps edge. It is searched at every pair of
+the 25 at the least load, where Z moves most for a given charge, refined and
+guarded as the setup is, and may be negative, before the CLK fall. It is the
+``hold_falling`` group of each pin. The ``nochange_high_high`` group opens
+with the rising edge's setup and closes with the falling edge's end, and
+``nochange_low_high`` the other way round. signoff notes nochange groups as
+not simulated and OpenSTA reads none, so the setup and hold groups carry the
+window for timing analysis, and the project's own window bench and the
+Verilog model's own check carry it otherwise.
 
 A leg that is high at the CLK rise must stay high until Z has risen, or the
 keeper, held on by the low Z, restores DYN. The hold of isb_dor8_ss_1 is the
@@ -140,7 +196,11 @@ slowest precharge state (all eight), which stay high through the pulse and
 fall at the CLK rise's 50% point, or the setup before it. A pulse shorter
 than the CLK ramp is a triangle with a 1 ps flat at its bottom.
 The search bisects to 1 ps, refines and guards as the setup does, and then
-runs the fastest CLK slew at the stated value, which must hold too.
+runs the fastest CLK slew at the stated value, which must hold too. A
+refinement stops at 0.25 ps or a thousandth of the value, whichever is
+larger, a tenth of the guard. isb_dcmp4_ss_1 holds the mismatched inputs of
+its precharge state through the pulse and releases them at the later of its
+two falling setups, while its matched bits keep their levels.
 
 The project's own benches (``python3 -m isobleed.benches``, spec rows
 ``setup_ss_*``, ``hold_ss_*`` and ``pulse_*``) hold each stated value at its
@@ -149,6 +209,109 @@ hold bench read a push-out of 0.86% at the stated 3.553 ns and Z still at the
 rail but later than 1% at 3.375 ns, and at ss 0.86% at 4.199 ns. The second simulations
 of leakage, energy and capacitance are described in the page Characteriser
 cross-checks.
+
+Latches
+-------
+
+isb_dlat_1 and the kit's sg13g2_dlhq_1 are characterised alike, with the
+enable pin named CLK in the first and GATE in the second. A latch is
+transparent while CLK is high and closes on the falling edge. Its Liberty cell
+has a ``latch (IQ,IQN)`` group with Q as ``IQ``.
+
+===================================  ======================================================
+arc or constraint                    stimulus
+===================================  ======================================================
+D to Q (combinational)               CLK high, D rises and falls
+CLK to Q (rising_edge), both edges   D moves while the latch is closed, CLK rises 0.5 ns later
+setup_falling of D, both edges       D leaves Q's level before the CLK fall
+hold_falling of D, both edges        D leaves Q's level after the CLK fall
+min_pulse_width_high on CLK          D moves while the latch is closed, then a CLK high pulse
+===================================  ======================================================
+
+The setup of a D edge is the latest time of its 50% point before the CLK
+fall's 50% point at which Q ends at the new level and Q's 50% point comes at
+most 1% later after D's than with D well before the CLK fall. The hold is the
+earliest time of the D edge's 50% point after the CLK fall's 50% point at
+which Q keeps its old level and moves less than 10% of VDD towards the new
+one. A negative hold lets D move before the CLK fall. signoff judges a
+constraint by a push-out of more than 1% or a glitch, so these definitions
+need no ``models.differs`` entry.
+
+Setups and holds are tables on the kit's CONSTRAINT_4x4 index (0.0186,
+0.51636, 1.263 and 2.5074 ns for both the D and the CLK slew), because signoff
+simulates a constraint at one grid point of its table and asks for a
+disturbance 30% short of the stated value there. A scalar at the worst slew
+pair would not be disturbed at the milder pairs. The tables are also compared
+entry by entry with the kit's. Each entry is taken at the least load of the
+index (1 fF), where signoff simulates constraints too. It is bisected to 1 ps
+between D far before the CLK ramp and D far after it, both ends tried first,
+then bisected again to 0.25 ps with the accurate settings of the project's
+benches within 5 ps of the first result, and stated 1% (at least 0.5 ps)
+later. Each row of a table is one session. The sidecar keeps the greatest
+entry of the setup and of the hold tables with its edge and slew pair.
+
+The CLK high pulse is measured between the 50% points of its edges, with D at
+the new level from before the pulse, and passes when Q ends at the new level
+0.5 ns plus 60 kohm times the load after CLK has fallen. It is searched for
+both Q edges at the largest CLK slew and load, refined and guarded as the
+setup is, the wider is stated as ``min_pulse_width_high``, and the fastest
+CLK slew must pass at that width too. A pulse shorter than its ramps is a
+triangle, as the domino low pulse is.
+
+Leakage is taken in the six states that can stand (CLK high with Q equal to
+D, and CLK low with either D and either Q). The loop is bistable while CLK is
+low, so each state is first reached by a transient from the open latch, and
+its operating point starts (``.nodeset`` on every internal net) from where the
+transient ends. The operating point of the open latch is no good start,
+because its CLKN is at the other rail and the loop can flip on the way. Q
+must stand at the state's level, or the run fails. The input pins' internal
+energy is a table over the input slew for each Q level: D moving away from Q
+and back while CLK is low, and CLK falling and rising with D at Q's level.
+Pin capacitance of D comes from the D to Q table and that of CLK from the CLK
+to Q table. The second simulation of the hold is described in the page
+Characteriser cross-checks.
+
+The figures below are from ``python3 -m isobleed.characterise isb_dlat_1`` and
+``python3 -m isobleed.characterise --kit --name kitref --out build/kitref
+sg13g2_or4_1 sg13g2_dlhq_1`` at this landing, with delays at 50 ps input slew
+and 5 fF. The kit column is the kit's own Liberty.
+
+==================================  ===============  ===============  ===============
+figure (tt / ss)                    isb_dlat_1       sg13g2_dlhq_1    kit
+==================================  ===============  ===============  ===============
+area (um2)                          18.144           30.8448          30.8448
+D to Q rise (ps)                    139.7 / 224.7    200.8 / 310.6    201.9 / 307.9
+D to Q fall (ps)                    169.1 / 269.8    174.7 / 270.6    179.7 / 273.6
+CLK to Q rise (ps)                  114.0 / 179.7    185.1 / 287.3    176.0 / 267.6
+CLK to Q fall (ps)                  160.3 / 255.6    196.0 / 307.2    184.5 / 283.7
+setup, D rise, 18.6 ps slews (ps)   104.8 / 166.4    105.4 / 170.8    102.7 / 158.9
+setup, D fall, 18.6 ps slews (ps)   133.5 / 214.5    104.8 / 172.7    46.5 / 75.8
+hold, D rise, 18.6 ps slews (ps)    -70.0 / -114.6   -89.7 / -142.3   -95.4 / -146.7
+hold, D fall, 18.6 ps slews (ps)    -75.4 / -124.1   -29.1 / -48.4    -36.7 / -61.1
+greatest hold (ps)                  -60.8 / -90.4    270.4 / 368.5    228.5 / 309.5
+min_pulse_width_high (ps)           974.7 / 1626.5   437.1 / 670.6
+leakage, mean of six states (pW)    93.1 / 507.3     334.2 / 1678.8   368.5 / 1700.6
+D capacitance (fF)                  1.26 / 1.23      2.68 / 2.59      2.28 / 2.13
+==================================  ===============  ===============  ===============
+
+Every hold of isb_dlat_1 is negative. Its greatest is the D fall at an
+18.6 ps D slew and a 1.263 ns (tt) or 2.5074 ns (ss) CLK slew, so D may
+already move 61 ps (tt) or 90 ps (ss) before the CLK fall's 50% point. The
+greatest setups, 2.369 ns (tt) and 2.604 ns (ss) at 2.5074 ns on both slews,
+are nearly half the CLK ramp, because the transfer gate's NMOS takes CLK
+itself and weakens as soon as CLK leaves the rail, which pushes Q out by more
+than 1%. The kit's setups allow more push-out. Against the kit's own
+constraint tables, the median error of the 64 entries of sg13g2_dlhq_1 is 18%
+at tt and 16% at ss. By table it is 71% and 56% for the setup of a D rise,
+which grows with the CLK slew as in isb_dlat_1, 17% and 9% for the setup of a
+D fall, 5% and 4% for the hold of a D rise and 22% and 23% for the hold of a
+D fall, which lies 3 to 59 ps later than the kit's. The kit states
+``min_pulse_width`` on the full ramp (4.138 ns at a 2.5074 ns CLK slew, tt),
+not between 50% points. Of the 448 (tt) and 420 (ss) delay and slew entries
+of sg13g2_dlhq_1 that signoff compares with the kit's, the median error is
+0.89% and 0.77%. The worst is the CLK to Q rise at a 2.5074 ns CLK slew and
+1 fF, 472.3 ps against 414.7 ps (tt) and 705.8 ps against 625.7 ps (ss), and
+the CLK to Q delays are 4% to 6% above the kit's at the median.
 
 Model
 -----

@@ -15,6 +15,10 @@ RAMP = SLEW / 0.6
 EXTRACTED = ROOT / "build" / "extracted"
 OR8 = ("isb_dor8_fl_1", "isb_dor8_ss_1")
 STATIC = ("sg13g2_nor4_1", "sg13g2_nand2_1")
+COMPARE = "isb_dcmp4_ss_1"
+STATIC_COMPARE = ("sg13g2_xor2_1", "sg13g2_or4_1")
+LATCHES = {"isb_dlat_1": "xdut d clk q vdd vss isb_dlat_1\n",
+           "sg13g2_dlhq_1": "xdut q d clk vdd vss sg13g2_dlhq_1\n"}
 
 # the kit's static OR8: two NOR4 into a NAND2
 STATIC_TOP = """xfirst a0 a1 a2 a3 low vdd vss sg13g2_nor4_1_ordered
@@ -30,6 +34,16 @@ x1 y a b vdd vss sg13g2_nand2_1
 
 DOMINO_TOP = "xdut a0 a1 a2 a3 a4 a5 a6 a7 clk z vdd vss {cell}\n"
 
+# the kit's 4-bit compare: an XOR2 a bit into an OR4
+STATIC_COMPARE_TOP = """xbit0 d0 a0 b0 vdd vss sg13g2_xor2_1
+xbit1 d1 a1 b1 vdd vss sg13g2_xor2_1
+xbit2 d2 a2 b2 vdd vss sg13g2_xor2_1
+xbit3 d3 a3 b3 vdd vss sg13g2_xor2_1
+xany z d0 d1 d2 d3 vdd vss sg13g2_or4_1
+"""
+
+COMPARE_TOP = "xdut a0 a1 a2 a3 b0 b1 b2 b3 clk z vdd vss isb_dcmp4_ss_1\n"
+
 
 class DelayError(Exception):
     pass
@@ -39,12 +53,12 @@ def pwl(*pairs):
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in pairs) + ")"
 
 
-def deck(corner, includes, top, sources):
+def deck(corner, includes, top, sources, output="z"):
     vdd = CORNERS[corner].supply
-    lines = [f"* OR8 delays at {corner}, 50 ps and 5 fF", corner_text(corner).rstrip()]
+    lines = [f"* delays at {corner}, 50 ps and 5 fF", corner_text(corner).rstrip()]
     lines += [f'.include "{path}"' for path in includes]
     lines.append(top)
-    lines += [f"vvdd vdd 0 {vdd}", "vvss vss 0 0", "cload z 0 5f"]
+    lines += [f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload {output} 0 5f"]
     lines += [f"v{net} {net} 0 {text}" for net, text in sources.items()]
     lines += [".option method=gear reltol=1e-4 trtol=0.1", ".end", ""]
     return "\n".join(lines)
@@ -57,13 +71,13 @@ def netlist(name):
     return path.resolve()
 
 
-def crossings(session, vdd, stop, pairs):
+def crossings(session, vdd, stop, pairs, output="z"):
     """Delays between 50% crossings: (name, input, its edge, output edge, after)."""
     measures = []
     for name, node, edge, out_edge, after in pairs:
         measures += [
             f"meas tran in_{name} when v({node})={vdd / 2:.6g} td={after:.6g} {edge}=1",
-            f"meas tran out_{name} when v(z)={vdd / 2:.6g} td={after:.6g} {out_edge}=1",
+            f"meas tran out_{name} when v({output})={vdd / 2:.6g} td={after:.6g} {out_edge}=1",
         ]
     figures = session.point({}, f"tran 1p {stop:.6g} 0 5p", measures)
     return {name: figures[f"out_{name}"] - figures[f"in_{name}"] for name, *_ in pairs}
@@ -113,6 +127,43 @@ def domino(cell, corner, folder, leg, precharge):
         sources[leg.lower()] = str(vdd)
         found.update(run("evaluate", sources, 2.0e-9, [("clock_rise", "clk", "rise", "rise", 0.3e-9)]))
     return found
+
+
+def static_compare(corner, folder):
+    """Rise and fall of the kit's 4-bit compare from A0, with B0 low and the other bits matched."""
+    vdd = CORNERS[corner].supply
+    includes = [netlist(name) for name in STATIC_COMPARE]
+    sources = {f"{side}{bit}": "0" for side in "ab" for bit in range(4)}
+    sources["a0"] = pwl((0.2e-9, 0), (0.2e-9 + RAMP, vdd), (2.2e-9, vdd), (2.2e-9 + RAMP, 0))
+    with Session(Path(folder) / f"static-compare-{corner}", deck(corner, includes, STATIC_COMPARE_TOP, sources)) as session:
+        return crossings(session, vdd, 4.5e-9, [("rise", "a0", "rise", "rise", 0.0), ("fall", "a0", "fall", "fall", 2.0e-9)])
+
+
+def compare(corner, folder, leg_state, precharge_levels):
+    """CLK to Z rise with the slowest single leg on, and CLK to Z fall from the precharge state."""
+    vdd = CORNERS[corner].supply
+    includes = [netlist(COMPARE)]
+    found = {}
+    for label, levels, clock, stop, pair in (
+            ("evaluate", leg_state, pwl((0.4e-9, 0), (0.4e-9 + RAMP, vdd)), 2.5e-9,
+             ("clock_rise", "clk", "rise", "rise", 0.3e-9)),
+            ("precharge", precharge_levels,
+             pwl((0.1e-9, 0), (0.1e-9 + RAMP, vdd), (2.5e-9, vdd), (2.5e-9 + RAMP, 0)), 4.0e-9,
+             ("clock_fall", "clk", "fall", "fall", 2.4e-9))):
+        sources = {name.lower(): str(vdd * level) for name, level in levels.items()}
+        sources["clk"] = clock
+        with Session(Path(folder) / f"{COMPARE}-{corner}-{label}", deck(corner, includes, COMPARE_TOP, sources)) as session:
+            found.update(crossings(session, vdd, stop, [pair]))
+    return found
+
+
+def latch(cell, corner, folder):
+    """D to Q rise and fall with the latch open."""
+    vdd = CORNERS[corner].supply
+    sources = {"clk": str(vdd), "d": pwl((0.2e-9, 0), (0.2e-9 + RAMP, vdd), (2.2e-9, vdd), (2.2e-9 + RAMP, 0))}
+    with Session(Path(folder) / f"{cell}-{corner}", deck(corner, [netlist(cell)], LATCHES[cell], sources, "q")) as session:
+        return crossings(session, vdd, 4.5e-9, [("rise", "d", "rise", "rise", 0.0), ("fall", "d", "fall", "fall", 2.0e-9)],
+                         output="q")
 
 
 def low_pulse(cell, corner, folder, legs, setup):
@@ -171,6 +222,18 @@ def states(cell, corner):
     return leg, precharge
 
 
+def compare_states(corner):
+    path = ROOT / "build" / "lib" / f"isobleed_{LIBRARY_CORNERS[corner]}.json"
+    try:
+        entry = json.loads(path.read_text())[COMPARE]
+        leg_state, precharge = entry["leg_state"], entry["precharge_levels"]
+    except (OSError, ValueError, KeyError, TypeError) as err:
+        raise DelayError(f"{path}: no states of {COMPARE} ({err})") from None
+    if not isinstance(leg_state, dict) or not isinstance(precharge, dict):
+        raise DelayError(f"{path}: garbled states of {COMPARE}")
+    return leg_state, precharge
+
+
 def setup_of(cell, corner):
     path = ROOT / "build" / "lib" / f"isobleed_{LIBRARY_CORNERS[corner]}.json"
     entry = json.loads(path.read_text())[cell]
@@ -181,6 +244,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m isobleed.delays")
     parser.add_argument("--corner", action="append", choices=sorted(LIBRARY_CORNERS))
     parser.add_argument("--work", default="build/delays")
+    parser.add_argument("--compare", action="store_true", help="the compare partition beside the kit's XOR2 and OR4")
+    parser.add_argument("--latch", action="append", default=[], choices=sorted(LATCHES))
     args = parser.parse_args(argv)
     corners = args.corner or ["tt", "ss"]
     try:
@@ -202,6 +267,18 @@ def main(argv=None):
                 held = [leg] if cell.endswith("_fl_1") else precharge
                 pulse = low_pulse(cell, corner, args.work, held, setup_of(cell, corner))
                 print(f"  least CLK low pulse: {pulse * 1e12:.1f} ps")
+            if args.compare:
+                found = static_compare(corner, args.work)
+                print(f"{corner}: kit 4-bit compare (XOR2 into OR4) from A0: rise {found['rise'] * 1e12:.1f} ps, "
+                      f"fall {found['fall'] * 1e12:.1f} ps")
+                listed = liberty_delays(COMPARE, corner)
+                simulated = compare(corner, args.work, *compare_states(corner))
+                print(f"{corner}: {COMPARE}")
+                for name, value in simulated.items():
+                    print(f"  {name}: bench {value * 1e12:.1f} ps, Liberty {listed[name] * 1e12:.1f} ps")
+            for cell in args.latch:
+                found = latch(cell, corner, args.work)
+                print(f"{corner}: {cell} D to Q: rise {found['rise'] * 1e12:.1f} ps, fall {found['fall'] * 1e12:.1f} ps")
     except (DelayError, SimulationError, VerilogError, CharacteriseError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

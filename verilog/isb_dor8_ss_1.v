@@ -30,22 +30,22 @@ module isb_dor8_ss_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, Z);
     (posedge A5 => (Z +: 1'b1)) = (0.163242, 0.163242);
     (posedge A6 => (Z +: 1'b1)) = (0.163715, 0.163715);
     (posedge A7 => (Z +: 1'b1)) = (0.163268, 0.163268);
-    $setup(negedge A0, posedge CLK, 0.194629);
-    $hold(posedge CLK, negedge A0, 3.55274);
-    $setup(negedge A1, posedge CLK, 0.194629);
-    $hold(posedge CLK, negedge A1, 3.55274);
-    $setup(negedge A2, posedge CLK, 0.194629);
-    $hold(posedge CLK, negedge A2, 3.55274);
-    $setup(negedge A3, posedge CLK, 0.194629);
-    $hold(posedge CLK, negedge A3, 3.55274);
-    $setup(negedge A4, posedge CLK, 0.194629);
-    $hold(posedge CLK, negedge A4, 3.55274);
-    $setup(negedge A5, posedge CLK, 0.194629);
-    $hold(posedge CLK, negedge A5, 3.55274);
-    $setup(negedge A6, posedge CLK, 0.194629);
-    $hold(posedge CLK, negedge A6, 3.55274);
-    $setup(negedge A7, posedge CLK, 0.194629);
-    $hold(posedge CLK, negedge A7, 3.55274);
+    $setup(negedge A0, posedge CLK, 0.194749);
+    $hold(posedge CLK, negedge A0, 3.55245);
+    $setup(negedge A1, posedge CLK, 0.194749);
+    $hold(posedge CLK, negedge A1, 3.55245);
+    $setup(negedge A2, posedge CLK, 0.194749);
+    $hold(posedge CLK, negedge A2, 3.55245);
+    $setup(negedge A3, posedge CLK, 0.194749);
+    $hold(posedge CLK, negedge A3, 3.55245);
+    $setup(negedge A4, posedge CLK, 0.194749);
+    $hold(posedge CLK, negedge A4, 3.55245);
+    $setup(negedge A5, posedge CLK, 0.194749);
+    $hold(posedge CLK, negedge A5, 3.55245);
+    $setup(negedge A6, posedge CLK, 0.194749);
+    $hold(posedge CLK, negedge A6, 3.55245);
+    $setup(negedge A7, posedge CLK, 0.194749);
+    $hold(posedge CLK, negedge A7, 3.55245);
   endspecify
 endmodule
 `endcelldefine

@@ -5,9 +5,9 @@ Wide fan-in domino cells for IHP SG13G2. Each cell is described by a record (`ce
 ## Set-up
 
     make all      # install the package, build every cell from source and run signoff
-    make test     # install the package and run the unit tests (after make verilog and make kitref)
+    make test     # install the package and run the unit tests (after make verilog and make kitref-signoff)
 
-`make all` installs the Python package with pip (`pip install -e .[test]`), then writes `build/cdl`, `build/gds` and `build/lef`, characterises the timed cells and runs `signoff run signoff/isobleed.toml`. `make lib` writes the Liberty files `build/lib/isobleed_typ_1p20V_25C.lib` and `build/lib/isobleed_slow_1p08V_125C.lib` from ngspice runs on the extracted netlists (`python3 -m isobleed.characterise`), and `make verilog` the Verilog models in `build/verilog`. `make kitref` characterises the kit's sg13g2_or4_1 the same way for `signoff run signoff/kitref.toml`, which holds it against the kit's own tables. `make extract` writes the extracted netlists to `build/extracted`, and `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed ones. `make boxpoints` draws the box points of every cell into `build/box` and runs `signoff run signoff/box.toml --only drc,lvs` on them; `make box-config` writes that configuration from the records. `python3 -m isobleed.ngspice DECK CELL CORNER` runs a bench on a record's schematic, and `python3 -m isobleed.ngspice --cases` runs the case decks in `benches/cases`.
+`make all` installs the Python package with pip (`pip install -e .[test]`), then writes `build/cdl`, `build/gds` and `build/lef`, characterises the timed cells and runs `signoff run signoff/isobleed.toml`. `make lib` writes the Liberty files `build/lib/isobleed_typ_1p20V_25C.lib` and `build/lib/isobleed_slow_1p08V_125C.lib` from ngspice runs on the extracted netlists (`python3 -m isobleed.characterise`), and `make verilog` the Verilog models in `build/verilog`. `make kitref-signoff` characterises the kit's sg13g2_or4_1 and sg13g2_dlhq_1 the same way for `signoff run signoff/kitref.toml`, which holds them against the kit's own tables, and `make kitref` adds sg13g2_nor4_1, sg13g2_nand2_1 and sg13g2_xor2_1 in `build/kitref/compare` for the comparisons. `python3 -m isobleed.delays --compare --latch isb_dlat_1 --latch sg13g2_dlhq_1` runs the delay bench of the domino cells, the compare cell beside four sg13g2_xor2_1 into an sg13g2_or4_1, and the latches. `make extract` writes the extracted netlists to `build/extracted`, and `make views` copies the rebuilt CDL, LEF, Liberty and Verilog over the committed ones. `make boxpoints` draws the box points of every cell into `build/box` and runs `signoff run signoff/box.toml --only drc,lvs` on them; `make box-config` writes that configuration from the records. `python3 -m isobleed.ngspice DECK CELL CORNER` runs a bench on a record's schematic, and `python3 -m isobleed.ngspice --cases` runs the case decks in `benches/cases`.
 
 ## Tools
 
@@ -27,8 +27,9 @@ Wide fan-in domino cells for IHP SG13G2. Each cell is described by a record (`ce
 | isb_dor8_fl_1 | Z = CLK & (A0 \| ... \| A7) | footless domino with keeper | 16 sites | 29.03 um2 |
 | isb_dor8_ss_1 | Z = CLK & (A0 \| ... \| A7) | stack-scheme clocked bleeder | 19 sites | 34.47 um2 |
 | isb_dcmp4_ss_1 | Z = CLK & ((A0 ^ B0) \| ... \| (A3 ^ B3)) | stack-scheme, eight XOR legs, complements inside | 55 sites | 99.79 um2 |
+| isb_dlat_1 | Q follows D while CLK is high | static latch, clock inverter inside | 10 sites | 18.14 um2 |
 
-The OR8 cells have Liberty at tt and ss and Verilog models (the page Characterisation). The compare cell's views are not written yet. The kit's static OR8 (two sg13g2_nor4_1 and one sg13g2_nand2_1) takes 16 sites and 29.0 um2. Four sg13g2_xor2_1 and one sg13g2_or4_1 take 40 sites and 72.6 um2, 18.1 um2 a compared bit against 24.9 um2 for isb_dcmp4_ss_1. The inputs of the footless cell must be low while CLK is low. Device sizes are still the schematic estimates of the records, before the sizing loop. The areas are those of `signoff run signoff/isobleed.toml` at this landing.
+Every cell has Liberty at tt and ss and a Verilog model (the page Characterisation). The A and B inputs of the compare cell must not move from their setup before the CLK rise until the end of their window after the CLK fall; its Verilog model reports an edge inside that window itself and sets Z to x. The kit's sg13g2_dlhq_1 takes 17 sites and 30.84 um2. The kit's static OR8 (two sg13g2_nor4_1 and one sg13g2_nand2_1) takes 16 sites and 29.0 um2. Four sg13g2_xor2_1 and one sg13g2_or4_1 take 40 sites and 72.6 um2, 18.1 um2 a compared bit against 24.9 um2 for isb_dcmp4_ss_1. The inputs of the footless cell must be low while CLK is low. Device sizes are still the schematic estimates of the records, before the sizing loop. The areas are those of `signoff run signoff/isobleed.toml` at this landing.
 
 ## Repository
 
