@@ -234,21 +234,33 @@ most 1% later after D's than with D well before the CLK fall. The hold is the
 earliest time of the D edge's 50% point after the CLK fall's 50% point at
 which Q keeps its old level and moves less than 10% of VDD towards the new
 one. A negative hold lets D move before the CLK fall. signoff judges a
-constraint by a push-out of more than 1% or a glitch, so these definitions
-need no ``models.differs`` entry.
+constraint by a push-out of more than 1% or a glitch, so these are its own
+definitions, and ``signoff/kitref.toml`` simulates them on sg13g2_dlhq_1 with
+no ``models.differs`` entry. In ``signoff/isobleed.toml`` the entries that the
+domino cells need apply to every cell of the library, so signoff does not
+simulate the latch's constraints there, and the project's own latch setup and
+hold benches hold the greatest entry of each table instead.
 
 Setups and holds are tables on the kit's CONSTRAINT_4x4 index (0.0186,
-0.51636, 1.263 and 2.5074 ns for both the D and the CLK slew), because signoff
-simulates a constraint at one grid point of its table and asks for a
-disturbance 30% short of the stated value there. A scalar at the worst slew
-pair would not be disturbed at the milder pairs. The tables are also compared
+0.51636, 1.263 and 2.5074 ns for both the D and the CLK slew). The setup at
+18.6 ps slews is about a twentieth of the one at 2.5074 ns, so a scalar at the
+worst pair would cost a block most of its CLK high time, and in the kit
+reference signoff simulates a constraint at one grid point of its table and
+asks for a disturbance 30% short of the stated value there, which a worst-pair
+scalar would not show at the milder pairs. The tables are also compared
 entry by entry with the kit's. Each entry is taken at the least load of the
-index (1 fF), where signoff simulates constraints too. It is bisected to 1 ps
-between D far before the CLK ramp and D far after it, both ends tried first,
-then bisected again to 0.25 ps with the accurate settings of the project's
-benches within 5 ps of the first result, and stated 1% (at least 0.5 ps)
-later. Each row of a table is one session. The sidecar keeps the greatest
-entry of the setup and of the hold tables with its edge and slew pair.
+index (1 fF), where signoff simulates constraints too. The first entry of a
+row is bisected to 1 ps between D far before the CLK ramp and D far after it,
+both ends tried first, and each next entry from a bracket found by steps that
+double from 2 ps either side of its neighbour's value. Each row of a table is
+one session. The greatest entry of each table is then bisected again to
+0.25 ps with the accurate settings of the project's benches within 5 ps of
+the first result, until the greatest is a refined one, and every entry is
+stated 1% (at least 0.5 ps) later than found. The other entries keep the
+coarse settings, because the fine runs at the slow slews cost ten times as
+much and only the binding entry is held by the hold bench. The sidecar keeps
+the greatest entry of the setup and of the hold tables with its edge and slew
+pair.
 
 The CLK high pulse is measured between the 50% points of its edges, with D at
 the new level from before the pulse, and passes when Q ends at the new level
@@ -384,6 +396,52 @@ setup slew pair (data, CLK)               2.5074 ns,  0.1314 ns,
                                           0.0186 ns   2.5074 ns
 isb_dor8_ss_1 hold (300 fF)               3.553 ns    4.199 ns
 ========================================  ==========  ==========
+
+The compare partition is set beside the kit's 4-bit compare, four
+sg13g2_xor2_1 into an sg13g2_or4_1 on their extracted layouts, through the
+first XOR2's A pin with B0 low, under the same bench. Its evaluation (CLK to Z
+rise at the slowest single leg) is set beside the static compare's rise, and
+its precharge beside the static fall.
+
+===============================  ==========  ========  ==========  ========
+arc (ps)                         tt Liberty  tt bench  ss Liberty  ss bench
+===============================  ==========  ========  ==========  ========
+isb_dcmp4_ss_1 CLK rise          580.7       599.1     1033.0      1068.3
+isb_dcmp4_ss_1 CLK fall          284.6       291.2     441.9       452.7
+XOR2 into OR4, rise                          185.3                 288.4
+XOR2 into OR4, fall                          290.9                 457.8
+isb_dlat_1 D to Q rise                       142.5                 229.4
+isb_dlat_1 D to Q fall                       173.1                 276.2
+sg13g2_dlhq_1 D to Q rise                    202.8                 313.0
+sg13g2_dlhq_1 D to Q fall                    177.4                 275.1
+===============================  ==========  ========  ==========  ========
+
+The compare partition evaluates 3.1 (tt) and 3.6 (ss) times slower than the
+static compare rises, and takes 24.9 um2 a compared bit against 18.1 um2 for
+the XOR2 and OR4 cells. Its legs are two series devices into FOOT, which
+crosses each complement inverter pair on a GatPoly bridge (the row
+``plan:layout:dcmp4_foot`` of the pending list), and its sizes are still the
+schematic estimates.
+
+========================================  ================  ================
+isb_dcmp4_ss_1 constraint (ps)            tt                ss
+========================================  ================  ================
+setup, A rise (B high)                    58.1              105.7
+setup, A fall (B low)                     30.9              48.4
+setup, B rise (A high)                    221.0             345.6
+setup, B fall (A low)                     -14.8             18.8
+window end, A rise (B low)                -85.8             -150.5
+window end, A fall (B high)               -118.3            -199.1
+window end, B rise (A low)                -74.2             -129.5
+window end, B fall (A high)               -168.6            -284.0
+min_pulse_width_low (2.5074 ns, 300 fF)   3353.3            5167.2
+========================================  ================  ================
+
+The rising edges, which turn their legs off only through a complement
+inverter, have the larger setups, as the plan page expected, and the rising B
+input, which turns off the lower device of leg a (MXnB), the largest. Every
+window end is negative: an edge up to 74 ps (tt) and 129 ps (ss) before the
+CLK fall's 50% point still leaves Z low until CLK rises again.
 
 The bench reads 1% to 3% above the tables at this point, which lies between
 index points. The Liberty pulses and the hold are at a 2.5074 ns CLK slew and

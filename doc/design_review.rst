@@ -791,3 +791,75 @@ OpenSTA and iverilog cases, and the second a rebuild on two cores, which gave
 files identical to the committed ones. Neither ran a whole ``signoff run`` nor
 CI. The figures in the state column are from the characterisation run at this
 landing.
+
+Review of the compare and latch views
+-------------------------------------
+
+The Liberty and Verilog views of isb_dcmp4_ss_1 and isb_dlat_1, the window,
+latch hold and latch pulse benches and the pending rows were read by one
+reading that had no part in writing them. The cases are in
+``tests/test_review_views.py`` with their inputs in ``tests/cases``
+(``review4_*``). A case that still fails is a strict expected failure and is
+listed as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 38 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state
+   * - V1
+     - ``signoff/pending`` said that ``min_pulse_width_high`` of isb_dlat_1
+       had no own bench or second simulation, while the bench pulse_dlat and
+       its two rows were in ``signoff/isobleed.toml``.
+     - low
+     - The row is gone from the working tree.
+     - mended
+   * - V2
+     - ``models.differs`` is keyed by kind, so its ``setup`` and ``hold``
+       entries apply to every cell. ``signoff run --only arcs`` notes "setup
+       was not compared" and "hold was not compared", and no constraint of
+       isb_dlat_1 is simulated by signoff. The page Characterisation says
+       that signoff asks each latch table for a disturbance 30% short of the
+       stated value and that the latch needs no ``models.differs`` entry.
+       The hold has its own bench at the greatest entry, and the setup tables
+       have none.
+     - medium
+     - The latch setup bench (setup_dlat, ``python3 -m
+       isobleed.latch_setup isb_dlat_1``) simulates the greatest entry of
+       both ``setup_falling`` tables on a deck of its own, and the rows
+       ``setup_dlat_captures`` and ``setup_dlat_fails_short`` ask for capture
+       at the stated value and a miss 5% (at least 2 ps) short of it. The
+       page Characterisation names the setup and hold benches.
+     - mended
+   * - V3
+     - The B fall setup is -14.8 ps and the A rise window end -85.8 ps at tt,
+       yet the model reports a B fall 10 ps after the CLK rise and an A0 rise
+       50 ps before the CLK fall, and gives Z = x. A block that timing
+       analysis passes can show x in simulation.
+     - low
+     - None yet. The plan asks for an error at every edge while CLK is high,
+       so either the plan states the window no narrower than the CLK high
+       pulse and the Liberty values are held at zero, or the model checks the
+       stated values.
+     - open
+   * - V4
+     - The window tables of the page Characteriser cross-checks (58.19 ps,
+       220.88 ps, -85.91 ps, -74.39 ps at tt) differ from the committed
+       Liberty (58.12, 220.99, -85.84, -74.24 ps).
+     - low
+     - None yet. The tables are written again from the run that made the
+       committed files.
+     - open
+
+Every coarse entry of the ``hold_falling`` tables of isb_dlat_1 held on the
+deck of the latch hold bench at both corners (glitches of 7.9% to 9.8% at
+tt), so the coarse entries are on the safe side there. The tt run is a plain
+case in the same file. The reading ran ``signoff run --only arcs`` on two
+cores in a folder of its own, the iverilog cases and the hold deck. It did not
+run the window bench, the window sweep, the UNG decks, the latch pulse bench,
+a coarse setup entry on an accurate deck, a whole ``signoff run`` or CI, and
+it did not check OpenSTA's reading of the nochange groups.

@@ -69,20 +69,25 @@ def array(table, key):
 
 def hold_entries(library, cell, data, enable):
     """[(edge, data slew, clock slew, hold)] of every entry of the data pin's hold_falling tables, in s."""
+    return constraint_entries(library, cell, data, enable, "hold_falling")
+
+
+def constraint_entries(library, cell, data, enable, timing_type):
+    """[(edge, data slew, clock slew, value)] of every entry of the data pin's tables of a timing type, in s."""
     groups = [group for group in pin_group(cell, data).get_groups("timing")
-              if liberty_text(group.get("related_pin", "")) == enable and liberty_text(group.get("timing_type", "")) == "hold_falling"]
+              if liberty_text(group.get("related_pin", "")) == enable and liberty_text(group.get("timing_type", "")) == timing_type]
     if len(groups) != 1:
-        raise CheckError(f"{data}: {len(groups)} hold_falling groups related to {enable}, not 1")
+        raise CheckError(f"{data}: {len(groups)} {timing_type} groups related to {enable}, not 1")
     entries = []
     for edge in ("rise", "fall"):
         tables = groups[0].get_groups(f"{edge}_constraint")
         if len(tables) != 1:
-            raise CheckError(f"{data} hold_falling: {len(tables)} {edge}_constraint tables, not 1")
+            raise CheckError(f"{data} {timing_type}: {len(tables)} {edge}_constraint tables, not 1")
         variables, index = axes(library, tables[0], ["constrained_pin_transition", "related_pin_transition"])
         outer, inner = (index[variable] for variable in variables)
         flat = [liberty_number(value, f"{edge}_constraint") * 1e-9 for value in array(tables[0], "values")]
         if len(flat) != len(outer) * len(inner):
-            raise CheckError(f"{data} hold_falling {edge}_constraint: {len(flat)} values on a {len(outer)}x{len(inner)} index")
+            raise CheckError(f"{data} {timing_type} {edge}_constraint: {len(flat)} values on a {len(outer)}x{len(inner)} index")
         for position, value in enumerate(flat):
             slews = dict(zip(variables, (outer[position // len(inner)], inner[position % len(inner)])))
             entries.append((edge, slews["constrained_pin_transition"], slews["related_pin_transition"], value))
@@ -90,9 +95,9 @@ def hold_entries(library, cell, data, enable):
 
 
 def greatest(entries):
-    """The entry whose hold is greatest; a tie keeps the first."""
+    """The entry whose value is greatest; a tie keeps the first."""
     if not entries:
-        raise CheckError("no hold entries to choose from")
+        raise CheckError("no constraint entries to choose from")
     worst = entries[0]
     for entry in entries[1:]:
         if entry[3] > worst[3]:

@@ -330,6 +330,50 @@ slew and a 2.5074 ns CLK slew, with a glitch of 1.3% and 1.2%, and lost Q
 outright 5% sooner. The rows ``hold_dlat_holds`` and ``hold_dlat_fails_short``
 of ``signoff/isobleed.toml`` ask for both at each corner.
 
+Latch setup
+-----------
+
+The setup of isb_dlat_1 has a second simulation of its own for the same
+reason as the hold. ``python3 -m isobleed.latch_setup isb_dlat_1`` runs as
+bench setup_dlat. It reads the latch's ``setup_falling`` tables, takes the
+greatest entry of either D edge with its slew pair and the least load of the
+Q delay tables. The sidecar's setup must state the same value, edge, slew pair
+and load, or the check fails.
+
+``benches/checks/latch_setup.sp`` holds two latches on one CLK. CLK is high
+from the operating point with both D inputs at Q's old level. The first D
+moves early enough that its edge ends, and its Q settles for 1 ns plus
+60 kohm times the load, before the CLK ramp begins. Its D to Q delay is the
+reference. The second D moves the setup before the CLK fall, both edges timed
+from their 50% points on straight ramps. The latch captures when Q ends within
+10% of VDD of the new level and Q's 50% point comes at most 1% later after D's
+than in the reference, which is the characteriser's definition. The deck uses
+``method=gear reltol=1e-5`` and a 1 ps largest step. It runs at the stated
+setup, where the latch must capture, and 5% (at least 2 ps) later, where it
+must not. The check fails when the D edge lies more than 0.05 ps from where it
+was asked for, when either Q stands more than 10% of VDD from the old level
+before D moves, or when the early latch does not take the new level.
+
+ngspice reports a ``when`` measure that finds no crossing as an error. The
+deck therefore measures each 50% point on a copy of Q that is driven to the
+new level from 30 ps before the end of the run, and a crossing that late
+counts as none.
+
+======  ======  ==========  ===================  ==============  =================  ==============
+corner  edge    setup (ps)  slews (D, CLK) (ps)  reference (ps)  push-out at setup  push-out short
+======  ======  ==========  ===================  ==============  =================  ==============
+tt      D fall  2369.06     2507.4, 2507.4       628.05          0.93%              1.29%
+ss      D rise  2603.55     2507.4, 2507.4       838.02          0.87%              1.58%
+======  ======  ==========  ===================  ==============  =================  ==============
+
+Q ends at the new level in all four runs, so the short runs fail on the
+push-out alone. The figures are from ``signoff sim signoff/isobleed.toml
+setup_dlat`` at tt and at ss, on the Liberty files and sidecars in
+``build/lib`` that the characteriser wrote at this landing. With the signoff
+variables set by hand, the command takes 12 CPU-s at tt and 10 CPU-s at ss for
+its two runs. The rows ``setup_dlat_captures`` and ``setup_dlat_fails_short``
+of ``signoff/isobleed.toml`` ask for both at each corner.
+
 Latch CLK high pulse
 --------------------
 

@@ -1,0 +1,215 @@
+import json
+import shutil
+
+import pytest
+
+from isobleed import ROOT
+from isobleed import latch_setup as ls
+from isobleed.crosscheck import CheckError, cell_group, read_library
+from isobleed.ngspice import corner_text
+
+VDD = 1.2
+CELL = "isb_dlat_1"
+BUILT = ROOT / "build" / "lib" / "isobleed_typ_1p20V_25C.lib"
+NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+
+RISE = [[0.1, 0.3], [0.2, 0.4]]
+FALL = [[0.15, 0.35], [0.25, 0.45]]
+
+
+def table(kind, template, values):
+    rows = ", ".join(f'"{", ".join(str(value) for value in row)}"' for row in values)
+    return (f"        {kind} ({template}) {{\n          index_1 (\"0.0186, 2.5074\");\n"
+            f"          index_2 (\"0.0186, 2.5074\");\n          values ({rows});\n        }}\n")
+
+
+def liberty_text(rise=RISE, fall=FALL, timing_type="setup_falling"):
+    delay = [[0.1, 0.2], [0.3, 0.4]]
+    return (
+        "library (latch_typ) {\n"
+        "  time_unit : \"1ns\";\n  voltage_unit : \"1V\";\n  leakage_power_unit : \"1pW\";\n"
+        "  capacitive_load_unit (1,pf);\n  nom_voltage : 1.2;\n  nom_temperature : 25;\n"
+        "  lu_table_template (constraint_template) {\n    variable_1 : constrained_pin_transition;\n"
+        "    variable_2 : related_pin_transition;\n  }\n"
+        "  lu_table_template (delay_template) {\n    variable_1 : input_net_transition;\n"
+        "    variable_2 : total_output_net_capacitance;\n  }\n"
+        f"  cell ({CELL}) {{\n"
+        "    latch (IQ,IQN) {\n      data_in : \"D\";\n      enable : \"CLK\";\n    }\n"
+        "    pin (CLK) {\n      direction : input;\n    }\n"
+        "    pin (D) {\n      direction : input;\n"
+        f"      timing () {{\n        related_pin : \"CLK\";\n        timing_type : {timing_type};\n"
+        + (table("rise_constraint", "constraint_template", rise) if rise else "")
+        + (table("fall_constraint", "constraint_template", fall) if fall else "")
+        + "      }\n    }\n"
+        "    pin (Q) {\n      direction : output;\n      function : \"IQ\";\n"
+        "      timing () {\n        related_pin : \"D\";\n        timing_type : combinational;\n"
+        + table("cell_rise", "delay_template", delay).replace("0.0186, 2.5074\");\n          index_2 (\"0.0186, 2.5074",
+                                                              "0.0186, 2.5074\");\n          index_2 (\"0.001, 0.3")
+        + "      }\n    }\n  }\n}\n")
+
+
+def sidecar(edge="fall", value=0.45e-9, data_slew=2.5074e-9, clock_slew=2.5074e-9, load=1e-15):
+    return {CELL: {"setup": {"value": value, "edge": edge, "data_slew": data_slew, "clock_slew": clock_slew,
+                             "load": load, "runs": 10}}}
+
+
+def inputs(tmp_path, text=None, side=None, netlist=None):
+    library = tmp_path / "latch_typ.lib"
+    library.write_text(liberty_text() if text is None else text)
+    library.with_suffix(".json").write_text(json.dumps(sidecar() if side is None else side)
+                                            if not isinstance(side, str) else side)
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    cell = tmp_path / "cell.spice"
+    cell.write_text(netlist or f".subckt {CELL} D CLK Q VDD VSS\n.ends\n")
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cell)}
+    return library, environment
+
+
+def run(reference=500e-12, delay=505e-12, end=VDD, rising=True, setup=100e-12, crossed=True, offset=0.0):
+    old = 0.0 if rising else VDD
+    data = 2e-9
+    return {"t_clock": [data + setup + offset], "t_early": [1e-9], "t_data": [data], "t_late": [5e-9],
+            "t_q_early": [1e-9 + reference], "t_q": [data + delay if crossed else 5.005e-9],
+            "q_start": [old], "q_start_early": [old], "q_end": [end], "q_end_early": [VDD - old]}
+
+
+# judging one run
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("share, taken", [(0.0099, True), (0.0101, False)])
+def test_push_out_at_the_limit(rising, share, taken):
+    end = VDD if rising else 0.0
+    _, _, push_out, captured = ls.judged(run(delay=500e-12 * (1 + share), end=end, rising=rising), rising, 100e-12, VDD)
+    assert push_out == pytest.approx(share) and captured is taken
+
+
+@pytest.mark.parametrize("rising, end, taken", [(True, 0.901 * VDD, True), (True, 0.899 * VDD, False),
+                                                (False, 0.099 * VDD, True), (False, 0.101 * VDD, False)])
+def test_end_level_at_the_limit(rising, end, taken):
+    assert ls.judged(run(end=end, rising=rising), rising, 100e-12, VDD)[3] is taken
+
+
+def test_q_that_never_crosses_is_not_captured():
+    reference, delay, push_out, captured = ls.judged(run(crossed=False, end=0.0), True, 100e-12, VDD)
+    assert reference == pytest.approx(500e-12) and delay is None and push_out is None and not captured
+
+
+def test_d_misplaced_raises():
+    with pytest.raises(CheckError, match="put D"):
+        ls.judged(run(offset=0.06e-12), True, 100e-12, VDD)
+
+
+def test_q_away_from_the_old_level_before_d_raises():
+    figures = run()
+    figures["q_start"] = [0.2 * VDD]
+    with pytest.raises(CheckError, match="q_start"):
+        ls.judged(figures, True, 100e-12, VDD)
+
+
+def test_early_d_without_the_new_level_raises():
+    figures = run()
+    figures["q_end_early"] = [0.5 * VDD]
+    with pytest.raises(CheckError, match="D early"):
+        ls.judged(figures, True, 100e-12, VDD)
+
+
+@pytest.mark.parametrize("name", ["t_q", "t_q_early", "q_end", "t_late"])
+def test_missing_or_repeated_figure_raises(name):
+    figures = run()
+    del figures[name]
+    with pytest.raises(CheckError, match=name):
+        ls.judged(figures, True, 100e-12, VDD)
+    figures[name] = [1e-9, 2e-9]
+    with pytest.raises(CheckError, match=name):
+        ls.judged(figures, True, 100e-12, VDD)
+
+
+@pytest.mark.parametrize("setup, short", [(2369.06e-12, 2250.607e-12), (20e-12, 18e-12), (-100e-12, -105e-12)])
+def test_short_is_five_percent_or_two_ps(setup, short):
+    assert ls.short_of(setup) == pytest.approx(short)
+
+
+# the greatest entry and its sidecar
+
+def greatest_of(path):
+    library = read_library(path, VDD, 25)
+    cell = cell_group(library, CELL)
+    return ls.greatest(ls.constraint_entries(library, cell, "D", "CLK", "setup_falling")), ls.least_load(library, cell, "Q", "D")
+
+
+@pytest.mark.parametrize("rise, fall, edge", [(RISE, FALL, "fall"), (FALL, RISE, "rise")])
+def test_greatest_entry_in_both_orders(tmp_path, rise, fall, edge):
+    library, _ = inputs(tmp_path, liberty_text(rise, fall), sidecar(edge=edge))
+    entry, load = greatest_of(library)
+    assert entry[0] == edge and entry[1:] == pytest.approx((2.5074e-9, 2.5074e-9, 0.45e-9), rel=1e-9)
+    assert load == pytest.approx(1e-15)
+    ls.setup_entry(library.with_suffix(".json"), CELL, entry, load)
+    other = "rise" if edge == "fall" else "fall"
+    with pytest.raises(CheckError, match="greatest entry"):
+        ls.setup_entry(library.with_suffix(".json"), CELL, (other, *entry[1:]), load)
+
+
+@pytest.mark.parametrize("text, message", [
+    (liberty_text(timing_type="hold_falling"), "0 setup_falling groups"),
+    (liberty_text(fall=None), "0 fall_constraint tables"),
+    (liberty_text().replace('"0.25, 0.45"', '"0.25"'), "cannot read values"),
+    (liberty_text().replace('"0.25, 0.45"', '"0.25, 0.4x5"'), "cannot read values"),
+    (liberty_text().replace('enable : "CLK";', ""), "not a latch"),
+])
+def test_missing_or_garbled_liberty_group_fails(tmp_path, capsys, text, message):
+    library, environment = inputs(tmp_path, text)
+    assert ls.main([CELL, "--liberty", str(library)], environment) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("side, message", [
+    ("{not json", "does not parse"),
+    ({CELL: {}}, "setup is missing"),
+    ({"other": sidecar()[CELL]}, "setup is missing"),
+    (sidecar(edge="rise"), "greatest entry is the D fall"),
+    (sidecar(edge=None), "edge is None"),
+    (sidecar(value=0.45e-9 * 1.001), "value is"),
+    (sidecar(value="0.45"), "not a number"),
+    (sidecar(data_slew=0.0186e-9), "data_slew is"),
+    (sidecar(clock_slew=float("nan")), "clock_slew is nan"),
+    (sidecar(load=300e-15), "load is"),
+])
+def test_missing_or_garbled_sidecar_entry_fails(tmp_path, capsys, side, message):
+    library, environment = inputs(tmp_path, side=side)
+    assert ls.main([CELL, "--liberty", str(library)], environment) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
+
+
+def test_missing_sidecar_fails(tmp_path):
+    library, environment = inputs(tmp_path)
+    library.with_suffix(".json").unlink()
+    with pytest.raises(CheckError, match="sidecar .* is missing"):
+        ls.check(CELL, environment, library)
+
+
+# ngspice
+
+def test_failing_ngspice_run_fails(tmp_path, capsys):
+    netlist = f".subckt {CELL} D CLK Q VDD VSS\nxbroken D Q no_such_cell\n.ends\n"
+    library, environment = inputs(tmp_path, netlist=netlist)
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    assert ls.main([CELL, "--liberty", str(library)], environment) == 1
+    assert "latch_setup.sp" in capsys.readouterr().err
+    assert (tmp_path / "run" / "latch_setup_stated" / "ngspice.log").is_file()
+
+
+def test_latch_captures_at_the_stated_setup_and_not_short_of_it(tmp_path):
+    for path in (BUILT, BUILT.with_suffix(".json"), NETLIST):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing; characterise isb_dlat_1 first")
+    header = tmp_path / "header.spice"
+    header.write_text(corner_text("tt"))
+    environment = {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25", "SIGNOFF_DIR": str(tmp_path / "run"),
+                   "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(NETLIST)}
+    out = ls.check(CELL, environment)
+    assert out["setup_captures"] == 1 and out["setup_fails_short"] == 1, out
+    assert out["push_out_stated_pct"] <= 1 < out.get("push_out_short_pct", 100), out
