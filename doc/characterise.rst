@@ -206,7 +206,8 @@ The project's own benches (``python3 -m isobleed.benches``, spec rows
 ``setup_ss_*``, ``hold_ss_*`` and ``pulse_*``) hold each stated value at its
 slew pair and show the cell failing 5% (at least 2 ps) short of it. At tt the
 hold bench read a push-out of 0.86% at the stated 3.553 ns and Z still at the
-rail but later than 1% at 3.375 ns, and at ss 0.86% at 4.199 ns. The second simulations
+rail but later than 1% at 3.375 ns, and at ss 0.86% at 4.199 ns, at the last
+landing, whose values were within 0.03% of these. The second simulations
 of leakage, energy and capacitance are described in the page Characteriser
 cross-checks.
 
@@ -388,13 +389,13 @@ static OR8 fall                     210.0                 328.9
 figure                                    tt          ss
 ========================================  ==========  ==========
 isb_dor8_fl_1 least CLK low pulse, bench  161.0 ps    248.8 ps
-isb_dor8_ss_1 least CLK low pulse, bench  221.5 ps    387.3 ps
-isb_dor8_fl_1 min_pulse_width_low         2.611 ns    4.354 ns
-isb_dor8_ss_1 min_pulse_width_low         3.029 ns    5.207 ns
-isb_dor8_ss_1 setup                       194.6 ps    111.5 ps
-setup slew pair (data, CLK)               2.5074 ns,  0.1314 ns,
+isb_dor8_ss_1 least CLK low pulse, bench  221.5 ps    388.3 ps
+isb_dor8_fl_1 min_pulse_width_low         2.612 ns    4.355 ns
+isb_dor8_ss_1 min_pulse_width_low         3.031 ns    5.201 ns
+isb_dor8_ss_1 setup                       194.7 ps    111.7 ps
+setup slew pair (data, CLK)               2.5074 ns,  0.1317 ns,
                                           0.0186 ns   2.5074 ns
-isb_dor8_ss_1 hold (300 fF)               3.553 ns    4.199 ns
+isb_dor8_ss_1 hold (300 fF)               3.552 ns    4.200 ns
 ========================================  ==========  ==========
 
 The compare partition is set beside the kit's 4-bit compare, four
@@ -448,38 +449,60 @@ index points. The Liberty pulses and the hold are at a 2.5074 ns CLK slew and
 300 fF. The bench's least low pulse of isb_dor8_ss_1 holds all eight legs
 high through the pulse.
 
-The kit reference (``signoff/kitref.toml``, ``make kitref``) characterises
-sg13g2_or4_1 on its extracted layout with ``parasitics = "c"``. Against the
-kit's own tables the median error of its 896 delay and slew entries is 1.95%
-at tt and 1.67% at ss, and the worst is 13.2% (tt, A to X cell_fall at
-0.174 ns and 1 fF, 201.0 ps against 231.4 ps) and 12.1% (ss, B to X cell_rise
-at 0.0966 ns and 1 fF, 132.0 ps against 150.2 ps).
+The kit reference (``signoff/kitref.toml``, ``make kitref-signoff``)
+characterises sg13g2_or4_1 and sg13g2_dlhq_1 on their extracted layouts with
+``parasitics = "c"``. Against the kit's own tables the median error of their
+delay and slew entries is 1.59% at tt (1,344 entries) and 1.42% at ss (1,316).
+sg13g2_or4_1 alone is at 1.95% and 1.67%, with its worst at 13.2% (tt, A to X
+cell_fall at 0.174 ns and 1 fF, 201.0 ps against 231.4 ps) and 12.1% (ss, B
+to X cell_rise at 0.0966 ns and 1 fF, 132.0 ps against 150.2 ps).
+sg13g2_dlhq_1 alone is at 0.89% and 0.77%, with its worst at 13.9% (tt) and
+12.8% (ss), both the GATE to Q rise at 2.5074 ns and 1 fF (472.3 ps against
+414.7 ps at tt). Its setup and hold tables are 18% (tt) and 17% (ss) from the
+kit's at the median, which signoff reports and does not judge, because
+definitions of a constraint vary. The D rise setups differ most (955.6 ps
+against 138.4 ps at 18.6 ps D slew and 2.5074 ns CLK slew, tt), where the 1%
+push-out of this page's definition binds at slow CLK slews.
 
 The figures on this page are from ``python3 -m isobleed.characterise
-isb_dor8_fl_1 isb_dor8_ss_1``, ``python3 -m isobleed.delays`` and
+isb_dor8_fl_1 isb_dor8_ss_1 isb_dcmp4_ss_1 isb_dlat_1``, ``python3 -m
+isobleed.delays --compare --latch isb_dlat_1 --latch sg13g2_dlhq_1`` and
 ``signoff run signoff/kitref.toml`` at this landing.
 
 Cost
 ----
 
 The counts below are from ``python3 -m isobleed.characterise isb_dor8_fl_1
-isb_dor8_ss_1`` at this landing. A point is one transient or operating point,
-and a search counts its runs.
+isb_dor8_ss_1 isb_dcmp4_ss_1 isb_dlat_1`` at this landing, with five workers
+on an eight-thread machine that other runs shared, so the CPU seconds are
+somewhat high. A point is one transient or operating point, and a search
+counts its runs.
 
-=============  ======  ========  ======  =====
-cell           corner  sessions  points  CPU-s
-=============  ======  ========  ======  =====
-isb_dor8_fl_1  tt      31        532     151.2
-isb_dor8_fl_1  ss      31        502     147.5
-isb_dor8_ss_1  tt      41        1029    351.3
-isb_dor8_ss_1  ss      41        1114    390.6
-=============  ======  ========  ======  =====
+==============  ======  ========  ======  ======
+cell            corner  sessions  points  CPU-s
+==============  ======  ========  ======  ======
+isb_dor8_fl_1   tt      31        526     90.7
+isb_dor8_fl_1   ss      31        496     86.3
+isb_dor8_ss_1   tt      41        974     185.6
+isb_dor8_ss_1   ss      41        995     230.8
+isb_dcmp4_ss_1  tt      87        1953    1471.5
+isb_dcmp4_ss_1  ss      87        2078    1587.5
+isb_dlat_1      tt      30        1171    280.3
+isb_dlat_1      ss      30        1184    271.9
+==============  ======  ========  ======  ======
 
-Together that is 144 sessions, 3,177 points and 1,041 CPU-s. On two cores in
-CI, ``make verilog`` (extraction, characterisation and models) took 551 s,
-with 1,027 CPU-s in the characteriser. The midpoint
-probes take about a quarter of it, and the searches of isb_dor8_ss_1 (setup
-148 and 262 runs, hold 209 and 208, pulse 27 and 32, at tt and ss) about half
-of that cell's time, because their fine runs are 5 to 12 ns transients at a
-1 ps step. The kit reference took 26 sessions, 744 points and 173 CPU-s for
-both corners.
+Together that is 378 sessions, 9,377 points and 4,205 CPU-s. isb_dcmp4_ss_1
+takes three quarters of it. Its netlist carries the resistance of the FOOT
+bridges (686 lines against 183 with capacitance only), which makes each run
+about three times longer, and its four setup searches with their fine runs
+at a 1 ps step take about half of its time, the 16 input arcs with their
+probes about a quarter. The OR8 cells fell from 1,041 CPU-s at the last
+landing to 593, because a value that fails at another slew pair is now
+bracketed from just above it, no search runs a value twice, the ramps start
+0.2 ns into a run, a long value is refined only to a thousandth of itself,
+and the fine runs of the aligned slews take only the binding CLK slew. Their
+Liberty files differ from the last landing's in the setup, hold and pulse
+values only, by at most 0.19% (the setup of isb_dor8_ss_1 at ss, 111.5 to
+111.7 ps). The kit
+reference (sg13g2_or4_1 and sg13g2_dlhq_1) took 85 sessions, 3,195 points and
+960 CPU-s, most of it the latch's constraint tables and high pulse.

@@ -811,14 +811,14 @@ listed as open.
      - severity
      - fix
      - state
-   * - V1
+   * - W1
      - ``signoff/pending`` said that ``min_pulse_width_high`` of isb_dlat_1
        had no own bench or second simulation, while the bench pulse_dlat and
        its two rows were in ``signoff/isobleed.toml``.
      - low
      - The row is gone from the working tree.
      - mended
-   * - V2
+   * - W2
      - ``models.differs`` is keyed by kind, so its ``setup`` and ``hold``
        entries apply to every cell. ``signoff run --only arcs`` notes "setup
        was not compared" and "hold was not compared", and no constraint of
@@ -835,7 +835,7 @@ listed as open.
        at the stated value and a miss 5% (at least 2 ps) short of it. The
        page Characterisation names the setup and hold benches.
      - mended
-   * - V3
+   * - W3
      - The B fall setup is -14.8 ps and the A rise window end -85.8 ps at tt,
        yet the model reports a B fall 10 ps after the CLK rise and an A0 rise
        50 ps before the CLK fall, and gives Z = x. A block that timing
@@ -846,14 +846,15 @@ listed as open.
        pulse and the Liberty values are held at zero, or the model checks the
        stated values.
      - open
-   * - V4
+   * - W4
      - The window tables of the page Characteriser cross-checks (58.19 ps,
        220.88 ps, -85.91 ps, -74.39 ps at tt) differ from the committed
        Liberty (58.12, 220.99, -85.84, -74.24 ps).
      - low
-     - None yet. The tables are written again from the run that made the
-       committed files.
-     - open
+     - The tables are written again from ``signoff sim`` runs of both
+       benches on the Liberty files that this landing commits, and the case
+       now checks four of their figures against the Liberty file.
+     - mended
 
 Every coarse entry of the ``hold_falling`` tables of isb_dlat_1 held on the
 deck of the latch hold bench at both corners (glitches of 7.9% to 9.8% at

@@ -284,6 +284,17 @@ low-pulse search 27 to 32. Scaled by cell, ten cells would take about
 the compare cells' window rules. The overrun stands in ``signoff/pending`` as
 ``plan:rule:char_budget`` with this figure, to be cut in how the runs are made.
 
+With the compare partition and the latch the four central cells take
+4,205 CPU-s at tt and ss (the page Characterisation, section Cost), of which
+isb_dcmp4_ss_1 takes 3,059, and the kit reference with sg13g2_dlhq_1 another
+960. The cuts made so far (a failing value bracketed from just above it, no
+value run twice, short lead-ins, refinements to a thousandth of a long value,
+the latch's tables refined only where they bind) took the OR8 cells from
+1,041 to 593 CPU-s and the kit latch from about 1,900 to 827. The compare
+cell's runs are three times longer than they would be on a netlist with
+capacitance only, because FOOT crosses its inverters on GatPoly
+(``plan:layout:dcmp4_foot``), so that row is also the largest cut left.
+
 Upset
 -----
 

@@ -51,7 +51,7 @@ def constraint(corner, cell, pin, timing_type, side):
     return float(timing.get_groups(side)[0].get_array("values").flatten()[0]) * 1e3
 
 
-# V1: a pending row that says the latch pulse has no bench
+# W1: a pending row that says the latch pulse has no bench
 
 def test_pending_rows_name_no_built_latch_pulse_bench():
     benches = {bench["name"]: bench.get("command", "") for bench in config().get("bench", [])}
@@ -60,7 +60,7 @@ def test_pending_rows_name_no_built_latch_pulse_bench():
     assert "no own bench" not in row, row
 
 
-# V2: the latch's constraint tables are not simulated by signoff
+# W2: the latch's constraint tables are not simulated by signoff
 
 def test_latch_setup_tables_are_simulated_by_some_check():
     found = config()
@@ -75,7 +75,7 @@ def test_latch_setup_tables_are_simulated_by_some_check():
     assert simulated_by_signoff or own_bench
 
 
-# V3: the model reports edges that the Liberty window allows
+# W3: the model reports edges that the Liberty window allows
 
 def window_edge(tmp_path, case, offset):
     need(shutil.which("iverilog") and shutil.which("vvp"), "iverilog is not on the PATH")
@@ -98,7 +98,7 @@ def test_window_edges_bench_sees_a_violation(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="finding V3: the B fall setup is -14.8 ps, yet the model reports a B fall 10 ps after "
+                   reason="finding W3: the B fall setup is -14.8 ps, yet the model reports a B fall 10 ps after "
                           "the CLK rise and gives Z = x")
 def test_model_allows_a_b_fall_inside_the_negative_setup(tmp_path):
     setup = constraint("tt", "isb_dcmp4_ss_1", "B0", "setup_rising", "fall_constraint")
@@ -108,7 +108,7 @@ def test_model_allows_a_b_fall_inside_the_negative_setup(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="finding V3: the A rise window end is -85.8 ps, yet the model reports an A0 rise 50 ps "
+                   reason="finding W3: the A rise window end is -85.8 ps, yet the model reports an A0 rise 50 ps "
                           "before the CLK fall and gives Z = x")
 def test_model_allows_an_a_rise_after_the_negative_window_end(tmp_path):
     end = constraint("tt", "isb_dcmp4_ss_1", "A0", "hold_falling", "rise_constraint")
@@ -117,19 +117,16 @@ def test_model_allows_an_a_rise_after_the_negative_window_end(tmp_path):
     assert errors == [] and samples["evaluation"] == "0"
 
 
-# V4: figures of the window pages against the committed Liberty
+# W4: figures of the window pages against the committed Liberty
 
 WINDOW_FIGURES = [
-    ("start", "A0", "setup_rising", "rise_constraint", "58.19"),
-    ("start", "B0", "setup_rising", "rise_constraint", "220.88"),
-    ("end", "A0", "hold_falling", "rise_constraint", "-85.91"),
-    ("end", "B0", "hold_falling", "rise_constraint", "-74.39"),
+    ("start", "A0", "setup_rising", "rise_constraint", "58.12"),
+    ("start", "B0", "setup_rising", "rise_constraint", "220.98"),
+    ("end", "A0", "hold_falling", "rise_constraint", "-85.84"),
+    ("end", "B0", "hold_falling", "rise_constraint", "-74.24"),
 ]
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="finding V4: the window tables of the cross-check page are from an earlier "
-                          "characterisation than the committed Liberty")
 @pytest.mark.parametrize("limit, pin, timing_type, side, shown", WINDOW_FIGURES)
 def test_window_page_states_the_committed_values(limit, pin, timing_type, side, shown):
     need(f" {shown} " in CHECKS_PAGE.read_text(), f"the page no longer shows {shown}")

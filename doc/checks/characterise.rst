@@ -235,26 +235,26 @@ so Z decides the ends.
 corner  limit  edge    value (ps)  slews (ps)       level at    level
                                                     value (V)   inside (V)
 ======  =====  ======  ==========  ===============  ==========  ===========
-tt      start  A rise  58.19       2507.4, 18.6     1.0809      1.0771
-tt      start  A fall  30.92       36.51, 2507.4    1.0836      1.0772
-tt      start  B rise  220.88      1263.0, 96.6     1.0809      1.0770
+tt      start  A rise  58.12       2507.4, 18.6     1.0808      1.0770
+tt      start  A fall  30.88       36.5335, 2507.4  1.0832      1.0772
+tt      start  B rise  220.98      1263, 96.6       1.0809      1.0770
 tt      start  B fall  -14.78      18.6, 18.6       1.0809      1.0776
-tt      end    A rise  -85.91                       0.1122      0.1531
+tt      end    A rise  -85.84                       0.1116      0.1522
 tt      end    A fall  -118.32                      0.1088      0.1682
-tt      end    B rise  -74.39                       0.1130      0.1503
-tt      end    B fall  -168.77                      0.1058      0.1943
-ss      start  A rise  105.72      2507.4, 18.6     0.9729      0.9685
-ss      start  A fall  48.72       58.21, 2507.4    0.9733      0.9700
-ss      start  B rise  345.62      1263.0, 18.6     0.9729      0.9691
-ss      start  B fall  18.78       21.99, 2507.4    0.9749      0.9710
-ss      end    A rise  -150.57                      0.1009      0.1374
-ss      end    A fall  -199.26                      0.0988      0.1494
-ss      end    B rise  -129.69                      0.1018      0.1349
+tt      end    B rise  -74.24                       0.1117      0.1484
+tt      end    B fall  -168.62                      0.1046      0.1921
+ss      start  A rise  105.67      2507.4, 18.6     0.9729      0.9684
+ss      start  A fall  48.43       58.6339, 2507.4  0.9728      0.9700
+ss      start  B rise  345.57      1263, 18.6       0.9729      0.9691
+ss      start  B fall  18.78       21.5371, 2507.4  0.9760      0.9699
+ss      end    A rise  -150.50                      0.1006      0.1369
+ss      end    A fall  -199.10                      0.0981      0.1484
+ss      end    B rise  -129.53                      0.1011      0.1340
 ss      end    B fall  -284.04                      0.0954      0.1701
 ======  =====  ======  ==========  ===============  ==========  ===========
 
 Every start and end holds at its value and fails inside the window at both
-corners. At the starts DYN clears its limit by 0.9 to 3.6 mV, as the guard
+corners. At the starts DYN clears its limit by 0.8 to 4.0 mV, as the guard
 of the characteriser's search leaves it.
 
 Second simulation of the end
@@ -284,16 +284,16 @@ the figure outside the row, or the end outside the sweep.
 ======  ======  ==========  ============  ==========  ===============
 corner  edge    slews (ps)  Liberty (ps)  sweep (ps)  difference (ps)
 ======  ======  ==========  ============  ==========  ===============
-tt      B rise  18.6, 18.6  -74.39        -74.89      -0.5
-ss      B rise  18.6, 18.6  -129.69       -130.69     -1.0
+tt      B rise  18.6, 18.6  -74.24        -74.74      -0.5
+ss      B rise  18.6, 18.6  -129.53       -130.53     -1.0
 ======  ======  ==========  ============  ==========  ===============
 
 No offset held before the last failing one in either sweep.
 
-The figures of this section are from the two commands above at tt and ss,
-with the signoff variables set by hand and the benches reading the Liberty
-files and sidecars that ``python3 -m isobleed.characterise isb_dcmp4_ss_1``
-wrote for both corners at this landing. The own bench takes 77 CPU-s at tt
+The figures of this section are from ``signoff sim signoff/isobleed.toml
+window_dcmp4`` and ``window_sweep_dcmp4`` at tt and ss, on the Liberty files
+and sidecars that ``python3 -m isobleed.characterise isb_dor8_fl_1
+isb_dor8_ss_1 isb_dcmp4_ss_1 isb_dlat_1`` wrote at this landing. The own bench takes 77 CPU-s at tt
 and 87 CPU-s at ss for its 16 runs, and the sweep 84 CPU-s and 87 CPU-s.
 
 Latch hold
