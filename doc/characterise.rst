@@ -281,8 +281,8 @@ must stand at the state's level, or the run fails. The input pins' internal
 energy is a table over the input slew for each Q level: D moving away from Q
 and back while CLK is low, and CLK falling and rising with D at Q's level.
 Pin capacitance of D comes from the D to Q table and that of CLK from the CLK
-to Q table. The second simulation of the hold is described in the page
-Characteriser cross-checks.
+to Q table. The project's own benches of the latch's setup, hold and CLK high
+pulse are described in the page Characteriser cross-checks.
 
 The figures below are from ``python3 -m isobleed.characterise isb_dlat_1`` and
 ``python3 -m isobleed.characterise --kit --name kitref --out build/kitref
@@ -297,12 +297,12 @@ D to Q rise (ps)                    139.7 / 224.7    200.8 / 310.6    201.9 / 30
 D to Q fall (ps)                    169.1 / 269.8    174.7 / 270.6    179.7 / 273.6
 CLK to Q rise (ps)                  114.0 / 179.7    185.1 / 287.3    176.0 / 267.6
 CLK to Q fall (ps)                  160.3 / 255.6    196.0 / 307.2    184.5 / 283.7
-setup, D rise, 18.6 ps slews (ps)   104.8 / 166.4    105.4 / 170.8    102.7 / 158.9
-setup, D fall, 18.6 ps slews (ps)   133.5 / 214.5    104.8 / 172.7    46.5 / 75.8
+setup, D rise, 18.6 ps slews (ps)   104.8 / 165.6    105.6 / 171.3    102.7 / 158.9
+setup, D fall, 18.6 ps slews (ps)   133.2 / 214.2    104.0 / 171.3    46.5 / 75.8
 hold, D rise, 18.6 ps slews (ps)    -70.0 / -114.6   -89.7 / -142.3   -95.4 / -146.7
-hold, D fall, 18.6 ps slews (ps)    -75.4 / -124.1   -29.1 / -48.4    -36.7 / -61.1
-greatest hold (ps)                  -60.8 / -90.4    270.4 / 368.5    228.5 / 309.5
-min_pulse_width_high (ps)           974.7 / 1626.5   437.1 / 670.6
+hold, D fall, 18.6 ps slews (ps)    -75.4 / -124.6   -28.9 / -48.6    -36.7 / -61.1
+greatest hold (ps)                  -60.8 / -90.4    270.4 / 368.6    228.5 / 309.5
+min_pulse_width_high (ps)           974.7 / 1626.5   437.3 / 671.0
 leakage, mean of six states (pW)    93.1 / 507.3     334.2 / 1678.8   368.5 / 1700.6
 D capacitance (fF)                  1.26 / 1.23      2.68 / 2.59      2.28 / 2.13
 ==================================  ===============  ===============  ===============
@@ -311,14 +311,12 @@ Every hold of isb_dlat_1 is negative. Its greatest is the D fall at an
 18.6 ps D slew and a 1.263 ns (tt) or 2.5074 ns (ss) CLK slew, so D may
 already move 61 ps (tt) or 90 ps (ss) before the CLK fall's 50% point. The
 greatest setups, 2.369 ns (tt) and 2.604 ns (ss) at 2.5074 ns on both slews,
-are nearly half the CLK ramp, because the transfer gate's NMOS takes CLK
-itself and weakens as soon as CLK leaves the rail, which pushes Q out by more
-than 1%. The kit's setups allow more push-out. Against the kit's own
-constraint tables, the median error of the 64 entries of sg13g2_dlhq_1 is 18%
-at tt and 16% at ss. By table it is 71% and 56% for the setup of a D rise,
-which grows with the CLK slew as in isb_dlat_1, 17% and 9% for the setup of a
-D fall, 5% and 4% for the hold of a D rise and 22% and 23% for the hold of a
-D fall, which lies 3 to 59 ps later than the kit's. The kit states
+are nearly half the CLK ramp. Against the kit's own constraint tables, the
+median error of the 64 entries of sg13g2_dlhq_1 is 18% at tt and 17% at ss.
+By table it is 72% and 56% for the setup of a D rise, which grows with the
+CLK slew as in isb_dlat_1, 17% and 9% for the setup of a D fall, 6% and 4%
+for the hold of a D rise and 22% for the hold of a D fall, which lies 4 to
+59 ps later than the kit's. The kit states
 ``min_pulse_width`` on the full ramp (4.138 ns at a 2.5074 ns CLK slew, tt),
 not between 50% points. Of the 448 (tt) and 420 (ss) delay and slew entries
 of sg13g2_dlhq_1 that signoff compares with the kit's, the median error is
@@ -362,6 +360,28 @@ hold (not compared)                  declared in ``models.differs``, stated at t
 OpenSTA checks ``min_pulse_width_low`` on the CLK pin of isb_dor8_ss_1,
 because its ``rising_edge`` arc makes the cell a register, and not on the
 footless cell, which has none.
+
+The compare partition's statetable sets Z when any bit differs. Its Verilog
+model also checks each A and B input against its window, because Icarus
+Verilog and Verilator ignore ``$nochange``, ``$setup`` and ``$hold``: an edge
+while CLK is high, inside its setup before the CLK rise, or before a positive
+window end after the CLK fall prints an error with the pin and the time and
+makes Z unknown until CLK falls again. An edge in the same time step as the
+CLK fall is not reported, because the block launches these inputs from that
+edge. The model is stricter than the Liberty values where a setup or a window
+end is negative (finding W3 of the design review). The latch's model follows
+D while CLK is high and holds while it is low.
+
+A probe of the compare partition with rough scalar values showed what signoff
+asks of it. Under ``precharge = "!CLK"`` an input may rise while CLK is high,
+so the completeness check asked for an arc from every A and B input to Z for
+each edge, which the Liberty now has with the ``when`` of the state that the
+edge turns into a single-leg evaluation. logic passed at both corners, and
+noted that it did not compare the steps that the model gives as unknown,
+which are the edges inside the window. arcs notes ``nochange_high_high`` and
+``nochange_low_high`` as not simulated (row ``plan:tool:nochange``). The
+latch takes ``precharge = ""``, so that signoff moves D both ways while CLK is
+high and simulates the D to Q fall.
 
 Figures
 -------

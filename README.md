@@ -35,7 +35,7 @@ Every cell has Liberty at tt and ss and a Verilog model (the page Characterisati
 
 | path | holds |
 |---|---|
-| isobleed/ | the Python package: rule and layer tables, row template, layout generator, circuit and LEF writers, box points, ngspice runner, characteriser, Verilog writer, the setup, pulse and cross-check benches |
+| isobleed/ | the Python package: rule and layer tables, row template, layout generator (domino cells, and the latch in `latch.py`), circuit and LEF writers, box points, ngspice runner, characteriser (latches in `latch_char.py`), Verilog writer, the setup, hold, pulse, window and cross-check benches, and the latch's setup, hold and pulse benches |
 | tech/template.toml | the project's row choices, each with the kit rules it rests on |
 | cells/ | records and generated schematics |
 | layout/ | one layout script a cell, naming its record for the generator |
