@@ -696,18 +696,25 @@ def setup_point(cell, corner, falling, setup, data_slew, clock_slew, load, marke
     if not marked:
         sources["CLK"] = [sources["CLK"][0], sources["CLK"][2]]
     edge = middle - setup
-    for name in cell.legs:
-        if name in falling:
-            sources[name] = [(edge - data / 2, vdd), (edge + data / 2, 0)]
-        elif name in rising:
-            sources[name] = [(edge - data / 2, 0), (edge + data / 2, vdd)]
-        else:
-            sources[name] = constant(vdd * (held or {}).get(name, 0))
+    sources.update(moving_sources(cell, vdd, edge, data, falling, rising, held or {}))
     # DYN is lowest before the later edge ends, and the keeper has restored it 1 ns after
     stop = max(middle + clock / 2, edge + data / 2) + 1e-9
     measures = [f"meas tran dyn_least min v(xdut.dyn) from={middle:.6g} to={stop:.6g}",
                 f"meas tran dyn_open find v(xdut.dyn) at={middle:.6g}"]
     return Point(sources, load, stop, measures, step=min(data, clock, 20e-12) / 10)
+
+
+def moving_sources(cell, vdd, edge, ramp, falling, rising, held):
+    """Leg inputs that move with their 50% points at edge, and the others at their held levels."""
+    sources = {}
+    for name in cell.legs:
+        if name in falling:
+            sources[name] = [(edge - ramp / 2, vdd), (edge + ramp / 2, 0)]
+        elif name in rising:
+            sources[name] = [(edge - ramp / 2, 0), (edge + ramp / 2, vdd)]
+        else:
+            sources[name] = constant(vdd * held.get(name, 0))
+    return sources
 
 
 @dataclass
@@ -919,9 +926,9 @@ def hold_search(task):
 
 
 def window_reach(data_slew, clock_slew):
-    # safe: the edges start after CLK is low; unsafe: they end long before it starts to fall
-    data, clock = full(data_slew), full(clock_slew)
-    return data / 2 + clock / 2 + 0.05e-9, -(data / 2 + clock / 2 + 1e-9)
+    # safe: the edges start after CLK is low; unsafe: they end long before it starts to fall,
+    # the reach of a setup measured the other way from its CLK edge
+    return setup_ends(data_slew, clock_slew)
 
 
 def window_point(cell, corner, kind, end, data_slew, clock_slew, load):
@@ -940,13 +947,7 @@ def window_point(cell, corner, kind, end, data_slew, clock_slew, load):
     sources = {"CLK": [(START, 0), (START + fast, vdd), (falls, vdd), (falls + clock, 0), (back, 0),
                        (back + fast, vdd)]}
     edge = middle + end
-    for name in cell.legs:
-        if name in kind.falling:
-            sources[name] = [(edge - data / 2, vdd), (edge + data / 2, 0)]
-        elif name in kind.rising:
-            sources[name] = [(edge - data / 2, 0), (edge + data / 2, vdd)]
-        else:
-            sources[name] = constant(vdd * kind.held.get(name, 0))
+    sources.update(moving_sources(cell, vdd, edge, data, kind.falling, kind.rising, kind.held))
     rise = back + fast / 2
     z = cell.output.lower()
     measures = [f"meas tran z_peak max v({z}) from={START + fast + 0.2e-9:.6g} to={rise:.6g}",
@@ -1319,15 +1320,17 @@ class Run:
         """A job of points in one ngspice session, handed to done() as a list of figures."""
         return simulate, (cell, corner, self.place(cell, corner, label), points), done
 
-    def batch(self, jobs):
+    def batch(self, jobs, searches=None):
         """jobs: (worker, task, done); every worker returns its result and CPU seconds.
 
-        The jobs of a round share the pool, so a long search runs beside the tables.
+        The jobs of a round share the pool, so a long search runs beside the tables. A search
+        returns its run count under "runs"; searches defaults to this module's.
         """
         if not jobs:
             return
+        searches = SEARCHES if searches is None else searches
         # the searches take longest, so they start first
-        jobs = sorted(jobs, key=lambda job: job[0] not in SEARCHES)
+        jobs = sorted(jobs, key=lambda job: job[0] not in searches)
         if self.workers == 1:
             results = [worker(task) for worker, task, _ in jobs]
         else:
@@ -1336,12 +1339,12 @@ class Run:
                 results = [future.result() for future in futures]
         for (worker, task, done), (result, seconds) in zip(jobs, results):
             cell, corner = task[0], task[1]
-            self.count(cell, corner, runs_of(worker, result), seconds)
+            self.count(cell, corner, runs_of(worker, result, searches), seconds)
             done(result)
 
 
-def runs_of(worker, result):
-    if worker in SEARCHES:
+def runs_of(worker, result, searches=None):
+    if worker in (SEARCHES if searches is None else searches):
         return result["runs"]
     return len(result)
 

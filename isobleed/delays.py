@@ -90,12 +90,19 @@ def static_or8(corner, folder):
     includes = [netlist(name) for name in STATIC]
     for pin in ("a0", "a1", "a2", "a3"):
         sources = {f"a{i}": "0" for i in range(8)}
-        sources[pin] = pwl((0.2e-9, 0), (0.2e-9 + RAMP, vdd), (2.2e-9, vdd), (2.2e-9 + RAMP, 0))
-        with Session(Path(folder) / f"static-{corner}-{pin}", deck(corner, includes, STATIC_TOP, sources)) as session:
-            found = crossings(session, vdd, 4.5e-9, [("rise", pin, "rise", "rise", 0.0),
-                                                     ("fall", pin, "fall", "fall", 2.0e-9)])
-        results[pin] = found
+        results[pin] = rise_and_fall(corner, Path(folder) / f"static-{corner}-{pin}", includes, STATIC_TOP, sources,
+                                     pin)
     return results
+
+
+def rise_and_fall(corner, folder, includes, top, sources, pin, output="z"):
+    """The pin rises at 0.2 ns and falls at 2.2 ns: the delay of each output edge."""
+    vdd = CORNERS[corner].supply
+    sources = dict(sources)
+    sources[pin] = pwl((0.2e-9, 0), (0.2e-9 + RAMP, vdd), (2.2e-9, vdd), (2.2e-9 + RAMP, 0))
+    with Session(folder, deck(corner, includes, top, sources, output)) as session:
+        return crossings(session, vdd, 4.5e-9, [("rise", pin, "rise", "rise", 0.0), ("fall", pin, "fall", "fall", 2.0e-9)],
+                         output)
 
 
 def domino(cell, corner, folder, leg, precharge):
@@ -131,12 +138,9 @@ def domino(cell, corner, folder, leg, precharge):
 
 def static_compare(corner, folder):
     """Rise and fall of the kit's 4-bit compare from A0, with B0 low and the other bits matched."""
-    vdd = CORNERS[corner].supply
     includes = [netlist(name) for name in STATIC_COMPARE]
     sources = {f"{side}{bit}": "0" for side in "ab" for bit in range(4)}
-    sources["a0"] = pwl((0.2e-9, 0), (0.2e-9 + RAMP, vdd), (2.2e-9, vdd), (2.2e-9 + RAMP, 0))
-    with Session(Path(folder) / f"static-compare-{corner}", deck(corner, includes, STATIC_COMPARE_TOP, sources)) as session:
-        return crossings(session, vdd, 4.5e-9, [("rise", "a0", "rise", "rise", 0.0), ("fall", "a0", "fall", "fall", 2.0e-9)])
+    return rise_and_fall(corner, Path(folder) / f"static-compare-{corner}", includes, STATIC_COMPARE_TOP, sources, "a0")
 
 
 def compare(corner, folder, leg_state, precharge_levels):
@@ -159,11 +163,8 @@ def compare(corner, folder, leg_state, precharge_levels):
 
 def latch(cell, corner, folder):
     """D to Q rise and fall with the latch open."""
-    vdd = CORNERS[corner].supply
-    sources = {"clk": str(vdd), "d": pwl((0.2e-9, 0), (0.2e-9 + RAMP, vdd), (2.2e-9, vdd), (2.2e-9 + RAMP, 0))}
-    with Session(Path(folder) / f"{cell}-{corner}", deck(corner, [netlist(cell)], LATCHES[cell], sources, "q")) as session:
-        return crossings(session, vdd, 4.5e-9, [("rise", "d", "rise", "rise", 0.0), ("fall", "d", "fall", "fall", 2.0e-9)],
-                         output="q")
+    sources = {"clk": str(CORNERS[corner].supply)}
+    return rise_and_fall(corner, Path(folder) / f"{cell}-{corner}", [netlist(cell)], LATCHES[cell], sources, "d", "q")
 
 
 def low_pulse(cell, corner, folder, legs, setup):
@@ -209,29 +210,27 @@ def liberty_delays(cell, corner):
     return found
 
 
-def states(cell, corner):
-    """The slowest leg and the legs held high in precharge, as the characteriser chose them."""
+def sidecar_entry(cell, corner, keys, kind):
+    """The named entries of a cell in the sidecar, each of the given type."""
     path = ROOT / "build" / "lib" / f"isobleed_{LIBRARY_CORNERS[corner]}.json"
     try:
         entry = json.loads(path.read_text())[cell]
-        leg, precharge = entry["slowest_leg"], entry["precharge_state"]
+        found = [entry[key] for key in keys]
     except (OSError, ValueError, KeyError, TypeError) as err:
         raise DelayError(f"{path}: no states of {cell} ({err})") from None
-    if not isinstance(leg, str) or not isinstance(precharge, list):
+    if not all(isinstance(value, wanted) for value, wanted in zip(found, kind)):
         raise DelayError(f"{path}: garbled states of {cell}")
-    return leg, precharge
+    return tuple(found)
+
+
+def states(cell, corner):
+    """The slowest leg and the legs held high in precharge, as the characteriser chose them."""
+    return sidecar_entry(cell, corner, ("slowest_leg", "precharge_state"), (str, list))
 
 
 def compare_states(corner):
-    path = ROOT / "build" / "lib" / f"isobleed_{LIBRARY_CORNERS[corner]}.json"
-    try:
-        entry = json.loads(path.read_text())[COMPARE]
-        leg_state, precharge = entry["leg_state"], entry["precharge_levels"]
-    except (OSError, ValueError, KeyError, TypeError) as err:
-        raise DelayError(f"{path}: no states of {COMPARE} ({err})") from None
-    if not isinstance(leg_state, dict) or not isinstance(precharge, dict):
-        raise DelayError(f"{path}: garbled states of {COMPARE}")
-    return leg_state, precharge
+    """The compare cell's slowest single-leg state and precharge levels."""
+    return sidecar_entry(COMPARE, corner, ("leg_state", "precharge_levels"), (dict, dict))
 
 
 def setup_of(cell, corner):

@@ -1,4 +1,3 @@
-from concurrent.futures import ProcessPoolExecutor
 from itertools import product
 from pathlib import Path
 
@@ -519,19 +518,7 @@ SEARCHES = (race_search, race_refine, pulse_search)
 
 
 def batch(run, jobs):
-    """Run.batch for the latch's jobs, whose searches count their runs rather than their results."""
-    if not jobs:
-        return
-    jobs = sorted(jobs, key=lambda job: job[0] not in SEARCHES)
-    if run.workers == 1:
-        results = [worker(task) for worker, task, _ in jobs]
-    else:
-        with ProcessPoolExecutor(max_workers=run.workers) as executor:
-            futures = [executor.submit(worker, task) for worker, task, _ in jobs]
-            results = [future.result() for future in futures]
-    for (worker, task, done), (result, seconds) in zip(jobs, results):
-        run.count(task[0], task[1], result["runs"] if worker in SEARCHES else len(result), seconds)
-        done(result)
+    run.batch(jobs, SEARCHES)
 
 
 def kept_in(plan, key):

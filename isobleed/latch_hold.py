@@ -168,21 +168,26 @@ def check(cell_name, environment, liberty=None):
     return out
 
 
-def main(argv=None, environment=None):
-    parser = argparse.ArgumentParser(prog="python3 -m isobleed.latch_hold",
-                                     description="second simulation of a latch's greatest Liberty hold")
+def command(name, description, check, argv, environment):
+    """The command line of a latch bench: print its figures, or fail with the reason."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m isobleed.latch_{name}", description=description)
     parser.add_argument("cell")
-    parser.add_argument("--liberty", type=Path, help="in place of the corner's library in build/lib")
+    parser.add_argument("--liberty", type=Path,
+                        help="in place of the corner's library in build/lib, with the sidecar beside it that a bench reads")
     args = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
     try:
         out = check(args.cell, environment, args.liberty)
     except CheckError as err:
-        print(f"error: latch hold {args.cell}: {err}", file=sys.stderr)
+        print(f"error: latch {name} {args.cell}: {err}", file=sys.stderr)
         return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
+    for label, value in out.items():
+        print(f"{label} = {value:.6g}")
     return 0
+
+
+def main(argv=None, environment=None):
+    return command("hold", "second simulation of a latch's greatest Liberty hold", check, argv, environment)
 
 
 if __name__ == "__main__":

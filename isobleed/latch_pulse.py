@@ -1,7 +1,5 @@
-import argparse
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -17,7 +15,7 @@ from .crosscheck import (
     simulate,
     single,
 )
-from .latch_hold import latch_pins, wrapper
+from .latch_hold import command, latch_pins, wrapper
 
 DECK = "latch_pulse.sp"
 EDGES = ("rise", "fall")
@@ -152,21 +150,7 @@ def check(cell_name, environment, liberty=None):
 
 
 def main(argv=None, environment=None):
-    parser = argparse.ArgumentParser(prog="python3 -m isobleed.latch_pulse",
-                                     description="second simulation of a latch's min_pulse_width_high")
-    parser.add_argument("cell")
-    parser.add_argument("--liberty", type=Path,
-                        help="in place of the corner's library in build/lib, with its sidecar beside it")
-    args = parser.parse_args(argv)
-    environment = os.environ if environment is None else environment
-    try:
-        out = check(args.cell, environment, args.liberty)
-    except CheckError as err:
-        print(f"error: latch pulse {args.cell}: {err}", file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command("pulse", "second simulation of a latch's min_pulse_width_high", check, argv, environment)
 
 
 if __name__ == "__main__":

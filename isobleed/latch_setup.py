@@ -1,6 +1,4 @@
-import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -14,7 +12,7 @@ from .crosscheck import (
     simulate,
     single,
 )
-from .latch_hold import constraint_entries, greatest, latch_pins, least_load, wrapper
+from .latch_hold import command, constraint_entries, greatest, latch_pins, least_load, wrapper
 
 DECK = "latch_setup.sp"
 EDGES = ("rise", "fall")
@@ -138,21 +136,7 @@ def check(cell_name, environment, liberty=None):
 
 
 def main(argv=None, environment=None):
-    parser = argparse.ArgumentParser(prog="python3 -m isobleed.latch_setup",
-                                     description="second simulation of a latch's greatest Liberty setup")
-    parser.add_argument("cell")
-    parser.add_argument("--liberty", type=Path,
-                        help="in place of the corner's library in build/lib, with its sidecar beside it")
-    args = parser.parse_args(argv)
-    environment = os.environ if environment is None else environment
-    try:
-        out = check(args.cell, environment, args.liberty)
-    except CheckError as err:
-        print(f"error: latch setup {args.cell}: {err}", file=sys.stderr)
-        return 1
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command("setup", "second simulation of a latch's greatest Liberty setup", check, argv, environment)
 
 
 if __name__ == "__main__":
