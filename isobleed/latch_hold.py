@@ -168,14 +168,18 @@ def check(cell_name, environment, liberty=None):
     return out
 
 
-def command(name, description, check, argv, environment):
+def command(name, description, check, argv, environment, loaded=None):
     """The command line of a latch bench: print its figures, or fail with the reason."""
     parser = argparse.ArgumentParser(prog=f"python3 -m isobleed.latch_{name}", description=description)
     parser.add_argument("cell")
     parser.add_argument("--liberty", type=Path,
                         help="in place of the corner's library in build/lib, with the sidecar beside it that a bench reads")
+    if loaded is not None:
+        parser.add_argument("--loaded", action="store_true", help="the fastest slew pair of each edge at every load of Q")
     args = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
+    if loaded is not None and args.loaded:
+        check = loaded
     try:
         out = check(args.cell, environment, args.liberty)
     except CheckError as err:

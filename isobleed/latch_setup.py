@@ -7,12 +7,15 @@ from .crosscheck import (
     CheckError,
     cell_group,
     corner_from,
+    liberty_number,
+    liberty_text,
+    pin_group,
     read_library,
     sidecar_number,
     simulate,
     single,
 )
-from .latch_hold import command, constraint_entries, greatest, latch_pins, least_load, wrapper
+from .latch_hold import axes, command, constraint_entries, greatest, latch_pins, least_load, wrapper
 
 DECK = "latch_setup.sp"
 EDGES = ("rise", "fall")
@@ -102,12 +105,56 @@ def judged(found, rising, setup, vdd):
     return reference, delay, push_out, push_out <= PUSH_OUT and at_new_level(single(found, "q_end"), rising, vdd)
 
 
+def fastest(entries, edge):
+    """The entry of one D edge at the least D slew and the least CLK slew of its table."""
+    mine = [entry for entry in entries if entry[0] == edge]
+    if not mine:
+        raise CheckError(f"no setup entry of the D {edge}")
+    data_slew, clock_slew = min(entry[1] for entry in mine), min(entry[2] for entry in mine)
+    found = [entry for entry in mine if entry[1] == data_slew and entry[2] == clock_slew]
+    if len(found) != 1:
+        raise CheckError(f"{len(found)} setup entries of the D {edge} at the least slews, not 1")
+    return found[0]
+
+
+def loads_to_limit(library, cell, output, related):
+    """Every load of the output's cell_rise index related to a pin up to its max_capacitance, and that limit, in F."""
+    pin = pin_group(cell, output)
+    if "max_capacitance" not in pin:
+        raise CheckError(f"{output} has no max_capacitance")
+    limit = liberty_number(pin.get("max_capacitance"), f"{output} max_capacitance") * 1e-12
+    if limit <= 0:
+        raise CheckError(f"{output} max_capacitance is {limit:g} F")
+    tables = [table for group in pin.get_groups("timing") if liberty_text(group.get("related_pin", "")) == related
+              for table in group.get_groups("cell_rise")]
+    if len(tables) != 1:
+        raise CheckError(f"{output}: {len(tables)} cell_rise tables related to {related}, not 1")
+    _, index = axes(library, tables[0], ["input_net_transition", "total_output_net_capacitance"])
+    found = sorted(load for load in index["total_output_net_capacitance"] if load < limit and not agrees(load, limit))
+    return found + [limit]
+
+
+def setup_run(corner, files, label, value, data_slew, clock_slew, load, rising):
+    """(reference delay, delay or None, push-out or None, captured) of the deck at one setup, slew pair and load."""
+    files = dict(files, **{"params.spice": (f".param setup={value:.9g} dataslew={data_slew:.9g} clockslew={clock_slew:.9g} "
+                                            f"load={load:.9g} rising={int(rising)}\n")})
+    found = simulate(DECK, corner.folder / f"latch_setup_{label}", files)
+    return judged(found, rising, value, corner.vdd)
+
+
+def bench_files(corner, cell_name, pins):
+    data, enable, output = pins
+    return {"corner.spice": f'.include "{corner.header}"\n',
+            "cell.spice": wrapper(corner.netlist, cell_name, {data: "d", enable: "clk", output: "q"})}
+
+
 def check(cell_name, environment, liberty=None):
     corner = corner_from(environment)
     path = Path(liberty or LIBRARIES[corner.name])
     library = read_library(path, corner.vdd, corner.temperature)
     cell = cell_group(library, cell_name)
-    data, enable, output = latch_pins(cell)
+    pins = latch_pins(cell)
+    data, enable, output = pins
     entry = greatest(constraint_entries(library, cell, data, enable, "setup_falling"))
     load = least_load(library, cell, output, data)
     setup_entry(path.with_suffix(".json"), cell_name, entry, load)
@@ -115,16 +162,12 @@ def check(cell_name, environment, liberty=None):
     edge, data_slew, clock_slew, setup = entry
     rising = edge == "rise"
     short = short_of(setup)
-    files = {"corner.spice": f'.include "{corner.header}"\n',
-             "cell.spice": wrapper(corner.netlist, cell_name, {data: "d", enable: "clk", output: "q"})}
+    files = bench_files(corner, cell_name, pins)
     out = {"setup_ps": setup * 1e12, "short_ps": short * 1e12, "rising": int(rising), "data_slew_ps": data_slew * 1e12,
            "clock_slew_ps": clock_slew * 1e12, "load_ff": load * 1e15}
     taken = {}
     for label, value in (("stated", setup), ("short", short)):
-        files["params.spice"] = (f".param setup={value:.9g} dataslew={data_slew:.9g} clockslew={clock_slew:.9g} "
-                                 f"load={load:.9g} rising={int(rising)}\n")
-        found = simulate(DECK, corner.folder / f"latch_setup_{label}", files)
-        reference, delay, push_out, taken[label] = judged(found, rising, value, corner.vdd)
+        reference, delay, push_out, taken[label] = setup_run(corner, files, label, value, data_slew, clock_slew, load, rising)
         out[f"reference_{label}_ps"] = reference * 1e12
         out[f"crossed_{label}"] = int(delay is not None)
         if delay is not None:
@@ -135,8 +178,37 @@ def check(cell_name, environment, liberty=None):
     return out
 
 
+def check_loaded(cell_name, environment, liberty=None):
+    """Each D edge at its stated setup at the fastest slew pair, with Q at every load up to its max_capacitance."""
+    corner = corner_from(environment)
+    library = read_library(liberty or LIBRARIES[corner.name], corner.vdd, corner.temperature)
+    cell = cell_group(library, cell_name)
+    pins = latch_pins(cell)
+    data, enable, output = pins
+    entries = constraint_entries(library, cell, data, enable, "setup_falling")
+    loads = loads_to_limit(library, cell, output, data)
+    files = bench_files(corner, cell_name, pins)
+
+    out = {f"load_{k}_ff": load * 1e15 for k, load in enumerate(loads)}
+    captures = 0
+    for edge in EDGES:
+        _, data_slew, clock_slew, setup = fastest(entries, edge)
+        out[f"setup_{edge}_ps"] = setup * 1e12
+        for k, load in enumerate(loads):
+            _, delay, push_out, taken = setup_run(corner, files, f"loaded_{edge}_{k}", setup, data_slew, clock_slew, load,
+                                                  edge == "rise")
+            out[f"captured_{edge}_{k}"] = int(taken)
+            if delay is not None:
+                out[f"push_out_{edge}_{k}_pct"] = 100 * push_out
+            captures += int(taken)
+    out["setup_loaded_cases"] = len(EDGES) * len(loads)
+    out["setup_loaded_captures"] = captures
+    return out
+
+
 def main(argv=None, environment=None):
-    return command("setup", "second simulation of a latch's greatest Liberty setup", check, argv, environment)
+    return command("setup", "second simulation of a latch's greatest Liberty setup", check, argv, environment,
+                   loaded=check_loaded)
 
 
 if __name__ == "__main__":

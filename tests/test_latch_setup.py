@@ -23,7 +23,7 @@ def table(kind, template, values):
             f"          index_2 (\"0.0186, 2.5074\");\n          values ({rows});\n        }}\n")
 
 
-def liberty_text(rise=RISE, fall=FALL, timing_type="setup_falling"):
+def liberty_text(rise=RISE, fall=FALL, timing_type="setup_falling", limit="0.3", loads="0.001, 0.3"):
     delay = [[0.1, 0.2], [0.3, 0.4]]
     return (
         "library (latch_typ) {\n"
@@ -42,9 +42,10 @@ def liberty_text(rise=RISE, fall=FALL, timing_type="setup_falling"):
         + (table("fall_constraint", "constraint_template", fall) if fall else "")
         + "      }\n    }\n"
         "    pin (Q) {\n      direction : output;\n      function : \"IQ\";\n"
-        "      timing () {\n        related_pin : \"D\";\n        timing_type : combinational;\n"
+        + (f"      max_capacitance : {limit};\n" if limit is not None else "")
+        + "      timing () {\n        related_pin : \"D\";\n        timing_type : combinational;\n"
         + table("cell_rise", "delay_template", delay).replace("0.0186, 2.5074\");\n          index_2 (\"0.0186, 2.5074",
-                                                              "0.0186, 2.5074\");\n          index_2 (\"0.001, 0.3")
+                                                              f"0.0186, 2.5074\");\n          index_2 (\"{loads}")
         + "      }\n    }\n  }\n}\n")
 
 
@@ -189,6 +190,82 @@ def test_missing_sidecar_fails(tmp_path):
     library.with_suffix(".json").unlink()
     with pytest.raises(CheckError, match="sidecar .* is missing"):
         ls.check(CELL, environment, library)
+
+
+# the fastest slew pair at every load
+
+def entries_of(*slews):
+    return [(edge, data, clock, value) for edge, data, clock, value in slews]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fastest_entry_in_both_orders(order):
+    entries = entries_of(("rise", 0.0186e-9, 0.0186e-9, 0.1e-9), ("rise", 2.5e-9, 0.0186e-9, 0.3e-9),
+                         ("rise", 0.0186e-9, 2.5e-9, 0.5e-9), ("fall", 0.0186e-9, 0.0186e-9, 0.2e-9))[::order]
+    assert ls.fastest(entries, "rise") == ("rise", 0.0186e-9, 0.0186e-9, 0.1e-9)
+    assert ls.fastest(entries, "fall") == ("fall", 0.0186e-9, 0.0186e-9, 0.2e-9)
+
+
+def test_fastest_entry_missing_fails():
+    with pytest.raises(CheckError, match="no setup entry of the D fall"):
+        ls.fastest(entries_of(("rise", 0.0186e-9, 0.0186e-9, 0.1e-9)), "fall")
+    with pytest.raises(CheckError, match="0 setup entries of the D rise"):
+        ls.fastest(entries_of(("rise", 0.0186e-9, 2.5e-9, 0.1e-9), ("rise", 2.5e-9, 0.0186e-9, 0.1e-9)), "rise")
+
+
+def loads_of(tmp_path, **keys):
+    library, _ = inputs(tmp_path, liberty_text(**keys))
+    parsed = read_library(library, VDD, 25)
+    return ls.loads_to_limit(parsed, cell_group(parsed, CELL), "Q", "D")
+
+
+@pytest.mark.parametrize("limit, loads", [
+    ("0.3", [1e-15, 23.4e-15, 300e-15]),
+    ("0.3001", [1e-15, 23.4e-15, 300e-15, 300.1e-15]),
+    ("0.2999", [1e-15, 23.4e-15, 299.9e-15]),
+    ("0.5", [1e-15, 23.4e-15, 300e-15, 500e-15]),
+    ("0.001", [1e-15]),
+])
+def test_loads_reach_max_capacitance(tmp_path, limit, loads):
+    assert loads_of(tmp_path, limit=limit, loads="0.001, 0.0234, 0.3") == pytest.approx(loads, rel=1e-9)
+
+
+@pytest.mark.parametrize("limit, message", [(None, "no max_capacitance"), ("0.3x", "max_capacitance"),
+                                            ("0", "max_capacitance is 0")])
+def test_missing_or_garbled_max_capacitance_fails(tmp_path, limit, message):
+    with pytest.raises(CheckError, match=message):
+        loads_of(tmp_path, limit=limit)
+
+
+def test_loaded_check_counts_every_edge_and_load(tmp_path, monkeypatch):
+    library, environment = inputs(tmp_path, liberty_text(loads="0.001, 0.0234, 0.3"))
+    missed = {("rise", 2), ("fall", 0)}
+    seen = []
+
+    def setup_run(corner, files, label, value, data_slew, clock_slew, load, rising):
+        edge, k = label.split("_")[1], int(label.split("_")[2])
+        seen.append((edge, value, data_slew, clock_slew, load))
+        return 500e-12, 505e-12, 0.01, (edge, k) not in missed
+
+    monkeypatch.setattr(ls, "setup_run", setup_run)
+    out = ls.check_loaded(CELL, environment, library)
+    assert out["setup_loaded_cases"] == 6 and out["setup_loaded_captures"] == 4
+    assert out["captured_rise_2"] == 0 and out["captured_fall_0"] == 0 and out["captured_rise_0"] == 1
+    assert out["setup_rise_ps"] == pytest.approx(100) and out["setup_fall_ps"] == pytest.approx(150)
+    assert [entry[4] for entry in seen] == pytest.approx([1e-15, 23.4e-15, 300e-15] * 2, rel=1e-9)
+    assert all(entry[2] == pytest.approx(0.0186e-9) and entry[3] == pytest.approx(0.0186e-9) for entry in seen)
+
+
+@pytest.mark.parametrize("text, message", [
+    (liberty_text(limit=None), "no max_capacitance"),
+    (liberty_text(rise=None), "0 rise_constraint tables"),
+    (liberty_text().replace('"0.1, 0.3"', '"0.1, 0.3x"'), "cannot read values"),
+])
+def test_loaded_check_with_missing_or_garbled_liberty_fails(tmp_path, capsys, text, message):
+    library, environment = inputs(tmp_path, text)
+    assert ls.main([CELL, "--loaded", "--liberty", str(library)], environment) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "run").exists()
 
 
 # ngspice
