@@ -292,26 +292,30 @@ and 5 fF. The kit column is the kit's own Liberty.
 ==================================  ===============  ===============  ===============
 figure (tt / ss)                    isb_dlat_1       sg13g2_dlhq_1    kit
 ==================================  ===============  ===============  ===============
-area (um2)                          18.144           30.8448          30.8448
-D to Q rise (ps)                    139.7 / 224.7    200.8 / 310.6    201.9 / 307.9
-D to Q fall (ps)                    169.1 / 269.8    174.7 / 270.6    179.7 / 273.6
-CLK to Q rise (ps)                  114.0 / 179.7    185.1 / 287.3    176.0 / 267.6
-CLK to Q fall (ps)                  160.3 / 255.6    196.0 / 307.2    184.5 / 283.7
-setup, D rise, 18.6 ps slews (ps)   104.8 / 165.6    105.6 / 171.3    102.7 / 158.9
-setup, D fall, 18.6 ps slews (ps)   133.2 / 214.2    104.0 / 171.3    46.5 / 75.8
-hold, D rise, 18.6 ps slews (ps)    -70.0 / -114.6   -89.7 / -142.3   -95.4 / -146.7
-hold, D fall, 18.6 ps slews (ps)    -75.4 / -124.6   -28.9 / -48.6    -36.7 / -61.1
-greatest hold (ps)                  -60.8 / -90.4    270.4 / 368.6    228.5 / 309.5
-min_pulse_width_high (ps)           974.7 / 1626.5   437.3 / 671.0
-leakage, mean of six states (pW)    93.1 / 507.3     334.2 / 1678.8   368.5 / 1700.6
+area (um2)                          27.216           30.8448          30.8448
+D to Q rise (ps)                    204.2 / 337.7    200.8 / 310.6    201.9 / 307.9
+D to Q fall (ps)                    215.8 / 352.2    174.7 / 270.6    179.7 / 273.6
+CLK to Q rise (ps)                  177.5 / 291.4    185.1 / 287.3    176.0 / 267.6
+CLK to Q fall (ps)                  208.8 / 340.8    196.0 / 307.2    184.5 / 283.7
+setup, D rise, 18.6 ps slews (ps)   114.5 / 194.0    105.6 / 171.3    102.7 / 158.9
+setup, D fall, 18.6 ps slews (ps)   140.5 / 234.5    104.0 / 171.3    46.5 / 75.8
+hold, D rise, 18.6 ps slews (ps)    -87.3 / -144.9   -89.7 / -142.3   -95.4 / -146.7
+hold, D fall, 18.6 ps slews (ps)    -82.3 / -138.8   -28.9 / -48.6    -36.7 / -61.1
+greatest hold (ps)                  -65.8 / -103.1   270.4 / 368.6    228.5 / 309.5
+min_pulse_width_high (ps)           443.8 / 699.3    437.3 / 671.0
+leakage, mean of six states (pW)    135.2 / 731.1    334.2 / 1678.8   368.5 / 1700.6
 D capacitance (fF)                  1.26 / 1.23      2.68 / 2.59      2.28 / 2.13
 ==================================  ===============  ===============  ===============
 
 Every hold of isb_dlat_1 is negative. Its greatest is the D fall at an
-18.6 ps D slew and a 1.263 ns (tt) or 2.5074 ns (ss) CLK slew, so D may
-already move 61 ps (tt) or 90 ps (ss) before the CLK fall's 50% point. The
-greatest setups, 2.369 ns (tt) and 2.604 ns (ss) at 2.5074 ns on both slews,
-are nearly half the CLK ramp. Against the kit's own constraint tables, the
+18.6 ps D slew and a 1.263 ns CLK slew, so D may already move 66 ps (tt) or
+103 ps (ss) before the CLK fall's 50% point. The greatest setups, 2.317 ns
+(tt) and 2.448 ns (ss), both of a D fall at 2.5074 ns on both slews, are
+nearly half the CLK ramp. Q is driven from the storage loop through two
+inverters, which makes D to Q and CLK to Q about as slow as in sg13g2_dlhq_1,
+and a load on Q no longer stretches the setup. The setups at the fastest slew
+pair are held at every load of Q by a bench of the page Characteriser
+cross-checks, and the other entries are not run loaded. Against the kit's own constraint tables, the
 median error of the 64 entries of sg13g2_dlhq_1 is 18% at tt and 17% at ss.
 By table it is 72% and 56% for the setup of a D rise, which grows with the
 CLK slew as in isb_dlat_1, 17% and 9% for the setup of a D fall, 6% and 4%
@@ -431,8 +435,8 @@ isb_dcmp4_ss_1 CLK rise          580.7       599.1     1033.0      1068.3
 isb_dcmp4_ss_1 CLK fall          284.6       291.2     441.9       452.7
 XOR2 into OR4, rise                          185.3                 288.4
 XOR2 into OR4, fall                          290.9                 457.8
-isb_dlat_1 D to Q rise                       142.5                 229.4
-isb_dlat_1 D to Q fall                       173.1                 276.2
+isb_dlat_1 D to Q rise                       205.6                 339.7
+isb_dlat_1 D to Q fall                       218.3                 355.8
 sg13g2_dlhq_1 D to Q rise                    202.8                 313.0
 sg13g2_dlhq_1 D to Q fall                    177.4                 275.1
 ===============================  ==========  ========  ==========  ========
@@ -493,36 +497,31 @@ Cost
 ----
 
 The counts below are from ``python3 -m isobleed.characterise isb_dor8_fl_1
-isb_dor8_ss_1 isb_dcmp4_ss_1 isb_dlat_1`` at this landing, with five workers
+isb_dor8_ss_1 isb_dcmp4_ss_1 isb_dlat_1`` at this landing, with eight workers
 on an eight-thread machine that other runs shared, so the CPU seconds are
-somewhat high. A point is one transient or operating point, and a search
+high. The last landing's run with five workers took 593 CPU-s for the two
+OR8 cells and 3,059 for isb_dcmp4_ss_1, whose sessions and points were the
+same as here. A point is one transient or operating point, and a search
 counts its runs.
 
 ==============  ======  ========  ======  ======
 cell            corner  sessions  points  CPU-s
 ==============  ======  ========  ======  ======
-isb_dor8_fl_1   tt      31        526     90.7
-isb_dor8_fl_1   ss      31        496     86.3
-isb_dor8_ss_1   tt      41        974     185.6
-isb_dor8_ss_1   ss      41        995     230.8
-isb_dcmp4_ss_1  tt      87        1953    1471.5
-isb_dcmp4_ss_1  ss      87        2078    1587.5
-isb_dlat_1      tt      30        1171    280.3
-isb_dlat_1      ss      30        1184    271.9
+isb_dor8_fl_1   tt      31        526     136.9
+isb_dor8_fl_1   ss      31        496     132.4
+isb_dor8_ss_1   tt      41        974     287.2
+isb_dor8_ss_1   ss      41        995     334.5
+isb_dcmp4_ss_1  tt      87        1953    2640.9
+isb_dcmp4_ss_1  ss      87        2078    2665.1
+isb_dlat_1      tt      30        1169    738.5
+isb_dlat_1      ss      30        1193    700.8
 ==============  ======  ========  ======  ======
 
-Together that is 378 sessions, 9,377 points and 4,205 CPU-s. isb_dcmp4_ss_1
-takes three quarters of it. Its netlist carries the resistance of the FOOT
-bridges (686 lines against 183 with capacitance only), which makes each run
-about three times longer, and its four setup searches with their fine runs
-at a 1 ps step take about half of its time, the 16 input arcs with their
-probes about a quarter. The OR8 cells fell from 1,041 CPU-s at the last
-landing to 593, because a value that fails at another slew pair is now
-bracketed from just above it, no search runs a value twice, the ramps start
-0.2 ns into a run, a long value is refined only to a thousandth of itself,
-and the fine runs of the aligned slews take only the binding CLK slew. Their
-Liberty files differ from the last landing's in the setup, hold and pulse
-values only, by at most 0.19% (the setup of isb_dor8_ss_1 at ss, 111.5 to
-111.7 ps). The kit
+Together that is 378 sessions, 9,384 points and 7,636 CPU-s. isb_dcmp4_ss_1
+takes more than two thirds of it. Its netlist carries the resistance of the
+FOOT bridges (686 lines against 183 with capacitance only), which makes each
+run about three times longer, and its four setup searches with their fine
+runs at a 1 ps step take about half of its time, the 16 input arcs with their
+probes about a quarter. In the last landing's five-worker run the kit
 reference (sg13g2_or4_1 and sg13g2_dlhq_1) took 85 sessions, 3,195 points and
 960 CPU-s, most of it the latch's constraint tables and high pulse.

@@ -855,6 +855,13 @@ listed as open.
        benches on the Liberty files that this landing commits, and the case
        now checks four of their figures against the Liberty file.
      - mended
+   * - W5
+     - Found later: isb_dlat_1 lost D at its stated setups with 12.2 fF or
+       more on Q, whose level fed its feedback inverter.
+     - high
+     - The loop closes through SB, and Q follows SB through two inverters.
+       Bench setup_dlat_loaded.
+     - mended
 
 Every coarse entry of the ``hold_falling`` tables of isb_dlat_1 held on the
 deck of the latch hold bench at both corners (glitches of 7.9% to 9.8% at

@@ -310,9 +310,13 @@ Static latch
 
 isb_dlat_1 is transparent while CLK is high and holds from the falling edge
 of CLK. D passes an inverter to DN and a transfer gate into the storage node
-S. A feedback inverter from Q drives S through two clocked devices, which
-conduct only while CLK is low, and the output inverter drives Q from S, so
-the storage node is not the pin. The clock inverter inside the cell makes
+S. The storage loop is an inverter from S to SB and a feedback inverter from
+SB that drives S through two clocked devices, which conduct only while CLK is
+low. Q is driven from SB through two inverters, SB to QN and the output
+inverter. The load on Q therefore reaches neither loop node, and Q is driven
+from the regenerated SB rather than from S, which the transfer gate and the
+CLK edge disturb. A load on Q would otherwise stretch the setup, because a
+slow Q still moves when the latch closes. The clock inverter inside the cell makes
 CLKN, the only inverted clock, and nothing else lies on the clock path. The
 transfer gate's NMOS takes CLK itself and closes with the edge, and the D
 inverter is no faster than the clock inverter, so that a change of D after
@@ -341,23 +345,34 @@ device is thin oxide at the least length.
      - transfer gate, open while CLK is high
    * - MFP1, MFP2
      - PMOS
-     - XP, Q, VDD and S, CLK, XP
+     - XP, SB, VDD and S, CLK, XP
      - feedback pull-up, on while CLK is low
    * - MFN2, MFN1
      - NMOS
-     - S, CLKN, XN and XN, Q, VSS
+     - S, CLKN, XN and XN, SB, VSS
      - feedback pull-down, on while CLK is low
+   * - MSP, MSN
+     - PMOS, NMOS
+     - SB, S, VDD or VSS
+     - inverter from S to SB, two fingers each
+   * - MBP, MBN
+     - PMOS, NMOS
+     - QN, SB, VDD or VSS
+     - inverter from SB to QN, two fingers each
    * - MQP, MQN
      - PMOS, NMOS
-     - Q, S, VDD or VSS
+     - Q, QN, VDD or VSS
      - output inverter
 
 The latch is drawn by ``isobleed.latch`` on the generator's chains, board,
 template and pins. One NMOS and one PMOS diffusion share every gate column.
 Left to right they hold CLKN, the clock inverter, the supply, the D
 inverter, DN, the transfer gate, S, the clocked feedback pair, the bare
-series node, the feedback inverter, the supply and the fingers of the output
-inverter, whose diffusions alternate between Q and the supply. Both
+series node, the feedback inverter, the supply, the two fingers of the S to SB
+inverter either side of SB, the supply, the two fingers of the SB to QN
+inverter either side of QN, the supply again and the fingers of the output
+inverter, whose diffusions alternate between Q and the supply. The lines of
+each of the three inverters are joined by a GatPoly bar above the NMOS band. Both
 diffusions are built on one plan of gate centres and island widths, and the
 build stops if a gate or a contact column of the two differs.
 
@@ -373,8 +388,13 @@ column, on GatPoly runs from two contacts placed in the DN diffusion's room.
 A gate contact that would come too close to a neighbouring column is moved
 beside its line on a GatPoly dog-leg: the clock contact and the transfer
 gate's CLKN contact to the right, the feedback NMOS contact to the left,
-clear of the feedback inverter's line, the Q contact to the right, and the
-two S contacts to the left of the first output line, clear of the Q column.
+clear of the feedback inverter's line, the SB contact to the right, and the
+two S contacts to the left of the first S line, clear of the SB column. The SB
+column crosses the channel, and its wire on the Q level runs left to the
+feedback inverter's contact and right to a contact beside the first SB to QN
+line. The QN column reaches a contact beside the first output line on the
+level of the upper CLKN contact, clear of the Q pin. Where the output has more
+than one Q column, a wire on the Q level joins them.
 
 The channel is 1.95 um high, the sum of M1.b less (Cnt.c - M1.c1) to each
 band, three Metal1 levels a pitch apart and two contact pads with Gat.b to
@@ -397,12 +417,17 @@ Heights in um:
      - 1.26, 1.68, 2.22
    * - D contact
      - 1.74, each pad left of DN Gat.b from the next
-   * - Q wire and pin
+   * - SB wire, Q wire and pin
      - 1.68
+   * - QN wire
+     - 2.19
 
-Every device but the output inverter is one finger, so its width is bounded
-by its band (0.34 um NMOS, 0.53 um PMOS). The output NMOS and PMOS are folded
-into as many fingers as the wider of the two needs. The fingers of one device
+Every device but the three inverters after S is one finger, so its width is
+bounded by its band (0.34 um NMOS, 0.53 um PMOS). MSN, MSP, MBN and MBP are
+always two fingers, so their box is 0.30 um (two of Act.a) up to twice the
+band. The
+output NMOS and PMOS are folded into as many fingers as the wider of the two
+needs. The fingers of one device
 differ by at most one grid step, so that they add up to its width exactly,
 because equal fingers rounded to the grid miss a narrow device by more than
 the 1% that LVS allows. The box is in the record: 0.15 um (Act.a) up to the

@@ -149,7 +149,7 @@ def devices(record):
 
 
 def latch(record):
-    """D and clock inverters, the transfer gate into S, the feedback from Q, off while CLK is high, and the output."""
+    """D and clock inverters, the transfer gate into S, the storage loop through SB, open while CLK is high, and Q from SB."""
     if inputs_of(record) != 1:
         raise RecordError(f"{record['name']}: a latch has one data input, not {record['inputs']}")
     return [
@@ -159,12 +159,16 @@ def latch(record):
         Device("MDN", NMOS, "DN", "D", "VSS", *size(record, "MDN")),
         Device("MTP", PMOS, "S", "CLKN", "DN", *size(record, "MTP")),
         Device("MTN", NMOS, "S", "CLK", "DN", *size(record, "MTN")),
-        Device("MFP1", PMOS, "XP", "Q", "VDD", *size(record, "MFP1")),
+        Device("MFP1", PMOS, "XP", "SB", "VDD", *size(record, "MFP1")),
         Device("MFP2", PMOS, "S", "CLK", "XP", *size(record, "MFP2")),
         Device("MFN2", NMOS, "S", "CLKN", "XN", *size(record, "MFN2")),
-        Device("MFN1", NMOS, "XN", "Q", "VSS", *size(record, "MFN1")),
-        Device("MQP", PMOS, "Q", "S", "VDD", *size(record, "MQP")),
-        Device("MQN", NMOS, "Q", "S", "VSS", *size(record, "MQN")),
+        Device("MFN1", NMOS, "XN", "SB", "VSS", *size(record, "MFN1")),
+        Device("MSP", PMOS, "SB", "S", "VDD", *size(record, "MSP")),
+        Device("MSN", NMOS, "SB", "S", "VSS", *size(record, "MSN")),
+        Device("MBP", PMOS, "QN", "SB", "VDD", *size(record, "MBP")),
+        Device("MBN", NMOS, "QN", "SB", "VSS", *size(record, "MBN")),
+        Device("MQP", PMOS, "Q", "QN", "VDD", *size(record, "MQP")),
+        Device("MQN", NMOS, "Q", "QN", "VSS", *size(record, "MQN")),
     ]
 
 

@@ -9,7 +9,7 @@ COLUMNS = [
     ("data", "MDN", "MDP", "D", "D"),
     ("pass", "MTN", "MTP", "CLK", "CLKN"),
     ("feedback", "MFN2", "MFP2", "CLKN", "CLK"),
-    ("hold", "MFN1", "MFP1", "Q", "Q"),
+    ("hold", "MFN1", "MFP1", "SB", "SB"),
 ]
 # diffusions between and beside the columns: NMOS net, PMOS net, route
 ISLANDS = [
@@ -20,6 +20,9 @@ ISLANDS = [
     ("XN", "XP", "none"),
     ("VSS", "VDD", "out"),
 ]
+# two-finger inverters either side of their output, between the feedback inverter's supply and the output
+# inverter: S to SB, which closes the storage loop, and SB to QN, which drives the output inverter
+PAIRS = [("sense", "MSN", "MSP", "S", "SB"), ("driver", "MBN", "MBP", "SB", "QN")]
 OUTPUT = ("MQN", "MQP")
 
 
@@ -27,7 +30,9 @@ class Latch(Generator):
     """The static latch: one NMOS and one PMOS diffusion under shared gate columns, wired between them.
 
     Left to right: CLKN, the clock inverter, VSS, the D inverter, DN, the transfer gate, S, the clocked
-    feedback pair, the bare series node, the feedback inverter, VSS, then the output inverter's fingers.
+    feedback pair, the bare series node, the feedback inverter, VSS, the two fingers of the S to SB
+    inverter either side of SB, VSS, the two fingers of the SB to QN inverter either side of QN, VSS,
+    then the output inverter's fingers.
     The transfer gate and the clocked feedback pair have split columns (CLK below and CLKN above, and the
     reverse), which cross in the channel: CLK in GatPoly at the jog level, CLKN in Metal1 past S.
     """
@@ -104,24 +109,41 @@ class Latch(Generator):
 
     # sizes
 
-    def output_fingers(self):
-        """Finger count and the finger widths of each output device, whose NMOS and PMOS share gate columns.
+    def split(self, device, count):
+        """Finger widths of a device in count fingers, which may differ by one grid step.
 
-        The fingers of one device may differ by one grid step, so that they add up to its width exactly;
-        equal fingers rounded to the grid miss a narrow device's width by more than LVS allows.
+        They add up to its width exactly; equal fingers rounded to the grid miss a narrow device's width
+        by more than LVS allows.
         """
+        units = round(device.w / self.grid)
+        each, rest = divmod(units, count)
+        return [round((each + (k < rest)) * self.grid, 3) for k in range(count)]
+
+    def output_fingers(self):
+        """Finger count and the finger widths of each output device, whose NMOS and PMOS share gate columns."""
         nmos, pmos = (self.devices[name] for name in OUTPUT)
         count = max(math.ceil(nmos.w / self.frame.nmos_height - EPSILON),
                     math.ceil(pmos.w / self.frame.pmos_height - EPSILON))
         widths = []
         for device in (nmos, pmos):
-            units = round(device.w / self.grid)
-            each, rest = divmod(units, count)
-            widths.append([round((each + (k < rest)) * self.grid, 3) for k in range(count)])
+            widths.append(self.split(device, count))
             if min(widths[-1]) < self.rules["Act.a"] - EPSILON:
                 raise DrawError(f"{device.name}: {device.w} um in {count} fingers, as many as its pair needs, "
                                 f"is narrower than Act.a")
         return count, widths
+
+    def pair_fingers(self, names):
+        """The two finger widths of each device of a two-finger inverter."""
+        widths = []
+        for name in names:
+            device = self.devices[name]
+            widths.append(self.split(device, 2))
+            if min(widths[-1]) < self.rules["Act.a"] - EPSILON:
+                raise DrawError(f"{name}: {device.w} um in two fingers is narrower than Act.a")
+            if max(widths[-1]) > self.fold_height(name) + EPSILON:
+                raise DrawError(f"{name}: {device.w} um in two fingers is taller than the "
+                                f"{self.fold_height(name)} um band")
+        return widths
 
     def check_box(self):
         super().check_box()
@@ -130,7 +152,9 @@ class Latch(Generator):
                 device = self.devices[name]
                 if device.w > self.fold_height(name) + EPSILON:
                     raise DrawError(f"{name}: w {device.w} um is taller than the {self.fold_height(name)} um "
-                                    f"band, and every latch device but the output inverter is one finger")
+                                    f"band, and every latch device but the three inverters after S is one finger")
+        for _, *names, _, _ in PAIRS:
+            self.pair_fingers(names)
         self.output_fingers()
 
     # rows
@@ -145,11 +169,16 @@ class Latch(Generator):
                 _, *names = COLUMNS[i]
                 device = self.devices[names[index]]
                 out.append(Finger(names[2 + index], device.w, device.l, device.name))
+        supply = "VSS" if kind == "n" else "VDD"
+        for _, *names, gate, drain in PAIRS:
+            device = self.devices[names[index]]
+            first, second = self.pair_fingers(names)[index]
+            out += [Finger(gate, first, device.l, f"{device.name}0"), Island(drain, "in"),
+                    Finger(gate, second, device.l, f"{device.name}1"), Island(supply, "out")]
         count, widths = self.output_fingers()
         device = self.devices[OUTPUT[index]]
-        supply = "VSS" if kind == "n" else "VDD"
         for k in range(count):
-            out.append(Finger("S", widths[index][k], device.l, f"{device.name}{k}"))
+            out.append(Finger("QN", widths[index][k], device.l, f"{device.name}{k}"))
             out.append(Island("Q" if k % 2 == 0 else supply, "in" if k % 2 == 0 else "out"))
         return out
 
@@ -212,18 +241,31 @@ class Latch(Generator):
         g_feedback = gate(max(pass_contact + beside_line + lengths[3] / 2,
                               g_pass + lengths[2] / 2 + 2 * beside_line - lengths[3] / 2 - widths[4]), 3)
 
-        # the bare series node, then the hold line; its Q pad sits clear of the feedback column
+        # the bare series node, then the hold line; its SB pad sits clear of the feedback column
         g_hold = gate(0.0, 4)
         feedback_contact = self.snap_down(min(g_feedback, g_hold - lengths[4] / 2 - beside_line))
         hold_contact = self.snap_up(max(g_hold, g_feedback + lengths[3] / 2 + beside_line,
                                         feedback_contact + 2 * pad + r["Gat.b"]))
 
-        # VSS: the S pads left of the output column, clear of the hold line; the output line clear of the Q pad
-        output_contact = self.snap_up(g_hold + lengths[4] / 2 + beside_line)
+        # VSS: the S pads left of the first S line, clear of the hold line; that line clear of the SB pad, and
+        # the SB column right of it clear of the S pads
+        sense_contact = self.snap_up(g_hold + lengths[4] / 2 + beside_line)
         least = max(hold_contact + beside_line + lengths[5] / 2,
-                    output_contact + beside_column - lefts[6] - lengths[5] / 2)
+                    sense_contact + beside_column - lefts[6] - lengths[5] / 2)
         gate(least, 5)
-        for i in range(6, len(lengths)):
+        gate(0.0, 6)
+
+        def fed(first):
+            # a pad right of the line before, clear of it, with the line's own output column clear of the pad
+            contact = self.snap_up(gates[-1] + lengths[first - 1] / 2 + beside_line)
+            gate(contact + beside_column - lefts[first + 1] - lengths[first] / 2, first)
+            return contact
+
+        # SB to the driver's lines, and QN to the output lines
+        driver_contact = fed(7)
+        gate(0.0, 8)
+        queue_contact = fed(9)
+        for i in range(10, len(lengths)):
             gate(0.0, i)
 
         # island widths and contact places from the gate centres
@@ -240,7 +282,8 @@ class Latch(Generator):
                 # centred in the room that both diffusions leave, so that the two contacts share a column
                 at.append(self.snap_down((lefts[i] + widths[i] - rights[i]) / 2))
         return {"widths": widths, "at": at, "gates": gates, "hop": hop, "clock": clock_contact,
-                "pass": pass_contact, "feedback": feedback_contact, "hold": hold_contact, "output": output_contact}
+                "pass": pass_contact, "feedback": feedback_contact, "hold": hold_contact, "sense": sense_contact,
+                "driver": driver_contact, "queue": queue_contact}
 
     def snap_up(self, value):
         return round(math.ceil(round(value / self.grid, 6)) * self.grid, 3)
@@ -290,17 +333,19 @@ class Latch(Generator):
         half = r["Gat.a"] / 2
         g = nmos.fingers
         clock, data, passing, feedback, hold = g[:5]
-        outputs = g[5:]
+        sense, driver, outputs = g[5:7], g[7:9], g[9:]
         islands = list(zip(nmos.islands, pmos.islands))
-        clkn, _, dn, s, _, _ = islands[:6]
-        queue = [pair for pair in islands[6:] if pair[0].net == "Q"]
+        clkn, _, dn, s = islands[:4]
+        sb, qn = islands[6], islands[8]
+        queue = [pair for pair in islands[10:] if pair[0].net == "Q"]
         out = []
 
-        # full gate lines: clock, data, hold and every output finger
-        for finger in [clock, data, hold] + outputs:
+        # full gate lines: clock, data, hold and the fingers of the three inverters, each group on one bar
+        for finger in [clock, data, hold] + sense + driver + outputs:
             out.append(self.poly_line(finger.x, top, bottom, finger.net, finger.l))
-        if len(outputs) > 1:
-            out.append(self.bar(outputs, "n", "S"))
+        for group in (sense, driver, outputs):
+            if len(group) > 1:
+                out.append(self.bar(group, "n", group[0].net))
 
         # the clock inverter: CLK contact right of its line, CLKN column through the channel
         out += self.pad(plan["clock"], "clk", "CLK") + [self.dog_leg(clock.x, plan["clock"], "clk", "CLK")]
@@ -328,19 +373,29 @@ class Latch(Generator):
         out.append(self.vwire(s[0].x, self.level("k")[0], self.level("n")[1], "CLKN"))
         out.append(self.wire("k", s[0].x, plan["feedback"], "CLKN"))
 
-        # S leaves below and above the crossing for the output line, which joins its two ends
+        # S leaves below and above the crossing for the first S line, which joins its two ends
         out.append(self.vwire(s[0].x, s[0].contacts[0][0], self.level("sa")[1], "S"))
         out.append(self.vwire(s[1].x, self.level("sb")[0], s[1].contacts[-1][1], "S"))
-        first = outputs[0]
         for name in ("sa", "sb"):
-            out.append(self.wire(name, s[0].x, plan["output"], "S"))
-            out += self.pad(plan["output"], name, "S") + [self.dog_leg(first.x, plan["output"], name, "S")]
+            out.append(self.wire(name, s[0].x, plan["sense"], "S"))
+            out += self.pad(plan["sense"], name, "S") + [self.dog_leg(sense[0].x, plan["sense"], name, "S")]
 
-        # Q columns, and the Q wire back to the hold line's contact
-        out += self.pad(plan["hold"], "q", "Q") + [self.dog_leg(hold.x, plan["hold"], "q", "Q")]
+        # on the Q level the SB wire from the hold line's contact past the SB column to the driver's contact;
+        # the QN wire from its column to the output's contact runs on the level of the upper CLKN contact,
+        # clear of the Q pin
+        out += self.pad(plan["hold"], "q", "SB") + [self.dog_leg(hold.x, plan["hold"], "q", "SB")]
+        out += self.pad(plan["driver"], "q", "SB") + [self.dog_leg(driver[0].x, plan["driver"], "q", "SB")]
+        out.append(self.vwire(sb[0].x, sb[0].contacts[0][0], sb[1].contacts[-1][1], "SB"))
+        out.append(self.wire("q", plan["hold"], plan["driver"], "SB"))
+        out += self.pad(plan["queue"], "n", "QN") + [self.dog_leg(outputs[0].x, plan["queue"], "n", "QN")]
+        out.append(self.vwire(qn[0].x, qn[0].contacts[0][0], qn[1].contacts[-1][1], "QN"))
+        out.append(self.wire("n", qn[0].x - r["M1.a"] / 2, plan["queue"], "QN"))
+
+        # the Q columns, joined on the Q level
         for lower, upper in queue:
             out.append(self.vwire(lower.x, lower.contacts[0][0], upper.contacts[-1][1], "Q"))
-        out.append(self.wire("q", plan["hold"], queue[-1][0].x + r["M1.a"] / 2, "Q"))
+        if len(queue) > 1:
+            out.append(self.wire("q", queue[0][0].x - r["M1.a"] / 2, queue[-1][0].x + r["M1.a"] / 2, "Q"))
 
         # supplies
         rail = self.template["row"]["height"]
@@ -367,7 +422,7 @@ class Latch(Generator):
     def pin_places(self, plan, nmos):
         """Pads of D on its contact, CLK on its wire and Q on the first Q column, each on a pin track."""
         data = nmos.fingers[1]
-        queue = next(i for i in nmos.islands[6:] if i.net == "Q")
+        queue = next(i for i in nmos.islands[10:] if i.net == "Q")
         return [
             {"net": "CLK", "x": round((plan["clock"] + plan["hop"]) / 2, 3), "y": self.y["clk"]},
             {"net": "D", "x": data.x, "y": self.y["pin_d"]},

@@ -36,6 +36,12 @@ AGREE = 1e-5
 # each D edge of the deck must lie this close to where it was asked for
 PLACED = 0.05e-12
 
+# largest time steps of a run: ngspice can stop with a time step too small where a step lands a
+# rounding error short of a source's corner, and such a run is made once more with a shorter step,
+# which moves every step
+STEPS = (1e-12, 0.99e-12)
+STUCK = "Timestep too small"
+
 
 def agrees(first, second):
     return abs(first - second) <= AGREE * max(abs(first), abs(second))
@@ -134,11 +140,23 @@ def loads_to_limit(library, cell, output, related):
     return found + [limit]
 
 
+def simulated(folder, files, params):
+    """The deck's figures at the first largest step of STEPS whose run does not stop with a time step too small."""
+    for k, step in enumerate(STEPS):
+        run = folder if k == 0 else folder.with_name(f"{folder.name}_step{k}")
+        try:
+            return simulate(DECK, run, dict(files, **{"params.spice": f"{params} maxstep={step:.9g}\n"}))
+        except CheckError:
+            log = run / "ngspice.log"
+            if k == len(STEPS) - 1 or not log.is_file() or STUCK not in log.read_text():
+                raise
+
+
 def setup_run(corner, files, label, value, data_slew, clock_slew, load, rising):
     """(reference delay, delay or None, push-out or None, captured) of the deck at one setup, slew pair and load."""
-    files = dict(files, **{"params.spice": (f".param setup={value:.9g} dataslew={data_slew:.9g} clockslew={clock_slew:.9g} "
-                                            f"load={load:.9g} rising={int(rising)}\n")})
-    found = simulate(DECK, corner.folder / f"latch_setup_{label}", files)
+    params = (f".param setup={value:.9g} dataslew={data_slew:.9g} clockslew={clock_slew:.9g} "
+              f"load={load:.9g} rising={int(rising)}")
+    found = simulated(corner.folder / f"latch_setup_{label}", files, params)
     return judged(found, rising, value, corner.vdd)
 
 
@@ -203,6 +221,7 @@ def check_loaded(cell_name, environment, liberty=None):
             captures += int(taken)
     out["setup_loaded_cases"] = len(EDGES) * len(loads)
     out["setup_loaded_captures"] = captures
+    out["setup_loaded_holds"] = int(captures == out["setup_loaded_cases"])
     return out
 
 

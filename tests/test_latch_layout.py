@@ -64,12 +64,16 @@ def test_schematic_devices_and_nets():
         "MDN": ["DN", "D", "VSS", "VSS", nmos],
         "MTP": ["S", "CLKN", "DN", "VDD", pmos],
         "MTN": ["S", "CLK", "DN", "VSS", nmos],
-        "MFP1": ["XP", "Q", "VDD", "VDD", pmos],
+        "MFP1": ["XP", "SB", "VDD", "VDD", pmos],
         "MFP2": ["S", "CLK", "XP", "VDD", pmos],
         "MFN2": ["S", "CLKN", "XN", "VSS", nmos],
-        "MFN1": ["XN", "Q", "VSS", "VSS", nmos],
-        "MQP": ["Q", "S", "VDD", "VDD", pmos],
-        "MQN": ["Q", "S", "VSS", "VSS", nmos],
+        "MFN1": ["XN", "SB", "VSS", "VSS", nmos],
+        "MSP": ["SB", "S", "VDD", "VDD", pmos],
+        "MSN": ["SB", "S", "VSS", "VSS", nmos],
+        "MBP": ["QN", "SB", "VDD", "VDD", pmos],
+        "MBN": ["QN", "SB", "VSS", "VSS", nmos],
+        "MQP": ["Q", "QN", "VDD", "VDD", pmos],
+        "MQN": ["Q", "QN", "VSS", "VSS", nmos],
     }
 
 
@@ -82,6 +86,16 @@ def test_clock_path_is_one_inverter():
     assert {found[name][1] for name in drivers} == {"CLK"}
     # the feedback conducts only while CLK is low: its PMOS gate is CLK and its NMOS gate CLKN
     assert (found["MFP2"][1], found["MFN2"][1]) == ("CLK", "CLKN")
+
+
+def test_storage_loop_takes_no_gate_from_q_or_its_driver():
+    found = table()
+    # a load on Q must not reach the loop: Q and QN drive only the output inverter's gates and drains,
+    # and the output path leaves the loop at SB through a gate
+    gates = {net: sorted(name for name, (_, gate, *_rest) in found.items() if gate == net) for net in ("Q", "QN", "SB")}
+    assert gates == {"Q": [], "QN": ["MQN", "MQP"], "SB": ["MBN", "MBP", "MFN1", "MFP1"]}
+    assert sorted(name for name, (drain, *_rest) in found.items() if drain == "SB") == ["MSN", "MSP"]
+    assert {found[name][1] for name in ("MSN", "MSP")} == {"S"}
 
 
 def test_every_length_is_the_least():
@@ -116,7 +130,7 @@ def test_garbled_record_is_refused(change, message):
 
 # sizes
 
-@pytest.mark.parametrize("key", SINGLE + ["MQN", "MQP"])
+@pytest.mark.parametrize("key", SINGLE + ["MSN", "MSP", "MBN", "MBP", "MQN", "MQP"])
 def test_width_just_past_the_box_is_refused(key):
     low, high = RECORD["box"][key]["w"]
     Latch(sized(key, w=low))
@@ -168,6 +182,28 @@ def test_output_fingers_below_act_a_are_refused():
         Latch(rec)
 
 
+def test_two_finger_inverters_add_up():
+    generator = Latch(sized("MBP", w=0.55))
+    assert generator.pair_fingers(["MSN", "MSP"]) == [[0.15, 0.15], [0.225, 0.225]]
+    assert generator.pair_fingers(["MBN", "MBP"]) == [[0.2, 0.2], [0.275, 0.275]]
+
+
+@pytest.mark.parametrize("key, high, w, message", [
+    ("MSN", 0.68, 0.29, "MSN: 0.29 um in two fingers is narrower than Act.a"),
+    ("MSP", 1.2, 1.07, "MSP: 1.07 um in two fingers is taller than the 0.53 um band"),
+    ("MBN", 1.0, 0.69, "MBN: 0.69 um in two fingers is taller than the 0.34 um band"),
+    ("MBP", 1.06, 0.29, "MBP: 0.29 um in two fingers is narrower than Act.a"),
+])
+def test_two_finger_inverters_past_act_a_or_the_band_are_refused(key, high, w, message):
+    rec = record()
+    rec["box"][key] = dict(rec["box"][key], w=[0.15, high])
+    rec["devices"][key]["w"] = w
+    with pytest.raises(DrawError, match=message):
+        Latch(rec)
+    rec["devices"][key]["w"] = round(w + (0.01 if "narrower" in message else -0.01), 3)
+    Latch(rec)
+
+
 # frame
 
 def test_frame_keeps_the_crossing_apart():
@@ -203,8 +239,8 @@ def checked(rec):
     return canvas
 
 
-def test_record_is_drawn_in_ten_sites():
-    assert round(checked(record()).width / TEMPLATE["row"]["site"]) == 10
+def test_record_is_drawn_in_fifteen_sites():
+    assert round(checked(record()).width / TEMPLATE["row"]["site"]) == 15
 
 
 @pytest.mark.parametrize("label", [re.sub(f"^{NAME}_", "", v["name"]) for v in points(RECORD)])

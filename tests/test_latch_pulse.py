@@ -11,6 +11,7 @@ from isobleed.crosscheck import CheckError, cell_group, read_library
 VDD = 1.2
 CELL = "isb_dlat_1"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
+BUILT = ROOT / "build" / "lib" / "isobleed_typ_1p20V_25C.json"
 
 # the Liberty and sidecar of the latch at tt, as the characteriser writes them
 WIDTH = 0.974722e-9
@@ -298,9 +299,15 @@ def test_bench_outside_signoff_fails(capsys):
 # one real run of the latch
 
 def test_latch_fails_a_pulse_just_short_of_its_own_limit(tmp_path):
-    if not NETLIST.is_file():
-        raise FileNotFoundError(f"{NETLIST} is missing; run make extract")
-    width = 0.955e-9
-    data = pulse(value=width, rise=width, fall=0.9e-9)
-    out = lp.check(CELL, environment(tmp_path, NETLIST), write_views(tmp_path, library_text(width="0.955"), data))
-    assert out["pulse_passes"] == 0 and out["q_fall_stated_pct"] > 90, out
+    for path in (NETLIST, BUILT):
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing; run make extract and make lib")
+    found = json.loads(BUILT.read_text())[CELL]["pulse"]
+    wider, narrower = ("rise", "fall") if found["edge"] == "rise" else ("fall", "rise")
+    # 3% short of the wider edge's limit, where the narrower edge still passes
+    width = round(0.97 * found[wider], 12)
+    assert found[narrower] < width
+    data = pulse(value=width, edge=wider, **{wider: width, narrower: found[narrower]})
+    text = library_text(width=f"{width * 1e9:.6f}")
+    out = lp.check(CELL, environment(tmp_path, NETLIST), write_views(tmp_path, text, data))
+    assert out["pulse_passes"] == 0 and out[f"q_{narrower}_stated_pct"] > 90, out

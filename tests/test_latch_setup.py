@@ -192,6 +192,59 @@ def test_missing_sidecar_fails(tmp_path):
         ls.check(CELL, environment, library)
 
 
+# a run that stops with a time step too small
+
+def stuck_runs(monkeypatch, outcomes):
+    """simulate() that writes each run's log and fails or succeeds in the order given."""
+    calls = []
+
+    def simulate(deck, folder, files):
+        outcome = outcomes[len(calls)]
+        calls.append((folder.name, files["params.spice"]))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "ngspice.log").write_text(outcome if isinstance(outcome, str) else "")
+        if isinstance(outcome, str):
+            raise CheckError(f"{deck}: ngspice exited with 1, see {folder / 'ngspice.log'}")
+        return outcome
+
+    monkeypatch.setattr(ls, "simulate", simulate)
+    return calls
+
+
+def test_run_stuck_once_is_made_again_with_a_shorter_step(tmp_path, monkeypatch):
+    calls = stuck_runs(monkeypatch, ['doAnalyses: TRAN:  Timestep too small; time = 9.718e-09', {"t_q": [1.0]}])
+    assert ls.simulated(tmp_path / "latch_setup_stated", {}, ".param setup=1") == {"t_q": [1.0]}
+    assert [name for name, _ in calls] == ["latch_setup_stated", "latch_setup_stated_step1"]
+    assert calls[0][1].endswith(" maxstep=1e-12\n") and calls[1][1].endswith(" maxstep=9.9e-13\n")
+
+
+def test_run_stuck_at_every_step_fails(tmp_path, monkeypatch):
+    calls = stuck_runs(monkeypatch, ["Timestep too small"] * 2)
+    with pytest.raises(CheckError, match="latch_setup_stated_step1"):
+        ls.simulated(tmp_path / "latch_setup_stated", {}, ".param setup=1")
+    assert len(calls) == 2
+
+
+def test_run_failing_otherwise_is_not_made_again(tmp_path, monkeypatch):
+    calls = stuck_runs(monkeypatch, ["Error on line 12: unknown subckt", {"t_q": [1.0]}])
+    with pytest.raises(CheckError, match="exited with 1"):
+        ls.simulated(tmp_path / "latch_setup_stated", {}, ".param setup=1")
+    assert len(calls) == 1
+
+
+def test_run_without_a_log_is_not_made_again(tmp_path, monkeypatch):
+    calls = []
+
+    def simulate(deck, folder, files):
+        calls.append(folder.name)
+        raise CheckError("ngspice is not on the PATH")
+
+    monkeypatch.setattr(ls, "simulate", simulate)
+    with pytest.raises(CheckError, match="not on the PATH"):
+        ls.simulated(tmp_path / "latch_setup_stated", {}, ".param setup=1")
+    assert calls == ["latch_setup_stated"]
+
+
 # the fastest slew pair at every load
 
 def entries_of(*slews):
@@ -249,11 +302,18 @@ def test_loaded_check_counts_every_edge_and_load(tmp_path, monkeypatch):
 
     monkeypatch.setattr(ls, "setup_run", setup_run)
     out = ls.check_loaded(CELL, environment, library)
-    assert out["setup_loaded_cases"] == 6 and out["setup_loaded_captures"] == 4
+    assert out["setup_loaded_cases"] == 6 and out["setup_loaded_captures"] == 4 and out["setup_loaded_holds"] == 0
     assert out["captured_rise_2"] == 0 and out["captured_fall_0"] == 0 and out["captured_rise_0"] == 1
     assert out["setup_rise_ps"] == pytest.approx(100) and out["setup_fall_ps"] == pytest.approx(150)
     assert [entry[4] for entry in seen] == pytest.approx([1e-15, 23.4e-15, 300e-15] * 2, rel=1e-9)
     assert all(entry[2] == pytest.approx(0.0186e-9) and entry[3] == pytest.approx(0.0186e-9) for entry in seen)
+
+
+def test_loaded_check_holds_only_with_every_case_captured(tmp_path, monkeypatch):
+    library, environment = inputs(tmp_path, liberty_text(loads="0.001, 0.0234, 0.3"))
+    monkeypatch.setattr(ls, "setup_run", lambda *args: (500e-12, 505e-12, 0.01, True))
+    out = ls.check_loaded(CELL, environment, library)
+    assert out["setup_loaded_captures"] == out["setup_loaded_cases"] == 6 and out["setup_loaded_holds"] == 1
 
 
 @pytest.mark.parametrize("text, message", [

@@ -17,15 +17,15 @@ module isb_dlat_1 (D, CLK, Q);
   buf (Q, state);
 
   specify
-    (D => Q) = (0.139745, 0.169125);
-    (posedge CLK => (Q +: D)) = (0.113981, 0.160339);
-    $setup(posedge D, negedge CLK, 0.138802);
-    $setup(negedge D, negedge CLK, 0.166459);
-    $hold(negedge CLK, posedge D, -0.082184);
-    $hold(negedge CLK, negedge D, -0.085461);
+    (D => Q) = (0.204223, 0.215824);
+    (posedge CLK => (Q +: D)) = (0.177526, 0.208787);
+    $setup(posedge D, negedge CLK, 0.147252);
+    $setup(negedge D, negedge CLK, 0.171655);
+    $hold(negedge CLK, posedge D, -0.10288);
+    $hold(negedge CLK, negedge D, -0.092181);
     // yosys read_verilog -specify has no $width rule and stops at one
 `ifndef YOSYS
-    $width(posedge CLK, 0.974722);
+    $width(posedge CLK, 0.443768);
 `endif
   endspecify
 endmodule

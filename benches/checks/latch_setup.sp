@@ -1,7 +1,8 @@
 latch setup: two latches on one CLK, D early on the first and a given time before the CLK fall on the second
 * run by python3 -m isobleed.latch_setup CELL, which writes corner.spice (the signoff header),
 * cell.spice (the extracted netlist under the wrapper dut, ports d clk q vdd vss) and
-* params.spice (setup, dataslew, clockslew, load and rising, the D edge: 1 rise, 0 fall)
+* params.spice (setup, dataslew, clockslew, load, rising, the D edge: 1 rise, 0 fall, and maxstep,
+* the largest time step)
 .include corner.spice
 .include cell.spice
 .include params.spice
@@ -36,7 +37,7 @@ bprobe probe 0 v=v(q)+{sense*vdd}*min(max((time-{tlate})/10p, 0), 1)
 bprobeearly probeearly 0 v=v(qearly)+{sense*vdd}*min(max((time-{tlate})/10p, 0), 1)
 
 .option method=gear reltol=1e-5
-.tran 0.5p {tstop} 0 1p
+.tran 0.5p {tstop} 0 {maxstep}
 
 .meas tran t_clock when v(clk)={vdd/2} fall=1
 .meas tran t_early when v(dearly)={vdd/2} cross=1

@@ -317,13 +317,15 @@ asked for, or the check fails.
 corner  edge         hold     slews (D, CLK)       glitch at    glitch
                      (ps)     (ps)                 the hold     short
 ======  ===========  =======  ===================  ===========  ==========
-tt      D fall       -60.75   18.6, 1263           9.47%        11.93%
-ss      D fall       -90.36   18.6, 2507.4         9.56%        11.59%
+tt      D fall       -65.76   18.6, 1263           0.26%        100%
+ss      D fall       -103.14  18.6, 1263           0.18%        100%
 ======  ===========  =======  ===================  ===========  ==========
 
-The figures are from the command above with the signoff variables set by
-hand, on the Liberty files that ``python3 -m isobleed.characterise
-isb_dlat_1`` wrote at this landing. The same command on the kit reference's
+The figures are from ``signoff sim signoff/isobleed.toml hold_dlat`` at tt
+and at ss, on the Liberty files that ``python3 -m isobleed.characterise``
+wrote at this landing. Q is driven from the storage loop through two
+inverters, so Q keeps its level until the loop itself flips, and the short
+run loses Q outright. The same command on the kit reference's
 sg13g2_dlhq_1 (``--liberty`` with the files of ``build/kitref``) held its
 greatest hold, 270.4 ps (tt) and 368.5 ps (ss), each a D fall at an 18.6 ps D
 slew and a 2.5074 ns CLK slew, with a glitch of 1.3% and 1.2%, and lost Q
@@ -348,9 +350,12 @@ reference. The second D moves the setup before the CLK fall, both edges timed
 from their 50% points on straight ramps. The latch captures when Q ends within
 10% of VDD of the new level and Q's 50% point comes at most 1% later after D's
 than in the reference, which is the characteriser's definition. The deck uses
-``method=gear reltol=1e-5`` and a 1 ps largest step. It runs at the stated
-setup, where the latch must capture, and 5% (at least 2 ps) later, where it
-must not. The check fails when the D edge lies more than 0.05 ps from where it
+``method=gear reltol=1e-5`` and a 1 ps largest step. The check runs it at the
+stated setup, where the latch must capture, and 5% (at least 2 ps) later,
+where it must not. ngspice can stop with a time step too small where a step
+lands a rounding error short of a source's corner, at a few setup values. Such
+a run is made once more with a 0.99 ps largest step, which moves every step,
+and the check fails if it stops again. The check fails when the D edge lies more than 0.05 ps from where it
 was asked for, when either Q stands more than 10% of VDD from the old level
 before D moves, or when the early latch does not take the new level.
 
@@ -362,17 +367,47 @@ counts as none.
 ======  ======  ==========  ===================  ==============  =================  ==============
 corner  edge    setup (ps)  slews (D, CLK) (ps)  reference (ps)  push-out at setup  push-out short
 ======  ======  ==========  ===================  ==============  =================  ==============
-tt      D fall  2369.06     2507.4, 2507.4       628.05          0.93%              1.29%
-ss      D rise  2603.55     2507.4, 2507.4       838.02          0.87%              1.58%
+tt      D fall  2316.5      2507.4, 2507.4       664.76          0.93%              1.26%
+ss      D fall  2447.8      2507.4, 2507.4       994.55          0.94%              1.22%
 ======  ======  ==========  ===================  ==============  =================  ==============
 
 Q ends at the new level in all four runs, so the short runs fail on the
 push-out alone. The figures are from ``signoff sim signoff/isobleed.toml
 setup_dlat`` at tt and at ss, on the Liberty files and sidecars in
-``build/lib`` that the characteriser wrote at this landing. With the signoff
-variables set by hand, the command takes 12 CPU-s at tt and 10 CPU-s at ss for
-its two runs. The rows ``setup_dlat_captures`` and ``setup_dlat_fails_short``
-of ``signoff/isobleed.toml`` ask for both at each corner.
+``build/lib`` that the characteriser wrote at this landing. The rows
+``setup_dlat_captures`` and ``setup_dlat_fails_short`` of
+``signoff/isobleed.toml`` ask for both at each corner.
+
+Latch setup with Q loaded
+-------------------------
+
+The ``setup_falling`` tables have no load axis, so each setup must hold at
+every load that Q may drive. ``python3 -m isobleed.latch_setup --loaded
+isb_dlat_1`` runs as bench setup_dlat_loaded on the same deck and judgement.
+For each D edge it takes the entry at the least D and CLK slews (18.6 ps) and
+runs it at every load of the Q delay index from the least up to Q's
+``max_capacitance``, which is added where the index stops short of it. The
+row ``setup_dlat_loaded`` asks for a capture in every run at each corner. A
+missing or unreadable ``max_capacitance`` fails the check.
+
+The table gives the push-out at the stated setup. Q takes the new level in
+every run.
+
+======  ======  ==========  =======  =======  =======  =======  =======
+corner  edge    setup (ps)  1 fF     23.4 fF  64.8 fF  180 fF   300 fF
+======  ======  ==========  =======  =======  =======  =======  =======
+tt      D rise  114.51      0.80%    0.66%    0.42%    0.21%    0.13%
+tt      D fall  140.45      0.96%    0.73%    0.51%    0.28%    0.19%
+ss      D rise  193.96      0.78%    0.66%    0.43%    0.22%    0.15%
+ss      D fall  234.50      0.92%    0.70%    0.48%    0.26%    0.18%
+======  ======  ==========  =======  =======  =======  =======  =======
+
+The push-out falls as the load grows, because Q is driven from SB through two
+inverters and the storage loop has settled before a slow Q crosses its 50%
+point, so the least load binds. The figures are from
+``signoff sim signoff/isobleed.toml setup_dlat_loaded`` at tt and at ss on the
+Liberty files of this landing. The bench took 192 CPU-s at tt for its ten
+runs, beside other runs on an eight-thread machine.
 
 Latch CLK high pulse
 --------------------
@@ -410,19 +445,18 @@ slew is 2507.4 ps and the load 300 fF at both corners.
 corner  width (ps)  short (ps)  wider   CLK peak   share at width   share short
                                 edge    at width   (rise, fall)     (rise, fall)
 ======  ==========  ==========  ======  =========  ===============  ===============
-tt      974.72      925.99      rise    61.7%      100%, 100%       0.0%, 100%
-ss      1626.50     1545.18     rise    69.5%      100%, 100%       0.0%, 100%
+tt      443.77      421.58      fall    55.3%      100%, 100%       100%, 0.0%
+ss      699.25      664.29      fall    58.4%      100%, 100%       100%, 0.0%
 ======  ==========  ==========  ======  =========  ===============  ===============
 
-The narrower edge (Q falling, 922.17 ps at tt and 1459.60 ps at ss in the
+The narrower edge (Q rising, 302.39 ps at tt and 591.25 ps at ss in the
 sidecar) still passes at the short width, so only the wider edge is judged
 there. A width stated at half or twice the true one, or from the narrower
 edge, fails one of the two runs. The figures are from
 ``signoff sim signoff/isobleed.toml pulse_dlat`` at tt and at ss, on the
 Liberty files and sidecars that ``python3 -m isobleed.characterise
 isb_dor8_fl_1 isb_dor8_ss_1 isb_dcmp4_ss_1 isb_dlat_1`` wrote at this
-landing. With the signoff variables set by hand, the command takes 27 CPU-s
-at tt and 30 CPU-s at ss for its two runs. The rows ``pulse_dlat_passes`` and
+landing. The rows ``pulse_dlat_passes`` and
 ``pulse_dlat_fails_short`` of ``signoff/isobleed.toml`` ask for both at each
 corner.
 
