@@ -105,15 +105,20 @@ def greatest(entries):
     return worst
 
 
-def least_load(library, cell, output, related):
-    """The least load of the output's cell_rise table related to a pin, in F."""
+def load_index(library, cell, output, related):
+    """The loads of the output's cell_rise table related to a pin, in F."""
     groups = [group for group in pin_group(cell, output).get_groups("timing")
               if liberty_text(group.get("related_pin", "")) == related]
     tables = [table for group in groups for table in group.get_groups("cell_rise")]
     if len(tables) != 1:
         raise CheckError(f"{output}: {len(tables)} cell_rise tables related to {related}, not 1")
     _, index = axes(library, tables[0], ["input_net_transition", "total_output_net_capacitance"])
-    return min(index["total_output_net_capacitance"])
+    return index["total_output_net_capacitance"]
+
+
+def least_load(library, cell, output, related):
+    """The least load of the output's cell_rise table related to a pin, in F."""
+    return min(load_index(library, cell, output, related))
 
 
 def wrapper(netlist, name, pins):

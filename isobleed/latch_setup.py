@@ -8,14 +8,13 @@ from .crosscheck import (
     cell_group,
     corner_from,
     liberty_number,
-    liberty_text,
     pin_group,
     read_library,
     sidecar_number,
     simulate,
     single,
 )
-from .latch_hold import axes, command, constraint_entries, greatest, latch_pins, least_load, wrapper
+from .latch_hold import command, constraint_entries, greatest, latch_pins, least_load, load_index, wrapper
 
 DECK = "latch_setup.sp"
 EDGES = ("rise", "fall")
@@ -131,13 +130,8 @@ def loads_to_limit(library, cell, output, related):
     limit = liberty_number(pin.get("max_capacitance"), f"{output} max_capacitance") * 1e-12
     if limit <= 0:
         raise CheckError(f"{output} max_capacitance is {limit:g} F")
-    tables = [table for group in pin.get_groups("timing") if liberty_text(group.get("related_pin", "")) == related
-              for table in group.get_groups("cell_rise")]
-    if len(tables) != 1:
-        raise CheckError(f"{output}: {len(tables)} cell_rise tables related to {related}, not 1")
-    _, index = axes(library, tables[0], ["input_net_transition", "total_output_net_capacitance"])
-    found = sorted(load for load in index["total_output_net_capacitance"] if load < limit and not agrees(load, limit))
-    return found + [limit]
+    loads = load_index(library, cell, output, related)
+    return sorted(load for load in loads if load < limit and not agrees(load, limit)) + [limit]
 
 
 def simulated(folder, files, params):
