@@ -407,7 +407,7 @@ inverters and the storage loop has settled before a slow Q crosses its 50%
 point, so the least load binds. The figures are from
 ``signoff sim signoff/isobleed.toml setup_dlat_loaded`` at tt and at ss on the
 Liberty files of this landing. The bench took 192 CPU-s at tt for its ten
-runs, beside other runs on an eight-thread machine.
+runs, beside other runs on an eight-core machine.
 
 Latch CLK high pulse
 --------------------
