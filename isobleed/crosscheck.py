@@ -14,7 +14,9 @@ from liberty.parser import parse_liberty
 from . import ROOT, command
 from .command import Corner
 from .ngspice import SimulationError, kit_spiceinit, write_spiceinit
+from .characterise import CharacteriseError, function_value
 from .circuit import RecordError, read_record
+from .verilog import interpolate
 
 CHECKS = ROOT / "benches" / "checks"
 LIBRARIES = {
@@ -605,6 +607,157 @@ def window(cell_name, environment, liberty=None):
     return out
 
 
+# CLK to Z rise slew between index points
+
+# the single-leg CLK to Z rise arc of the compare partition is read at these input slews
+# and load, which lie between index points, and held to signoff's bound on a table
+TRANSITION_SLEWS = (18.6e-12, 50e-12)
+TRANSITION_LOAD = 5e-15
+ALLOWED_SHARE = 0.05
+ALLOWED_FLOOR = 2e-12
+
+
+def single_leg_arc(cell, levels):
+    """The one CLK to Z rising_edge group whose when holds at levels, which mismatch one bit."""
+    mismatched = [bit for bit in range(4) if levels[f"A{bit}"] != levels[f"B{bit}"]]
+    if len(mismatched) != 1:
+        raise CheckError(f"the state mismatches {len(mismatched)} bits, not 1")
+    groups = [group for group in pin_group(cell, "Z").get_groups("timing")
+              if liberty_text(group.get("related_pin", "")) == "CLK"
+              and liberty_text(group.get("timing_type", "")) == "rising_edge"]
+    chosen = []
+    for group in groups:
+        when = str(group.get("when", "")).strip().strip('"')
+        if not when:
+            raise CheckError("a CLK to Z rising_edge group has no when")
+        try:
+            if function_value(when, levels):
+                chosen.append(group)
+        except CharacteriseError as err:
+            raise CheckError(str(err)) from None
+    if len(chosen) != 1:
+        raise CheckError(f"{len(chosen)} CLK to Z rising_edge groups hold at the state, not 1")
+    return chosen[0]
+
+
+def delay_table(group, name):
+    """A delay or slew table of a timing group: slews in s, loads in F, values in s."""
+    tables = group.get_groups(name)
+    if len(tables) != 1:
+        raise CheckError(f"{len(tables)} {name} tables, not 1")
+    try:
+        slews = [float(value) * 1e-9 for value in tables[0].get_array("index_1").flatten()]
+        loads = [float(value) * 1e-12 for value in tables[0].get_array("index_2").flatten()]
+        values = tables[0].get_array("values")
+    except Exception as err:
+        raise CheckError(f"{name}: cannot read the table ({err})") from None
+    if values.shape != (len(slews), len(loads)) or len(slews) < 2 or len(loads) < 2:
+        raise CheckError(f"{name}: {values.shape} values on a {len(slews)}x{len(loads)} index")
+    return slews, loads, [[liberty_number(value, name) * 1e-9 for value in line] for line in values]
+
+
+def between(slews, loads, values, slew, load):
+    """The table's bilinear value at a point inside its index."""
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise CheckError(f"{slew * 1e12:.1f} ps and {load * 1e15:.1f} fF lie outside the table")
+    return interpolate(slews, loads, values, slew, load)
+
+
+def allowance(simulated):
+    return max(ALLOWED_SHARE * abs(simulated), ALLOWED_FLOOR)
+
+
+def worst_share(pairs):
+    """The greatest error of (table, simulated) pairs as a share of its allowance."""
+    if not pairs:
+        raise CheckError("no points to compare")
+    shares = []
+    for table, simulated in pairs:
+        if not (math.isfinite(table) and math.isfinite(simulated)) or simulated <= 0:
+            raise CheckError(f"cannot compare {table} with {simulated}")
+        shares.append(abs(table - simulated) / allowance(simulated))
+    return max(shares)
+
+
+def leg_levels(path, cell_name):
+    """The sidecar's single-leg state of the compare cell: each input at 0 or 1."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"sidecar {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise CheckError(f"sidecar {path} does not parse: {err}") from None
+    entry = data.get(cell_name, {}) if isinstance(data, dict) else None
+    state = entry.get("leg_state") if isinstance(entry, dict) else None
+    if not isinstance(state, dict) or sorted(state) != sorted(COMPARE_PORTS[:8]) \
+            or any(type(level) is not int or level not in (0, 1) for level in state.values()):
+        raise CheckError(f"{path} {cell_name}: leg_state is {state!r}, not a level of each of "
+                         f"{' '.join(COMPARE_PORTS[:8])}")
+    return state
+
+
+def transition(cell_name, environment, liberty=None):
+    corner = corner_from(environment)
+    path = Path(liberty or LIBRARIES[corner.name])
+    try:
+        record = read_record(ROOT / "cells" / f"{cell_name}.toml")
+    except RecordError as err:
+        raise CheckError(str(err)) from None
+    if record.get("function") != "compare" or record.get("style") != "ss":
+        raise CheckError(f"{cell_name}: the transition bench takes the stack-scheme compare partition")
+    library = read_library(path, corner.vdd, corner.temperature)
+    cell = cell_group(library, cell_name)
+    for edge in ("rise", "fall"):
+        if abs(threshold_share(library, edge) - 0.6) > 1e-9:
+            raise CheckError(f"the slews of {edge} edges are not from 20% to 80%")
+    levels = leg_levels(path.with_suffix(".json"), cell_name)
+    slews, loads, values = delay_table(single_leg_arc(cell, levels), "rise_transition")
+    check_compare_netlist(corner.netlist, cell_name)
+
+    ports = " ".join(COMPARE_PORTS)
+    point = [
+        ".param " + " ".join(f"{pin.lower()}={level}" for pin, level in levels.items()),
+        f".param load={TRANSITION_LOAD:.6g} longest={max(TRANSITION_SLEWS):.6g}",
+        ".control",
+        f"set slews = ( {' '.join(f'{slew:.6g}' for slew in TRANSITION_SLEWS)} )",
+        ".endc",
+    ]
+    files = {
+        "corner.spice": f'.include "{corner.header.resolve()}"\n',
+        "cell.spice": f'.include "{corner.netlist.resolve()}"\n'
+                      f".subckt dut {ports}\nxcell {ports} {cell_name}\n.ends dut\n",
+        "point.spice": "\n".join(point) + "\n",
+    }
+    found = simulate("clock_rise_slew.sp", corner.folder / "clock_rise_slew", files)
+    names = ("slew", "z_before", "z_after", "t_in", "t_low", "t_mid", "t_high")
+    run = {name: found.get(name, []) for name in names}
+    if any(len(printed) != len(TRANSITION_SLEWS) for printed in run.values()):
+        raise CheckError(f"clock_rise_slew.sp printed {', '.join(f'{len(v)} {n}' for n, v in run.items())} "
+                         f"for {len(TRANSITION_SLEWS)} slews")
+    out, pairs = {}, []
+    for index, slew in enumerate(TRANSITION_SLEWS):
+        where = f"at {slew * 1e12:.1f} ps"
+        if abs(run["slew"][index] - slew) > 1e-16:
+            raise CheckError(f"clock_rise_slew.sp ran {run['slew'][index]:.6g} s in place of {slew:.6g} s")
+        reached({"z": run["z_before"][index]}, {"z": False}, corner.vdd, f"{where}, before the CLK rise")
+        reached({"z": run["z_after"][index]}, {"z": True}, corner.vdd, f"{where}, after the evaluation")
+        low, middle, high = (run[name][index] for name in ("t_low", "t_mid", "t_high"))
+        if not low < middle < high:
+            raise CheckError(f"{where}: Z crossed 20%, 50% and 80% out of order")
+        simulated = high - low
+        table = between(slews, loads, values, slew, TRANSITION_LOAD)
+        label = f"{slew * 1e12:.1f}".replace(".", "p")
+        out[f"simulated_{label}_ps"] = simulated * 1e12
+        out[f"liberty_{label}_ps"] = table * 1e12
+        out[f"error_{label}_pct"] = (table - simulated) / simulated * 100
+        out[f"delay_{label}_ps"] = (middle - run["t_in"][index]) * 1e12
+        pairs.append((table, simulated))
+    out["load_ff"] = TRANSITION_LOAD * 1e15
+    out["worst_share"] = worst_share(pairs)
+    return out
+
+
 # leakage
 
 def leakage(setup):
@@ -749,13 +902,13 @@ def capacitance(setup):
 # command line
 
 KINDS = {"leakage": leakage, "energy": energy, "capacitance": capacitance}
-OWN_CELL = {"window": window}
+OWN_CELL = {"window": window, "transition": transition}
 
 
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(prog="python3 -m isobleed.crosscheck",
-                                     description="second simulations of the leakage, energy, pin capacitance "
-                                                 "and compare window end of the Liberty files")
+                                     description="second simulations of the leakage, energy, pin capacitance, "
+                                                 "compare window end and compare CLK to Z rise slew of the Liberty files")
     parser.add_argument("kind", choices=sorted([*KINDS, *OWN_CELL]))
     parser.add_argument("cell")
     parser.add_argument("--liberty", type=Path, help="in place of the corner's library in build/lib")

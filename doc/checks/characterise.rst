@@ -9,8 +9,9 @@ method that shares no code with the characteriser. The comparison is tight
 enough to show a factor of 2, a swapped edge or a swapped sense.
 
 ``python3 -m isobleed.crosscheck KIND CELL`` makes one comparison, with KIND
-one of ``leakage``, ``energy``, ``capacitance`` and ``window`` (the end of the
-compare partition's input window). It runs as a signoff bench command at each
+one of ``leakage``, ``energy``, ``capacitance``, ``window`` (the end of the
+compare partition's input window) and ``transition`` (the compare partition's
+CLK to Z rise slew between index points). It runs as a signoff bench command at each
 corner, reads that corner's Liberty file, runs its own decks from
 ``benches/checks`` on the extracted netlist and prints each second figure, the
 Liberty figure and their ratio (second method over Liberty), or for the window
@@ -23,6 +24,7 @@ leakage_ss          ``python3 -m isobleed.crosscheck leakage isb_dor8_ss_1``    
 energy_ss           ``python3 -m isobleed.crosscheck energy isb_dor8_ss_1``       events.sp, charge_path.sp
 capacitance_ss      ``python3 -m isobleed.crosscheck capacitance isb_dor8_ss_1``  events.sp, charge_path.sp
 window_sweep_dcmp4  ``python3 -m isobleed.crosscheck window isb_dcmp4_ss_1``      window_sweep.sp
+transition_dcmp4    ``python3 -m isobleed.crosscheck transition isb_dcmp4_ss_1``  clock_rise_slew.sp
 ==================  ============================================================  =========================
 
 The benches of isb_dor8_fl_1 (leakage_fl, energy_fl, capacitance_fl) run the
