@@ -42,11 +42,19 @@ Points are added where a table bends. After the first pass, the midpoint of
 every interval is simulated along the first, middle and last line of the
 other axis, and a midpoint joins the index where the table interpolates its
 delay or slew worse than 3% and 1 ps (signoff allows 5% or 2 ps). The rows and
-columns that join are then simulated in full. At this landing most tables of
-the OR8 cells gained 0.7962 ns and 12.2 fF, a few also 0.213 and 1.8852 ns.
-The kit reference uses the kit's full seven-point index with the same rule,
-which added 12.2 fF to every table of sg13g2_or4_1. Every input pin carries a
-``max_transition`` of the greatest index slew, and so does the library.
+columns that join are then simulated in full, and the midpoints of the
+intervals that they make are probed in the next round, on the same three
+lines of the grown index, until no midpoint joins. A table that still gains
+points after six rounds stops the characteriser with an error. At this
+landing the compare partition took four rounds at ss and three at tt, and
+every other cell three or fewer. Most tables of the OR8 cells gained
+0.7962 ns and 12.2 fF, a few also 0.213, 0.5628 and 1.8852 ns and 6.6 fF. Most
+tables of isb_dcmp4_ss_1 gained 6.6 and 12.2 fF, and at ss also 3.8 fF, and
+every table of isb_dlat_1 gained 0.7962 ns. The kit reference uses the kit's
+full seven-point index with the same rule, which added 6.6 and 12.2 fF to
+every table of sg13g2_or4_1 and 12.2 fF to every table of sg13g2_dlhq_1 at tt
+and to half of them at ss. Every input pin carries a ``max_transition`` of the
+greatest index slew, and so does the library.
 
 Arcs
 ----
@@ -400,8 +408,8 @@ at 50 ps and 5 fF.
 ======================  ==========  ========  ==========  ========
 arc (ps)                tt Liberty  tt bench  ss Liberty  ss bench
 ======================  ==========  ========  ==========  ========
-isb_dor8_fl_1 A0 to Z   102.5       103.7     154.2       158.3
-isb_dor8_fl_1 CLK fall  124.7       126.4     190.5       193.3
+isb_dor8_fl_1 A0 to Z   102.5       103.7     155.6       158.3
+isb_dor8_fl_1 CLK fall  126.5       126.4     190.5       193.3
 isb_dor8_ss_1 A0 to Z   163.8       167.6     266.8       275.0
 isb_dor8_ss_1 CLK fall  179.3       184.7     274.5       282.8
 isb_dor8_ss_1 CLK rise  185.2       189.7     304.9       313.1
@@ -431,8 +439,8 @@ its precharge beside the static fall.
 ===============================  ==========  ========  ==========  ========
 arc (ps)                         tt Liberty  tt bench  ss Liberty  ss bench
 ===============================  ==========  ========  ==========  ========
-isb_dcmp4_ss_1 CLK rise          580.7       599.1     1033.0      1068.3
-isb_dcmp4_ss_1 CLK fall          284.6       291.2     441.9       452.7
+isb_dcmp4_ss_1 CLK rise          591.3       599.1     1059.9      1068.3
+isb_dcmp4_ss_1 CLK fall          289.0       291.2     449.1       452.7
 XOR2 into OR4, rise                          185.3                 288.4
 XOR2 into OR4, fall                          290.9                 457.8
 isb_dlat_1 D to Q rise                       205.6                 339.7
@@ -441,7 +449,7 @@ sg13g2_dlhq_1 D to Q rise                    202.8                 313.0
 sg13g2_dlhq_1 D to Q fall                    177.4                 275.1
 ===============================  ==========  ========  ==========  ========
 
-The compare partition evaluates 3.1 (tt) and 3.6 (ss) times slower than the
+The compare partition evaluates 3.2 (tt) and 3.7 (ss) times slower than the
 static compare rises, and takes 24.9 um2 a compared bit against 18.1 um2 for
 the XOR2 and OR4 cells. Its legs are two series devices into FOOT, which
 crosses each complement inverter pair on a GatPoly bridge (the row
@@ -468,7 +476,8 @@ input, which turns off the lower device of leg a (MXnB), the largest. Every
 window end is negative: an edge up to 74 ps (tt) and 129 ps (ss) before the
 CLK fall's 50% point still leaves Z low until CLK rises again.
 
-The bench reads 1% to 3% above the tables at this point, which lies between
+The bench reads from 0.1% below the tables (isb_dor8_fl_1 CLK fall, tt) to
+3.1% above them (isb_dor8_ss_1 A0 to Z, ss) at this point, which lies between
 index points. The Liberty pulses and the hold are at a 2.5074 ns CLK slew and
 300 fF. The bench's least low pulse of isb_dor8_ss_1 holds all eight legs
 high through the pulse.
@@ -476,10 +485,13 @@ high through the pulse.
 The kit reference (``signoff/kitref.toml``, ``make kitref-signoff``)
 characterises sg13g2_or4_1 and sg13g2_dlhq_1 on their extracted layouts with
 ``parasitics = "c"``. Against the kit's own tables the median error of their
-delay and slew entries is 1.59% at tt (1,344 entries) and 1.42% at ss (1,316).
-sg13g2_or4_1 alone is at 1.95% and 1.67%, with its worst at 13.2% (tt, A to X
-cell_fall at 0.174 ns and 1 fF, 201.0 ps against 231.4 ps) and 12.1% (ss, B
-to X cell_rise at 0.0966 ns and 1 fF, 132.0 ps against 150.2 ps).
+delay and slew entries is 1.74% at tt (1,456 entries) and 1.55% at ss (1,428).
+sg13g2_or4_1 alone is at 2.18% and 1.89%. Its entries at 6.6 fF, where
+signoff interpolates the kit's table between 1 and 23.4 fF, have a median
+error of 4.7% (tt) and 5.2% (ss), and without them it is at 1.95% and 1.67%.
+Its worst is 13.2% (tt, A to X cell_fall at 0.174 ns and 1 fF, 201.0 ps
+against 231.4 ps) and 12.1% (ss, B to X cell_rise at 0.0966 ns and 1 fF,
+132.0 ps against 150.2 ps).
 sg13g2_dlhq_1 alone is at 0.89% and 0.77%, with its worst at 13.9% (tt) and
 12.8% (ss), both the GATE to Q rise at 2.5074 ns and 1 fF (472.3 ps against
 414.7 ps at tt). Its setup and hold tables are 18% (tt) and 17% (ss) from the

@@ -862,6 +862,13 @@ listed as open.
      - The loop closes through SB, and Q follows SB through two inverters.
        Bench setup_dlat_loaded.
      - mended
+   * - W6
+     - Found later: the compare cell's CLK to Z rise slew read 5.5% off
+       ngspice at 5 fF (ss), because bends were probed in one pass.
+     - medium
+     - Intervals that joined points make are probed in turn. Bench
+       transition_dcmp4.
+     - mended
 
 Every coarse entry of the ``hold_falling`` tables of isb_dlat_1 held on the
 deck of the latch hold bench at both corners (glitches of 7.9% to 9.8% at

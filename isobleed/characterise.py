@@ -26,9 +26,11 @@ SUBSET = (0, 1, 3, 5, 6)
 
 # a midpoint is simulated in every interval along three lines of each axis, and joins
 # the index where the table interpolates it worse than this share and FLOOR (signoff
-# allows 5% or 2 ps)
+# allows 5% or 2 ps); the intervals that joined points make are probed in the next
+# round, and a table that still gains points after BEND_ROUNDS rounds is an error
 TOLERANCE = 0.03
 FLOOR = 1e-12
+BEND_ROUNDS = 6
 
 # setups and pulses are bisected to this, in s, and then again to FINE with ACCURATE
 # settings at the slew pair that bound them, inside REFINE of the first result
@@ -1216,6 +1218,19 @@ class Table:
         found += [(slew, (low + high) / 2) for low, high in zip(self.loads, self.loads[1:]) for slew in lines]
         return found
 
+    def unsettled(self):
+        """The grid points not simulated yet, and the midpoints of the index not probed yet."""
+        return self.missing(), [probe for probe in self.probes() if probe not in self.values]
+
+    def settle(self, missing, probes, figures):
+        """Reads the grid points, then judges the probes on the full grid; true if the index grew."""
+        if len(figures) != len(missing) + len(probes):
+            raise CharacteriseError(f"{self.name}: {len(figures)} points for {len(missing)} grid points "
+                                    f"and {len(probes)} probes")
+        for pair, point in zip(missing, figures):
+            self.read(pair, point)
+        return self.grow(probes, figures[len(missing):]) if probes else False
+
     def grow(self, probes, figures):
         """Adds the probes that the table misses to its index; true if any were added."""
         results = [edges(self, probe, point) for probe, point in zip(probes, figures)]
@@ -1234,6 +1249,32 @@ class Table:
 
     def grid(self, edge, figure):
         return [[self.values[(slew, load)][edge][figure] for load in self.loads] for slew in self.slews]
+
+
+def bend_jobs(run, tables, label):
+    """A session for each table with grid points to simulate or midpoints to probe."""
+    jobs = []
+    for table in tables:
+        missing, probes = table.unsettled()
+        if missing or probes:
+            jobs.append(run.session(table.cell, table.corner, f"{table.name}-{label}",
+                                    [table.point(*pair) for pair in missing + probes],
+                                    lambda figures, table=table, missing=missing, probes=probes:
+                                    table.settle(missing, probes, figures)))
+    return jobs
+
+
+def bends(run, tables, batch, done=0, rounds=BEND_ROUNDS):
+    """Rounds of midpoints after the first `done`: each simulates the rows and columns that
+    joined in the last and probes the intervals that they make, until no midpoint joins."""
+    for index in range(done, rounds):
+        jobs = bend_jobs(run, tables, f"bends-{index + 1}")
+        if not jobs:
+            return
+        batch(jobs)
+    left = [f"{table.cell.name} {table.name} at {table.corner}" for table in tables if any(table.unsettled())]
+    if left:
+        raise CharacteriseError(f"still bending after {rounds} rounds of midpoints: {', '.join(left)}")
 
 
 def edges(table, pair, figures):
@@ -1427,25 +1468,8 @@ def characterise(cells, corners, kit, run, subset=True):
             jobs.append((hold_search, task, searched(plan, "hold")))
     run.batch(jobs)
 
-    # midpoints where a table bends
-    grown = []
-
-    def probed(table, probes):
-        def done(figures):
-            if table.grow(probes, figures):
-                grown.append(table)
-        return done
-
-    jobs = []
-    for plan in plans.values():
-        for table in plan["tables"]:
-            probes = table.probes()
-            jobs.append(run.session(table.cell, table.corner, f"{table.name}-probes",
-                                    [table.point(*probe) for probe in probes], probed(table, probes)))
-    run.batch(jobs)
-    run.batch([run.session(table.cell, table.corner, f"{table.name}-bends",
-                           [table.point(*pair) for pair in table.missing()],
-                           lambda figures, table=table: table.read_all(figures)) for table in grown])
+    # midpoints where a table bends, and then those of the intervals that the joined points make
+    bends(run, [table for plan in plans.values() for table in plan["tables"]], run.batch)
     return plans
 
 

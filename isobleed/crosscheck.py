@@ -482,8 +482,8 @@ def sidecar_number(entry, key, where, positive=False):
     return float(value)
 
 
-def window_entry(path, cell_name, kind, stated):
-    """The sidecar's data slew, CLK slew and load of one window kind, in s and F."""
+def sidecar_section(path, cell_name, section):
+    """A section of a cell's entry in the sidecar at path, None where the cell or section is missing."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"sidecar {path} is missing")
@@ -491,8 +491,13 @@ def window_entry(path, cell_name, kind, stated):
         data = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as err:
         raise CheckError(f"sidecar {path} does not parse: {err}") from None
-    entry = data.get(cell_name, {}) if isinstance(data, dict) else None
-    entry = entry.get("window") if isinstance(entry, dict) else None
+    entry = data.get(cell_name) if isinstance(data, dict) else None
+    return entry.get(section) if isinstance(entry, dict) else None
+
+
+def window_entry(path, cell_name, kind, stated):
+    """The sidecar's data slew, CLK slew and load of one window kind, in s and F."""
+    entry = sidecar_section(path, cell_name, "window")
     entry = entry.get(kind) if isinstance(entry, dict) else None
     where = f"{path} {cell_name} window {kind}"
     if not isinstance(entry, dict):
@@ -532,6 +537,17 @@ def check_compare_netlist(path, name):
         raise CheckError(f"{path}: {name} has ports {' '.join(ports)}, not {' '.join(COMPARE_PORTS)}")
 
 
+def compare_files(corner, cell_name, point):
+    """corner.spice, cell.spice (the compare netlist under the wrapper dut) and point.spice of a deck."""
+    ports = " ".join(COMPARE_PORTS)
+    return {
+        "corner.spice": f'.include "{corner.header.resolve()}"\n',
+        "cell.spice": f'.include "{corner.netlist.resolve()}"\n'
+                      f".subckt dut {ports}\nxcell {ports} {cell_name}\n.ends dut\n",
+        "point.spice": "\n".join(point) + "\n",
+    }
+
+
 def sweep_offsets(stated):
     steps = round(SWEEP_SPAN / SWEEP_STEP)
     return [stated + index * SWEEP_STEP for index in range(-steps, steps + 1)]
@@ -567,7 +583,6 @@ def window(cell_name, environment, liberty=None):
 
     offsets = sweep_offsets(stated)
     levels = end_levels(kind)
-    ports = " ".join(COMPARE_PORTS)
     point = [
         ".param " + " ".join(f"{operand.lower()}_{end}={level}" for operand, pair in levels.items()
                              for end, level in zip(("from", "to"), pair)),
@@ -577,12 +592,7 @@ def window(cell_name, environment, liberty=None):
         f"set offsets = ( {' '.join(f'{offset:.9g}' for offset in offsets)} )",
         ".endc",
     ]
-    files = {
-        "corner.spice": f'.include "{corner.header.resolve()}"\n',
-        "cell.spice": f'.include "{corner.netlist.resolve()}"\n'
-                      f".subckt dut {ports}\nxcell {ports} {cell_name}\n.ends dut\n",
-        "point.spice": "\n".join(point) + "\n",
-    }
+    files = compare_files(corner, cell_name, point)
     found = simulate("window_sweep.sp", corner.folder / f"window_sweep-{kind}", files)
     run = {name: found.get(name, []) for name in ("offset", "z_peak", "dyn_back")}
     if any(len(values) != len(offsets) for values in run.values()):
@@ -681,15 +691,7 @@ def worst_share(pairs):
 
 def leg_levels(path, cell_name):
     """The sidecar's single-leg state of the compare cell: each input at 0 or 1."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"sidecar {path} is missing")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as err:
-        raise CheckError(f"sidecar {path} does not parse: {err}") from None
-    entry = data.get(cell_name, {}) if isinstance(data, dict) else None
-    state = entry.get("leg_state") if isinstance(entry, dict) else None
+    state = sidecar_section(path, cell_name, "leg_state")
     if not isinstance(state, dict) or sorted(state) != sorted(COMPARE_PORTS[:8]) \
             or any(type(level) is not int or level not in (0, 1) for level in state.values()):
         raise CheckError(f"{path} {cell_name}: leg_state is {state!r}, not a level of each of "
@@ -715,7 +717,6 @@ def transition(cell_name, environment, liberty=None):
     slews, loads, values = delay_table(single_leg_arc(cell, levels), "rise_transition")
     check_compare_netlist(corner.netlist, cell_name)
 
-    ports = " ".join(COMPARE_PORTS)
     point = [
         ".param " + " ".join(f"{pin.lower()}={level}" for pin, level in levels.items()),
         f".param load={TRANSITION_LOAD:.6g} longest={max(TRANSITION_SLEWS):.6g}",
@@ -723,12 +724,7 @@ def transition(cell_name, environment, liberty=None):
         f"set slews = ( {' '.join(f'{slew:.6g}' for slew in TRANSITION_SLEWS)} )",
         ".endc",
     ]
-    files = {
-        "corner.spice": f'.include "{corner.header.resolve()}"\n',
-        "cell.spice": f'.include "{corner.netlist.resolve()}"\n'
-                      f".subckt dut {ports}\nxcell {ports} {cell_name}\n.ends dut\n",
-        "point.spice": "\n".join(point) + "\n",
-    }
+    files = compare_files(corner, cell_name, point)
     found = simulate("clock_rise_slew.sp", corner.folder / "clock_rise_slew", files)
     names = ("slew", "z_before", "z_after", "t_in", "t_low", "t_mid", "t_high")
     run = {name: found.get(name, []) for name in names}

@@ -17,6 +17,8 @@ from .characterise import (
     Point,
     Table,
     analysis,
+    bend_jobs,
+    bends,
     bisect,
     climbed,
     CLIMB,
@@ -577,23 +579,13 @@ def characterise(cells, corners, kit, run, subset=True):
                                     lambda figures, table=table: table.read_all(figures)))
     batch(run, jobs)
 
-    # midpoints where a table bends, beside the searches, the leakage and the passive energies
-    grown = []
-
-    def probed(table, probes):
-        def done(figures):
-            if table.grow(probes, figures):
-                grown.append(table)
-        return done
-
-    jobs = []
+    # the first round of midpoints where a table bends, beside the searches, the leakage and the
+    # passive energies
+    tables = [table for plan in plans.values() for table in plan["tables"]]
+    jobs = bend_jobs(run, tables, "bends-1")
     for plan in plans.values():
         cell, corner = plan["cell"], plan["corner"]
         data, enable = cell.inputs
-        for table in plan["tables"]:
-            probes = table.probes()
-            jobs.append(run.session(cell, corner, f"{table.name}-probes", [table.point(*probe) for probe in probes],
-                                    probed(table, probes)))
 
         # a session for each row of a constraint table, so that the rows share the pool
         constraint, load = plan["constraint"], min(plan["loads"])
@@ -636,9 +628,8 @@ def characterise(cells, corners, kit, run, subset=True):
         batch(run, jobs)
     else:
         raise CharacteriseError("the greatest constraint entries still move after refining every one")
-    batch(run, [run.session(table.cell, table.corner, f"{table.name}-bends",
-                            [table.point(*pair) for pair in table.missing()],
-                            lambda figures, table=table: table.read_all(figures)) for table in grown if table.missing()])
+    # the rows and columns that joined, and the midpoints of the intervals that they make
+    bends(run, tables, lambda jobs: batch(run, jobs), done=1)
 
     for plan in plans.values():
         settled(plan)

@@ -1,4 +1,3 @@
-import json
 import math
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ from .crosscheck import (
     pin_group,
     read_library,
     sidecar_number,
+    sidecar_section,
     simulate,
     single,
 )
@@ -72,15 +72,7 @@ def agrees(first, second):
 
 def pulse_entry(path, cell_name, width, clock_slew, load):
     """The sidecar's binding edge of the pulse, checked against the Liberty's width, CLK slew and load."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"sidecar {path} is missing")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as err:
-        raise CheckError(f"sidecar {path} does not parse: {err}") from None
-    entry = data.get(cell_name) if isinstance(data, dict) else None
-    entry = entry.get("pulse") if isinstance(entry, dict) else None
+    entry = sidecar_section(path, cell_name, "pulse")
     where = f"{path} {cell_name} pulse"
     if not isinstance(entry, dict):
         raise CheckError(f"{where} is missing")

@@ -1,4 +1,3 @@
-import json
 import sys
 from pathlib import Path
 
@@ -11,6 +10,7 @@ from .crosscheck import (
     pin_group,
     read_library,
     sidecar_number,
+    sidecar_section,
     simulate,
     single,
 )
@@ -48,15 +48,7 @@ def agrees(first, second):
 
 def setup_entry(path, cell_name, entry, load):
     """Checks that the sidecar's setup is the Liberty's greatest entry, at its edge, slew pair and load."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"sidecar {path} is missing")
-    try:
-        data = json.loads(path.read_text())
-    except (json.JSONDecodeError, UnicodeDecodeError) as err:
-        raise CheckError(f"sidecar {path} does not parse: {err}") from None
-    found = data.get(cell_name) if isinstance(data, dict) else None
-    found = found.get("setup") if isinstance(found, dict) else None
+    found = sidecar_section(path, cell_name, "setup")
     where = f"{path} {cell_name} setup"
     if not isinstance(found, dict):
         raise CheckError(f"{where} is missing")

@@ -1,3 +1,5 @@
+import re
+
 import klayout.db as db
 
 from isobleed.rules import layers, upper_layers
@@ -91,3 +93,33 @@ def check_layers(canvas):
     assert used <= own, f"layers {sorted(used - own)} are not the row's"
     assert not {number for number, _ in used} & upper
 
+
+
+def deck_names(deck, point):
+    """Names that a deck's {...} expressions use, and those that its .param and .csparam lines
+    and the point file's define (vdd comes from the corner header)."""
+    defined = {"vdd"}
+    for text in (deck, point):
+        for line in text.splitlines():
+            if line.lower().startswith((".param", ".csparam")):
+                defined |= {word.split("=")[0].lower() for word in line.split()[1:] if "=" in word}
+    used = set(re.findall(r"(?<![\w.])[a-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck.lower()))))
+    return used, defined
+
+
+def liberty_head(name, cell):
+    """The opening of a small Liberty case at tt, up to the cell's opening line."""
+    lines = [
+        f"library ({name}) {{",
+        "  capacitive_load_unit (1,pf);",
+        '  leakage_power_unit : "1pW";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        *[f"  {key}_{edge} : {value};" for key, value in (
+            ("input_threshold_pct", 50), ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80))
+          for edge in ("rise", "fall")],
+        "  nom_voltage : 1.2;",
+        "  nom_temperature : 25;",
+        f"  cell ({cell}) {{",
+    ]
+    return "\n".join(lines) + "\n"

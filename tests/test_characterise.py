@@ -1,14 +1,18 @@
 import math
 from itertools import product
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from liberty.parser import parse_liberty
 
 from isobleed.characterise import (
+    BEND_ROUNDS,
     CharacteriseError,
     Cell,
     Table,
+    bend_jobs,
+    bends,
     bisect,
     cell_lines,
     crossing_delay,
@@ -200,6 +204,99 @@ def test_probes_lie_midway_on_three_lines_of_each_axis():
     assert (40e-12, 1e-15) in probes and (120e-12, 10e-15) in probes and (120e-12, 40e-15) in probes
     assert (20e-12, 5.5e-15) in probes and (60e-12, 25e-15) in probes and (180e-12, 25e-15) in probes
     assert len(probes) == len(set(probes)) == 12
+
+
+
+# rounds of midpoints
+
+class PairTable(Table):
+    """A table whose points are their own (slew, load) pairs."""
+
+    def point(self, slew, load):
+        return (slew, load)
+
+
+class PairRun:
+    """Runs each session at once on its pairs, and counts the points of each batch."""
+
+    def __init__(self):
+        self.batches = []
+
+    def session(self, cell, corner, label, points, done):
+        return None, points, done
+
+    def batch(self, jobs):
+        self.batches.append(sum(len(points) for _, points, _ in jobs))
+        for _, points, done in jobs:
+            done(points)
+
+
+FF = 1e-15
+PS = 1e-12
+
+
+def kinked(slew, load):
+    """An output slew flat above 2 fF that rises by 40 ps a fF below it."""
+    return 100 * PS + 40 * PS * max(0.0, 2.0 - load / FF) + 0.1 * slew
+
+
+def bend_case(monkeypatch, slew_of_pair, loads=(1 * FF, 17 * FF)):
+    monkeypatch.setattr("isobleed.characterise.edges", lambda table, pair, figures: {
+        "rise": {"delay": plane(*figures), "slew": slew_of_pair(*figures)}})
+    table = PairTable(SimpleNamespace(name="isb_case"), "tt", "CLK-Z", "clock_rise", "CLK", {},
+                      list(SLEWS), list(loads))
+    run = PairRun()
+    run.batch([run.session(None, "tt", "grid", table.missing(), table.read_all)])
+    return table, run
+
+
+def midpoints_missed(table):
+    probes = table.probes()
+    actual = [kinked(*probe) for probe in probes]
+    return missed(table.slews, table.loads, table.grid("rise", "slew"), probes, actual)
+
+
+def test_a_plane_takes_one_round_and_no_point(monkeypatch):
+    table, run = bend_case(monkeypatch, plane)
+    bends(run, [table], run.batch)
+    assert len(run.batches) == 2 and table.loads == [1 * FF, 17 * FF] and table.slews == SLEWS
+
+
+def test_intervals_that_a_joined_point_makes_are_probed_in_turn(monkeypatch):
+    # 9, 5, 3 and 2 fF join in turn; 1.5 and 2.5 fF then lie on the table
+    table, run = bend_case(monkeypatch, kinked)
+    bends(run, [table], run.batch, rounds=5)
+    assert table.loads == pytest.approx([1 * FF, 2 * FF, 3 * FF, 5 * FF, 9 * FF, 17 * FF], rel=1e-12)
+    assert table.missing() == [] and midpoints_missed(table) == []
+    assert len(run.batches) == 6
+
+
+def test_one_round_short_of_settling_raises(monkeypatch):
+    table, run = bend_case(monkeypatch, kinked)
+    with pytest.raises(CharacteriseError, match="still bending after 4 rounds"):
+        bends(run, [table], run.batch, rounds=4)
+
+
+def test_a_step_never_settles(monkeypatch):
+    table, run = bend_case(monkeypatch, lambda slew, load: 100 * PS + (50 * PS if load > 7.3 * FF else 0.0))
+    with pytest.raises(CharacteriseError, match=f"isb_case CLK-Z at tt"):
+        bends(run, [table], run.batch)
+    assert len(run.batches) == BEND_ROUNDS + 1
+
+
+def test_rounds_already_run_are_not_run_again(monkeypatch):
+    # the latch runs the first round beside its searches
+    table, run = bend_case(monkeypatch, kinked)
+    run.batch(bend_jobs(run, [table], "bends-1"))
+    bends(run, [table], run.batch, done=1, rounds=5)
+    assert len(run.batches) == 6 and table.loads[-2] == pytest.approx(9 * FF)
+
+
+def test_settle_needs_a_point_for_each_grid_point_and_probe(monkeypatch):
+    table, _ = bend_case(monkeypatch, kinked)
+    missing, probes = table.unsettled()
+    with pytest.raises(CharacteriseError, match="points for"):
+        table.settle(missing, probes, probes[:-1])
 
 
 # cell functions

@@ -1,9 +1,9 @@
 import json
-import re
 import shutil
 import tomllib
 
 import pytest
+from helpers import deck_names, liberty_head
 from liberty.parser import parse_liberty
 
 from isobleed import ROOT, crosscheck
@@ -44,22 +44,8 @@ def library_text(single=SINGLE_TABLE, several_first=False):
     arcs = [arc(SINGLE_WHEN, single), arc(SEVERAL_WHEN, several)]
     if several_first:
         arcs.reverse()
-    lines = [
-        "library (transition_case) {",
-        "  capacitive_load_unit (1,pf);",
-        '  leakage_power_unit : "1pW";',
-        '  time_unit : "1ns";',
-        '  voltage_unit : "1V";',
-        *[f"  {name}_{edge} : {value};" for name, value in (
-            ("input_threshold_pct", 50), ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80))
-          for edge in ("rise", "fall")],
-        "  nom_voltage : 1.2;",
-        "  nom_temperature : 25;",
-        f"  cell ({CELL}) {{",
-        "    pin (Z) {",
-        "      direction : output;",
-    ]
-    return "\n".join(lines) + "\n" + "".join(arcs) + "    }\n  }\n}\n"
+    head = liberty_head("transition_case", CELL) + "    pin (Z) {\n      direction : output;\n"
+    return head + "".join(arcs) + "    }\n  }\n}\n"
 
 
 def cell_of(text):
@@ -284,12 +270,7 @@ def test_deck_gets_every_parameter(tmp_path, monkeypatch):
     files = {}
     bench(tmp_path, monkeypatch, kept=files)
     deck = (crosscheck.CHECKS / "clock_rise_slew.sp").read_text()
-    defined = {"vdd"}
-    for text in (deck, files["point.spice"]):
-        for line in text.splitlines():
-            if line.lower().startswith((".param", ".csparam")):
-                defined |= {word.split("=")[0].lower() for word in line.split()[1:] if "=" in word}
-    used = set(re.findall(r"(?<![\w.])[a-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck.lower()))))
+    used, defined = deck_names(deck, files["point.spice"])
     assert used <= defined
     assert "set slews = ( 1.86e-11 5e-11 )" in files["point.spice"]
 

@@ -1,10 +1,10 @@
 import json
 import math
-import re
 import shutil
 import tomllib
 
 import pytest
+from helpers import deck_names, liberty_head
 from liberty.parser import parse_liberty
 
 from isobleed import ROOT, benches, crosscheck
@@ -43,20 +43,7 @@ def timing(kind, rise, fall):
 
 
 def library_text(starts=STARTS, ends=ENDS):
-    lines = [
-        "library (window_case) {",
-        "  capacitive_load_unit (1,pf);",
-        '  leakage_power_unit : "1pW";',
-        '  time_unit : "1ns";',
-        '  voltage_unit : "1V";',
-        *[f"  {name}_{edge} : {value};" for name, value in (
-            ("input_threshold_pct", 50), ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80))
-          for edge in ("rise", "fall")],
-        "  nom_voltage : 1.2;",
-        "  nom_temperature : 25;",
-        f"  cell ({CELL}) {{",
-    ]
-    text = "\n".join(lines) + "\n"
+    text = liberty_head("window_case", CELL)
     for operand in "AB":
         start = {edge: starts[f"{operand}_{edge}"] for edge in ("rise", "fall")}
         end = {edge: ends[f"{operand}_{edge}"] for edge in ("rise", "fall")}
@@ -580,12 +567,7 @@ def test_sweep_deck_gets_every_parameter(tmp_path, monkeypatch):
     files = {}
     sweep_case(tmp_path, monkeypatch, files=files)
     deck = (crosscheck.CHECKS / "window_sweep.sp").read_text()
-    defined = {"vdd"}
-    for text in (deck, files["point.spice"]):
-        for line in text.splitlines():
-            if line.lower().startswith((".param", ".csparam")):
-                defined |= {word.split("=")[0].lower() for word in line.split()[1:] if "=" in word}
-    used = set(re.findall(r"(?<![\w.])[a-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", deck.lower()))))
+    used, defined = deck_names(deck, files["point.spice"])
     assert used - {"max"} <= defined
     assert "set offsets = (" in files["point.spice"]
 

@@ -22,7 +22,7 @@ module isb_dor8_fl_1 (A0, A1, A2, A3, A4, A5, A6, A7, CLK, Z);
   buf (Z, state);
 
   specify
-    (negedge CLK => (Z +: 1'b0)) = (0.124694, 0.124694);
+    (negedge CLK => (Z +: 1'b0)) = (0.12649, 0.12649);
     (posedge A0 => (Z +: 1'b1)) = (0.102478, 0.102478);
     (posedge A1 => (Z +: 1'b1)) = (0.102613, 0.102613);
     (posedge A2 => (Z +: 1'b1)) = (0.102694, 0.102694);

@@ -135,7 +135,8 @@ Pin capacitance
 Both views take A0 with the other legs low. It rises with CLK high, so the
 cell evaluates, and it falls again once Z is high, as in the characteriser's
 A0 table. ``benches/checks/events.sp`` runs these edges at the middle point
-of that table (329.4 ps, 64.8 fF).
+of that table (796.2 ps and 64.8 fF, and 329.4 ps and 64.8 fF for
+isb_dor8_ss_1 at ss, whose A0 table has no 796.2 ps row).
 
 * Transient. The current of the A0 source is integrated over the edge and its
   window (0.5 ns plus 30 kohm times the load for the rise, 0.3 ns for the
@@ -297,6 +298,41 @@ window_dcmp4`` and ``window_sweep_dcmp4`` at tt and ss, on the Liberty files
 and sidecars that ``python3 -m isobleed.characterise isb_dor8_fl_1
 isb_dor8_ss_1 isb_dcmp4_ss_1 isb_dlat_1`` wrote at this landing. The own bench takes 77 CPU-s at tt
 and 87 CPU-s at ss for its 16 runs, and the sweep 84 CPU-s and 87 CPU-s.
+
+Compare CLK to Z rise slew
+--------------------------
+
+signoff compares each table of a cell library at grid points and at bends,
+and the delay bench of the page Characterisation compares delays, not slews,
+at 50 ps and 5 fF. ``python3 -m isobleed.crosscheck transition
+isb_dcmp4_ss_1`` runs as bench transition_dcmp4 and reads the
+``rise_transition`` of the single-leg CLK to Z arc between index points. It
+takes the sidecar's slowest single-leg state (A = 15, B = 14 at both corners),
+picks the one ``rising_edge`` group whose ``when`` holds there (the state must
+mismatch one bit, and exactly one group must hold), and interpolates its
+table at 5 fF and CLK slews of 18.6 ps and 50 ps. ``benches/checks/clock_rise_slew.sp``
+holds the legs from the operating point, raises CLK on a straight ramp of
+each slew, with 5 fF on Z, in one ngspice run that loops over ``alterparam``,
+``reset`` and ``tran`` (``method=gear reltol=1e-5``, 1 ps largest step), and
+measures Z from 20% to 80%. Z must be below 10% of VDD before the CLK rise
+and above 90% at the end, or the check fails. Row
+clock_rise_transition_dcmp4 holds the greater error, as a share of
+signoff's allowance of 5% or 2 ps of the simulated slew, to at most 1.
+
+======  ==========  ==============  ============  ==========  =====
+corner  slew (ps)   simulated (ps)  Liberty (ps)  error       share
+======  ==========  ==============  ============  ==========  =====
+tt      18.6        116.06          114.29        -1.52%      0.30
+tt      50          116.06          114.30        -1.51%      0.30
+ss      18.6        195.87          195.53        -0.17%      0.03
+ss      50          195.87          195.54        -0.17%      0.03
+======  ==========  ==============  ============  ==========  =====
+
+The figures are from ``signoff sim signoff/isobleed.toml transition_dcmp4``
+at tt and ss, on the Liberty files that ``python3 -m isobleed.characterise
+isb_dor8_fl_1 isb_dor8_ss_1 isb_dcmp4_ss_1 isb_dlat_1`` wrote at this landing,
+whose single-leg tables hold 6.6 and 12.2 fF at tt and 3.8, 6.6 and 12.2 fF at
+ss among their loads. Each corner takes about 20 CPU-s.
 
 Latch hold
 ----------
