@@ -510,29 +510,28 @@ Cost
 
 The counts below are from ``python3 -m isobleed.characterise isb_dor8_fl_1
 isb_dor8_ss_1 isb_dcmp4_ss_1 isb_dlat_1`` in the CI run of this landing, on
-two cores (``taskset -c 0,1``). The last landing's run, with five workers on
-another machine, took 593 CPU-s for the two OR8 cells and 3,059 for
-isb_dcmp4_ss_1, with the same sessions and points as here. A point is one
+two cores (``taskset -c 0,1``). The same command with eight workers on the
+same machine ran the same sessions and points in 8,230 CPU-s. A point is one
 transient or operating point, and a search counts its runs.
 
 ==============  ======  ========  ======  ======
 cell            corner  sessions  points  CPU-s
 ==============  ======  ========  ======  ======
-isb_dor8_fl_1   tt      31        526     133.8
-isb_dor8_fl_1   ss      31        496     126.3
-isb_dor8_ss_1   tt      41        974     286.7
-isb_dor8_ss_1   ss      41        995     356.5
-isb_dcmp4_ss_1  tt      87        1953    2528.0
-isb_dcmp4_ss_1  ss      87        2078    2576.3
-isb_dlat_1      tt      30        1169    783.4
-isb_dlat_1      ss      30        1193    755.5
+isb_dor8_fl_1   tt      32        704     163.5
+isb_dor8_fl_1   ss      39        655     136.3
+isb_dor8_ss_1   tt      41        1137    310.2
+isb_dor8_ss_1   ss      42        1077    325.5
+isb_dcmp4_ss_1  tt      106       2319    2811.4
+isb_dcmp4_ss_1  ss      123       2567    2862.7
+isb_dlat_1      tt      30        1189    601.2
+isb_dlat_1      ss      30        1213    573.2
 ==============  ======  ========  ======  ======
 
-Together that is 378 sessions, 9,384 points and 7,546 CPU-s. isb_dcmp4_ss_1
-takes more than two thirds of it. Its netlist carries the resistance of the
-FOOT bridges (686 lines against 183 with capacitance only), which makes each
-run about three times longer, and its four setup searches with their fine
-runs at a 1 ps step take about half of its time, the 16 input arcs with their
-probes about a quarter. In CI on two cores the kit reference (sg13g2_or4_1
-and sg13g2_dlhq_1) took 85 sessions, 3,195 points and 1,446 CPU-s, most of it
-the latch's constraint tables and high pulse.
+Together that is 443 sessions, 10,861 points and 7,784 CPU-s, and the step
+took 4,060 s of the CI run. isb_dcmp4_ss_1 takes nearly three quarters of it.
+Its netlist carries the resistance of the FOOT bridges (686 lines against 183
+with capacitance only), which makes each run about three times longer, and
+its tables took three rounds of midpoints at tt and four at ss. In CI on two
+cores the kit reference (sg13g2_or4_1 and sg13g2_dlhq_1) took 93 sessions,
+3,389 points and 1,461 CPU-s, and the step 787 s, most of it the latch's
+constraint tables and high pulse.

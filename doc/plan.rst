@@ -285,12 +285,11 @@ the compare cells' window rules. The overrun stands in ``signoff/pending`` as
 ``plan:rule:char_budget`` with this figure, to be cut in how the runs are made.
 
 With the compare partition and the latch the four central cells take
-7,546 CPU-s at tt and ss in CI on two cores, of which isb_dcmp4_ss_1 takes
-5,104 and isb_dlat_1 1,539, and the kit reference with sg13g2_dlhq_1 another
-1,446 (the page Characterisation, section Cost). The whole CI run took
-6,435 s, beyond the 60 minutes of the CI line. The last landing's run, on
-another machine, gave 3,059 CPU-s for the compare cell and 960 for the kit
-reference. The cuts made so far (a failing value bracketed from just above it, no
+7,784 CPU-s at tt and ss in CI on two cores, of which isb_dcmp4_ss_1 takes
+5,674 and isb_dlat_1 1,174, and the kit reference with sg13g2_dlhq_1 another
+1,461 (the page Characterisation, section Cost). The characterisation took
+4,060 s and the kit reference 787 s of that CI run, together beyond the 60
+minutes of the CI line before the tests and signoff. The cuts made so far (a failing value bracketed from just above it, no
 value run twice, short lead-ins, refinements to a thousandth of a long value,
 the latch's tables refined only where they bind) took the OR8 cells from
 1,041 to 593 CPU-s and the kit latch from about 1,900 to 827. The compare
