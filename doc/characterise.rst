@@ -341,6 +341,10 @@ Model
 
 The domino cells are a statetable in Liberty (CLK low clears Z, CLK high with
 any input high sets it, otherwise Z holds) and the same behaviour in Verilog.
+Z holds with CLK high only for a limited time after the inputs fall: DYN then
+floats low and the off precharge PMOS outleaks the off legs, and Z of
+isb_dor8_fl_1 and isb_dor8_ss_1 is seen to fall at ff, 1.2 V, 25 C. CLK must
+therefore not be held high indefinitely.
 In the footless cell a leg high while CLK is low makes Z unknown (X), because
 it fights MPRE. ``python3 -m isobleed.verilog`` takes every specify delay,
 setup and hold from the typical Liberty file, interpolated at 50 ps input

@@ -869,6 +869,12 @@ listed as open.
      - Intervals that joined points make are probed in turn. Bench
        transition_dcmp4.
      - mended
+   * - W7
+     - Found later: isb_dcmp4_ss_1 fails to evaluate at sf, 1.08 V, -40 C;
+       OR8 Z falls with CLK held high at ff. Neither was written.
+     - medium
+     - README and Model section state the corners and the limited hold.
+     - documented
 
 Every coarse entry of the ``hold_falling`` tables of isb_dlat_1 held on the
 deck of the latch hold bench at both corners (glitches of 7.9% to 9.8% at

@@ -29,7 +29,9 @@ Wide fan-in domino cells for IHP SG13G2. Each cell is described by a record (`ce
 | isb_dcmp4_ss_1 | Z = CLK & ((A0 ^ B0) \| ... \| (A3 ^ B3)) | stack-scheme, eight XOR legs, complements inside | 55 sites | 99.79 um2 |
 | isb_dlat_1 | Q follows D while CLK is high | static latch, clock inverter inside, Q driven from the storage loop through two inverters | 15 sites | 27.22 um2 |
 
-Every cell has Liberty at tt and ss and a Verilog model (the page Characterisation). The A and B inputs of the compare cell must not move from their setup before the CLK rise until the end of their window after the CLK fall; its Verilog model reports an edge inside that window itself and sets Z to x. The kit's sg13g2_dlhq_1 takes 17 sites and 30.84 um2. The kit's static OR8 (two sg13g2_nor4_1 and one sg13g2_nand2_1) takes 16 sites and 29.0 um2. Four sg13g2_xor2_1 and one sg13g2_or4_1 take 40 sites and 72.6 um2, 18.1 um2 a compared bit against 24.9 um2 for isb_dcmp4_ss_1. The inputs of the footless cell must be low while CLK is low. Device sizes are still the schematic estimates of the records, before the sizing loop. The areas are those of `signoff run signoff/isobleed.toml` at this landing.
+The cells are characterised and verified at tt (1.2 V, 25 C) and ss (1.08 V, 125 C) only, not over the -40 C to 125 C of sg13g2_stdcell's libraries, and at sf, 1.08 V, -40 C isb_dcmp4_ss_1 fails to evaluate a single mismatched bit.
+
+Every cell has Liberty at tt and ss and a Verilog model (the page Characterisation). The A and B inputs of the compare cell must not move from their setup before the CLK rise until the end of their window after the CLK fall; its Verilog model reports an edge inside that window itself and sets Z to x. The kit's sg13g2_dlhq_1 takes 17 sites and 30.84 um2. The kit's static OR8 (two sg13g2_nor4_1 and one sg13g2_nand2_1) takes 16 sites and 29.0 um2. Four sg13g2_xor2_1 and one sg13g2_or4_1 take 40 sites and 72.6 um2, 18.1 um2 a compared bit against 24.9 um2 for isb_dcmp4_ss_1. The inputs of the footless cell must be low while CLK is low. Z of a domino cell holds with CLK high only for a limited time after the inputs fall, because DYN then floats low and the off precharge PMOS outleaks the off legs; Z of isb_dor8_fl_1 and isb_dor8_ss_1 is seen to fall at ff, 1.2 V, 25 C, so CLK must not be held high indefinitely. Device sizes are still the schematic estimates of the records, before the sizing loop. The areas are those of `signoff run signoff/isobleed.toml` at this landing.
 
 ## Repository
 
