@@ -37,6 +37,8 @@ class Session:
 
         self.log = open(self.folder / "session.log", "w")
         self.points = 0
+        # set once ngspice's output has ended, which may be before the process can be reaped
+        self.ended = False
         self.process = subprocess.Popen(
             [executable, "-p"],
             cwd=self.folder,
@@ -55,7 +57,7 @@ class Session:
             raise
 
     def block(self, commands, figures=True, may_fail=()):
-        if self.process.poll() is not None:
+        if self.ended or self.process.poll() is not None:
             raise SimulationError(f"ngspice has ended, see {self.log.name}")
         text = "\n".join(commands) + f"\necho {DONE}\n"
         self.log.write(text)
@@ -94,6 +96,7 @@ class Session:
                 raise SimulationError(f"ngspice asked {QUESTION!r}, see {self.log.name}")
             chunk = os.read(stream, 65536)
             if not chunk:
+                self.ended = True
                 self.log.write(self.buffer)
                 self.log.flush()
                 raise SimulationError(f"ngspice ended inside a block, see {self.log.name}")

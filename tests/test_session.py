@@ -120,6 +120,21 @@ def test_ngspice_ending_inside_a_block_raises(tmp_path):
             session.close()
 
 
+def test_output_that_ended_before_the_process_is_reaped_counts_as_ended(tmp_path):
+    # under load the process may still run for a moment after its output has ended
+    with deadline(10):
+        session = Session(tmp_path, RC)
+        try:
+            with pytest.raises(SimulationError, match="ended inside a block"):
+                session.point({"rval": 1e3, "cval": 1e-12}, TRAN, ["quit", HALF])
+            session.process.poll = lambda: None
+            with pytest.raises(SimulationError, match="has ended"):
+                session.point({"rval": 1e3, "cval": 1e-12}, TRAN, [HALF])
+        finally:
+            del session.process.poll
+            session.close()
+
+
 # errors in the deck
 
 def test_deck_error_raises(tmp_path, started):
